@@ -1,0 +1,53 @@
+"""The cells the project characterises: pins, the state they store and their Liberty group.
+
+Only cells whose method is built are here; the others of the scope stand on signoff/pending.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str                      # "ff" (rising clock)
+    clock: str
+    data: str
+    q: str
+    qn: str | None
+    ties: dict = field(default_factory=dict)     # other inputs: pin -> 0 or 1 (logic level)
+    group: dict = field(default_factory=dict)    # Liberty ff/latch group attributes
+    inputs: tuple = ()                           # every input pin, for capacitance
+
+
+CELLS = {
+    "sg13g2_dfrbp_1": Cell(
+        name="sg13g2_dfrbp_1", kind="ff", clock="CLK", data="D", q="Q", qn="Q_N",
+        ties={"RESET_B": 1},
+        group={"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"},
+        inputs=("CLK", "D", "RESET_B"),
+    ),
+}
+
+
+class CellError(KeyError):
+    pass
+
+
+def cell(name: str) -> Cell:
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise CellError(f"cell {name!r} has no method yet: built are {', '.join(CELLS)}") from None
+
+
+def nodes(c: Cell, ports: list[str]) -> list[str]:
+    """Deck node names of a cell's ports, in port order: clk, d, vdd, vss, the rest lower case."""
+    fixed = {c.clock: "clk", c.data: "d", "VDD": "vdd", "VSS": "vss"}
+    return [fixed.get(p, p.lower()) for p in ports]
+
+
+def ties(c: Cell) -> str:
+    """Sources that hold the cell's other inputs at their quiet level."""
+    return "\n".join(f"vtie_{p.lower()} {p.lower()} 0 {{{'vdd' if lvl else '0'}}}"
+                     for p, lvl in c.ties.items())

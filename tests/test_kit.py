@@ -1,0 +1,49 @@
+"""The kit: corners, the shipped header, the LEF area and missing files."""
+import pytest
+
+from settle_time import kit
+
+
+def test_corners_match_the_locked_spec():
+    assert (kit.corner("tt").vdd, kit.corner("tt").temp) == (1.2, 25.0)
+    assert (kit.corner("ss").vdd, kit.corner("ss").temp) == (1.08, 125.0)
+    assert (kit.corner("ff").vdd, kit.corner("ff").temp) == (1.32, -40.0)
+
+
+def test_unknown_corner_names_itself():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.corner("nokit")
+
+
+def test_header_of_the_shipped_liberty():
+    h = kit.liberty_header("tt")
+    assert h.time_unit_s == 1e-9 and h.cap_unit_f == 1e-12
+    assert h.threshold("input_threshold_pct_rise") == 0.5
+    assert (h.threshold("slew_lower_threshold_pct_fall"), h.threshold("slew_upper_threshold_pct_fall")) == (0.2, 0.8)
+    assert len(h.index("TIMING_DELAY_7x7ds1", 1)) == 7 and len(h.index("TIMING_DELAY_7x7ds1", 2)) == 7
+    assert h.operating_conditions["voltage"] == 1.2
+
+
+def test_unknown_template_raises():
+    with pytest.raises(kit.KitError, match="NO_SUCH"):
+        kit.liberty_header("tt").index("NO_SUCH", 1)
+
+
+def test_missing_kit_file_names_it(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="kit file missing: standard-cell CDL"):
+        kit.cdl_path()
+    with pytest.raises(kit.KitError, match="shipped Liberty of corner ss"):
+        kit.shipped_liberty_path(kit.corner("ss"))
+
+
+def test_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        kit.pdk_root()
+
+
+def test_cell_area_from_lef():
+    assert kit.cell_area("sg13g2_dfrbp_1") == pytest.approx(13.92 * 3.78, rel=1e-12)
+    with pytest.raises(kit.KitError, match="not in the kit's LEF"):
+        kit.cell_area("nokit_dff")
