@@ -1,0 +1,270 @@
+"""One Liberty file per cell and corner, from the project's own measurements.
+
+The library header (units, thresholds, nominal and operating conditions, the delay template)
+is taken from the header of the kit's shipped Liberty of the same corner (kit.liberty_header);
+no value of any shipped cell table is read. Every number in a cell comes from the caller's
+tables, which come from the project's ngspice runs.
+
+What a cell holds so far: area (kit LEF), the ff group, the input pins' capacitances, the
+rising_edge clock-to-output arcs of Q and Q_N (delay and transition, NLDM) and, when given,
+the metastability model as cell attributes declared with define().
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from . import kit
+from .cells import Cell
+
+GENERATOR = "settle_time.liberty"
+TEMPLATE = "TIMING_DELAY_7x7ds1"
+ARCS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+DIGITS = 8               # significant digits of every value written
+
+# Metastability model: name in `meta` -> (Liberty attribute, unit kind).
+META = {
+    "tau_rise": ("metastability_tau_rise", "time"),
+    "tau_fall": ("metastability_tau_fall", "time"),
+    "tw_rise": ("metastability_tw_rise", "time"),
+    "tw_fall": ("metastability_tw_fall", "time"),
+    "clock_slew": ("metastability_clock_slew", "time"),
+    "data_slew": ("metastability_data_slew", "time"),
+    "load": ("metastability_load", "cap"),
+}
+
+# Header attributes copied from the shipped Liberty of the corner, in this order.
+UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+         "leakage_power_unit")
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+              "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
+              "slew_derate_from_library")
+NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
+OPTIONAL = ("default_max_transition",)
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def num(x: float) -> str:
+    x = float(x)
+    if not math.isfinite(x):
+        raise LibertyError(f"not a finite number: {x!r}")
+    s = f"{x:.{DIGITS}g}"
+    return "0" if s == "-0" else s
+
+
+def _quoted(v) -> str:
+    s = str(v)
+    return s if len(s) >= 2 and s[0] == s[-1] == '"' else f'"{s}"'
+
+
+def _bare(v) -> str:
+    s = str(v)
+    return s[1:-1] if len(s) >= 2 and s[0] == s[-1] == '"' else s
+
+
+def _list(xs) -> str:
+    return '"' + ", ".join(num(x) for x in xs) + '"'
+
+
+def _same_grid(a: list[float], b: list[float]) -> bool:
+    return len(a) == len(b) and all(abs(x - y) <= 1e-9 * max(abs(x), abs(y), 1e-30)
+                                    for x, y in zip(a, b))
+
+
+def _check_index(name: str, xs) -> list[float]:
+    xs = [float(x) for x in xs]
+    if not xs:
+        raise LibertyError(f"{name} is empty")
+    for x in xs:
+        num(x)
+        if x < 0:
+            raise LibertyError(f"{name} has a negative value {x!r}")
+    if any(b <= a for a, b in zip(xs, xs[1:])):
+        raise LibertyError(f"{name} is not strictly increasing: {xs}")
+    return xs
+
+
+def _table(pin: str, arc: str, table, n1: int, n2: int, scale: float) -> list[list[float]]:
+    rows = [list(r) for r in table]
+    if len(rows) != n1 or any(len(r) != n2 for r in rows):
+        shape = f"{len(rows)} x {'/'.join(str(len(r)) for r in rows)}"
+        raise LibertyError(f"pin {pin} {arc}: table is {shape}, index_1 x index_2 is {n1} x {n2}")
+    out = []
+    for r in rows:
+        out.append([])
+        for v in r:
+            v = float(v)
+            if not math.isfinite(v):
+                raise LibertyError(f"pin {pin} {arc}: value {v!r} is not finite")
+            out[-1].append(v / scale)
+    return out
+
+
+def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: list[float],
+                  index_2: list[float], caps: dict, meta: dict | None, run: str) -> Path:
+    """Write the Liberty file of `cell` at `corner` to `path`.
+
+    tables: {output pin: {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}},
+      each [len(index_1)][len(index_2)] in seconds: the rising_edge arcs from the clock pin.
+    index_1: clock input transitions (s); index_2: output loads (F).
+    caps: {input pin: {"rise": F, "fall": F}}.
+    meta: None, or {"tau_rise", "tau_fall", "tw_rise", "tw_fall", "clock_slew", "data_slew"} in
+      seconds and {"load"} in farads.
+    run: which run made the numbers; written in the leading comment.
+    """
+    if cell.kind != "ff":
+        raise LibertyError(f"cell {cell.name}: no Liberty writer for kind {cell.kind!r}")
+    hdr = kit.liberty_header(corner.name)
+    tu, cu = hdr.time_unit_s, hdr.cap_unit_f
+    _check_conditions(hdr, corner)
+
+    i1 = [x / tu for x in _check_index("index_1", index_1)]
+    i2 = [x / cu for x in _check_index("index_2", index_2)]
+    try:
+        t = hdr.templates[TEMPLATE]
+    except KeyError:
+        raise LibertyError(f"shipped Liberty {hdr.name} has no template {TEMPLATE}") from None
+    on_template = _same_grid(i1, t["index_1"]) and _same_grid(i2, t["index_2"])
+
+    outputs = [p for p in (cell.q, cell.qn) if p]
+    if set(tables) != set(outputs):
+        raise LibertyError(f"cell {cell.name}: tables are for {sorted(tables)}, "
+                           f"the outputs are {outputs}")
+    body: dict[str, dict[str, list[list[float]]]] = {}
+    for pin in outputs:
+        arcs = tables[pin]
+        missing = [a for a in ARCS if a not in arcs]
+        if missing:
+            raise LibertyError(f"cell {cell.name} pin {pin}: no table {', '.join(missing)}")
+        extra = [a for a in arcs if a not in ARCS]
+        if extra:
+            raise LibertyError(f"cell {cell.name} pin {pin}: unknown table {', '.join(extra)}")
+        body[pin] = {a: _table(pin, a, arcs[a], len(i1), len(i2), tu) for a in ARCS}
+
+    for pin in cell.inputs:
+        if pin not in caps or set(caps[pin]) != {"rise", "fall"}:
+            raise LibertyError(f"cell {cell.name} pin {pin}: caps must give rise and fall")
+        for e in ("rise", "fall"):
+            if not (math.isfinite(caps[pin][e]) and caps[pin][e] > 0):
+                raise LibertyError(f"cell {cell.name} pin {pin}: {e} capacitance "
+                                   f"{caps[pin][e]!r} is not a positive number")
+    if set(caps) - set(cell.inputs):
+        raise LibertyError(f"cell {cell.name}: caps for pins that are no inputs: "
+                           f"{sorted(set(caps) - set(cell.inputs))}")
+
+    if meta is not None:
+        if set(meta) != set(META):
+            raise LibertyError(f"meta must have exactly {sorted(META)}, not {sorted(meta)}")
+        for k, v in meta.items():
+            if not (math.isfinite(v) and v > 0):
+                raise LibertyError(f"meta {k} = {v!r} is not a positive number")
+
+    L: list[str] = []
+    w = L.append
+    w("/*")
+    w(f" * Generated by {GENERATOR} (settle-time) for cell {cell.name}, corner {corner.name}.")
+    w(f" * Kit {kit.KIT}: models {corner.models} (cornerMOSlv.lib), VDD {corner.vdd:g} V, "
+      f"temperature {corner.temp:g} C.")
+    w(f" * Run: {run}")
+    w(f" * Header (units, thresholds, conditions, templates) from the header of {hdr.name};")
+    w(" * every cell value from the project's own ngspice runs.")
+    w(" */")
+    w(f"library (settle_time_{cell.name}_{corner.name}) {{")
+    w("  delay_model : table_lookup;")
+    for k in UNITS:
+        w(f"  {k} : {_quoted(hdr.attributes[k])};")
+    cap = hdr.attributes["capacitive_load_unit"]
+    w(f"  capacitive_load_unit ({_bare(cap[0])}, {_bare(cap[1])});")
+    for k in THRESHOLDS + NOMINAL:
+        w(f"  {k} : {_bare(hdr.attributes[k])};")
+    for k in OPTIONAL:
+        if k in hdr.attributes:
+            w(f"  {k} : {_bare(hdr.attributes[k])};")
+    oc = hdr.operating_conditions
+    w(f"  operating_conditions ({oc['name']}) {{")
+    for k in ("process", "temperature", "voltage"):
+        w(f"    {k} : {_bare(oc[k])};")
+    w("  }")
+    w(f"  default_operating_conditions : {oc['name']};")
+    w(f"  lu_table_template ({TEMPLATE}) {{")
+    w(f"    variable_1 : {_bare(t['variable_1'])};")
+    w(f"    variable_2 : {_bare(t['variable_2'])};")
+    w(f"    index_1 ({_list(t['index_1'])});")
+    w(f"    index_2 ({_list(t['index_2'])});")
+    w("  }")
+    if meta is not None:
+        for k, (attr, _) in META.items():
+            w(f"  define ({attr}, cell, float);")
+    w(f"  cell ({cell.name}) {{")
+    w(f"    area : {num(kit.cell_area(cell.name))};")
+    w("    /* Not in this file yet: setup, hold, recovery, removal and min_pulse_width checks,")
+    w("       and the RESET_B clear/preset arcs to Q and Q_N. */")
+    if meta is not None:
+        w("    /* Metastability model: tau and the window tw per data edge at the stated clock")
+        w("       and data slews and load on Q (time in time_unit, load in capacitive_load_unit). */")
+        for k, (attr, kind) in META.items():
+            scale = tu if kind == "time" else cu
+            w(f"    {attr} : {num(meta[k] / scale)};")
+    w("    ff (IQ, IQN) {")
+    for k in ("clear", "preset", "clocked_on", "next_state"):
+        if k in cell.group:
+            w(f"      {k} : \"{cell.group[k]}\";")
+    w("    }")
+    for pin in cell.inputs:
+        c = caps[pin]
+        w(f"    pin ({pin}) {{")
+        w("      direction : input;")
+        if pin == cell.clock:
+            w("      clock : true;")
+        if pin == cell.data:
+            w("      nextstate_type : data;")
+        w(f"      capacitance : {num(0.5 * (c['rise'] + c['fall']) / cu)};")
+        w(f"      rise_capacitance : {num(c['rise'] / cu)};")
+        w(f"      fall_capacitance : {num(c['fall'] / cu)};")
+        w("    }")
+    for pin in outputs:
+        w(f"    pin ({pin}) {{")
+        w("      direction : output;")
+        w(f"      function : \"{'IQ' if pin == cell.q else 'IQN'}\";")
+        w("      timing () {")
+        w(f"        related_pin : \"{cell.clock}\";")
+        w("        timing_type : rising_edge;")
+        w("        timing_sense : non_unate;")
+        for arc in ARCS:
+            w(f"        {arc} ({TEMPLATE}) {{")
+            if not on_template:
+                w(f"          index_1 ({_list(i1)});")
+                w(f"          index_2 ({_list(i2)});")
+            rows = body[pin][arc]
+            lines = [f"            {_list(r)}" for r in rows]
+            w("          values ( \\")
+            for j, line in enumerate(lines):
+                w(line + (", \\" if j < len(lines) - 1 else " \\"))
+            w("          );")
+            w("        }")
+        w("      }")
+        w("    }")
+    w("  }")
+    w("}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+def _check_conditions(hdr: kit.LibertyHeader, corner: kit.Corner) -> None:
+    """The shipped header's conditions must be the corner's, or its units and thresholds would
+    be written over numbers from other conditions."""
+    oc = hdr.operating_conditions
+    for what, got, want in (("nom_voltage", hdr.attributes.get("nom_voltage"), corner.vdd),
+                            ("nom_temperature", hdr.attributes.get("nom_temperature"), corner.temp),
+                            ("operating voltage", oc.get("voltage"), corner.vdd),
+                            ("operating temperature", oc.get("temperature"), corner.temp)):
+        if got is None or abs(float(_bare(got)) - want) > 1e-9:
+            raise LibertyError(f"shipped Liberty {hdr.name}: {what} {got}, corner {corner.name} "
+                               f"has {want:g}")
