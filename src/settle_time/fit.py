@@ -1,0 +1,157 @@
+"""tau and Tw from fresh runs on the setup side of the balance point.
+
+The law (truncation paper, eq. 1): Ts(delta) = tcq(delta) - tcq0 = tau ln(Tw / delta), with
+delta = dt - dt_b > 0. The runs lie on a grid of five points a decade in ln(delta), from ten
+times the resolution floor up past the knee where tcq bends toward tcq0; of each decade's five,
+three are fitted and two, at the midpoints between fitted neighbours, are held out. Least
+squares of tcq against ln(delta) over the fitted points below the knee gives tau = -slope and
+Tw from the intercept and tcq0. tau from the held-out points' own slope must lie within
+HELDOUT_LIMIT_PCT of it; held-out points are never fitted and never set the knee.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+PER_DECADE = 5
+FIT_SLOTS = (0, 2, 4)          # of the five grid points a decade, these are fitted
+HELD_SLOTS = (1, 3)            # and these held out (midpoints between fitted neighbours)
+KNEE_RATIO = 0.95              # the knee: local slope below this share of the low-delta slope
+MIN_FIT_POINTS = 4
+HELDOUT_LIMIT_PCT = 5.0        # tau from the held-out slope, against the fitted tau
+SHIFT_LIMIT_PCT = 2.0          # tau under timestep halving
+
+
+class FitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class GridPoint:
+    index: int                 # position on the lattice: log10(delta) = index / PER_DECADE
+    delta: float               # s, nominal
+    role: str                  # "fit" or "held"
+
+
+def grid(delta_lo: float, delta_hi: float) -> list[GridPoint]:
+    """Lattice points 10^(i/5) from the first at or above delta_lo to the last at or below delta_hi."""
+    if not (0 < delta_lo < delta_hi):
+        raise FitError(f"grid needs 0 < delta_lo < delta_hi, not {delta_lo!r}, {delta_hi!r}")
+    i0 = math.ceil(PER_DECADE * math.log10(delta_lo) - 1e-9)
+    i1 = math.floor(PER_DECADE * math.log10(delta_hi) + 1e-9)
+    pts = []
+    for i in range(i0, i1 + 1):
+        slot = i % PER_DECADE
+        pts.append(GridPoint(i, 10.0 ** (i / PER_DECADE), "fit" if slot in FIT_SLOTS else "held"))
+    return pts
+
+
+def law(delta, tau: float, tw: float, tcq0: float):
+    """tcq from the law: tcq0 + tau ln(Tw / delta)."""
+    return tcq0 + tau * np.log(tw / np.asarray(delta, dtype=float))
+
+
+def line(delta, tcq) -> tuple[float, float]:
+    """Least squares tcq = a + b ln(delta); returns (a, b)."""
+    x = np.log(np.asarray(delta, dtype=float))
+    y = np.asarray(tcq, dtype=float)
+    if x.size < 2 or np.ptp(x) == 0:
+        raise FitError("a line needs two points at different offsets")
+    A = np.vstack([np.ones_like(x), x]).T
+    (a, b), *_ = np.linalg.lstsq(A, y, rcond=None)
+    return float(a), float(b)
+
+
+def fit_law(delta, tcq, tcq0: float) -> tuple[float, float]:
+    """tau and Tw of the law through the points (least squares in ln(delta))."""
+    a, b = line(delta, tcq)
+    tau = -b
+    if not tau > 0:
+        raise FitError(f"tcq does not fall with delta (slope {b:.4g} s per e-fold)")
+    return tau, math.exp((a - tcq0) / tau)
+
+
+def knee(delta, tcq) -> float:
+    """The knee from fitted-grid points sorted by delta: the lower end of the first interval above
+    the lowest half whose slope -dtcq/dln(delta) falls below KNEE_RATIO of the lowest half's
+    median slope. With no such interval, the greatest delta."""
+    d = np.asarray(delta, dtype=float)
+    t = np.asarray(tcq, dtype=float)
+    if d.size < MIN_FIT_POINTS + 1:
+        raise FitError(f"{d.size} points: the knee needs at least {MIN_FIT_POINTS + 1}")
+    if np.any(np.diff(d) <= 0):
+        raise FitError("knee: offsets must rise strictly")
+    s = -np.diff(t) / np.diff(np.log(d))
+    half = max(1, s.size // 2)
+    ref = float(np.median(s[:half]))
+    if not ref > 0:
+        raise FitError("knee: tcq does not fall with delta at the lowest offsets")
+    for i in range(half, s.size):
+        if s[i] < KNEE_RATIO * ref:
+            return float(d[i])
+    return float(d[-1])
+
+
+@dataclass
+class Fit:
+    tau: float                 # s
+    tw: float                  # s
+    tcq0: float                # s
+    knee: float                # s, greatest delta fitted
+    delta_lo: float            # s, least delta fitted
+    tau_heldout: float         # s, from the held-out points' own slope
+    heldout_err_pct: float
+    n_fit: int
+    n_held: int
+    points: list = field(default_factory=list)    # (delta, tcq, role, used)
+
+    def as_dict(self) -> dict:
+        return dict(self.__dict__)
+
+
+def characterise(points: list[tuple[float, float, str]], tcq0: float) -> Fit:
+    """points: (delta measured, tcq, role) of the fresh runs; role 'fit' or 'held'."""
+    for dlt, tcq, role in points:
+        if role not in ("fit", "held"):
+            raise FitError(f"unknown role {role!r}")
+        if not dlt > 0:
+            raise FitError(f"a setup-side point has delta {dlt!r} <= 0")
+        if tcq is None or not math.isfinite(tcq):
+            raise FitError(f"no clock-to-Q at delta {dlt!r}")
+    fit_pts = sorted((d, t) for d, t, r in points if r == "fit")
+    held_pts = sorted((d, t) for d, t, r in points if r == "held")
+    k = knee([d for d, _ in fit_pts], [t for _, t in fit_pts])
+    used = [(d, t) for d, t in fit_pts if d <= k]
+    held = [(d, t) for d, t in held_pts if d < k]
+    if len(used) < MIN_FIT_POINTS:
+        raise FitError(f"{len(used)} fitted points below the knee; at least {MIN_FIT_POINTS} needed")
+    if len(held) < 2:
+        raise FitError(f"{len(held)} held-out points below the knee; at least 2 needed")
+    tau, tw = fit_law([d for d, _ in used], [t for _, t in used], tcq0)
+    _, bh = line([d for d, _ in held], [t for _, t in held])
+    tau_h = -bh
+    err = abs(tau_h - tau) / tau * 100.0
+    pts = [(d, t, r, (r == "fit" and d <= k)) for d, t, r in sorted(points)]
+    return Fit(tau, tw, tcq0, k, used[0][0], tau_h, err, len(used), len(held), pts)
+
+
+def heldout_ok(err_pct: float, limit: float = HELDOUT_LIMIT_PCT) -> bool:
+    """The held-out slope agrees with the fit: error under the limit."""
+    if not math.isfinite(err_pct) or err_pct < 0:
+        raise FitError(f"held-out error {err_pct!r} is not a percentage")
+    return err_pct < limit
+
+
+def shift_pct(tau: float, tau_half: float) -> float:
+    """How far tau moves under timestep halving, in percent of tau."""
+    if not (tau > 0 and tau_half > 0):
+        raise FitError(f"tau values must be positive, not {tau!r}, {tau_half!r}")
+    return abs(tau_half - tau) / tau * 100.0
+
+
+def shift_ok(pct: float, limit: float = SHIFT_LIMIT_PCT) -> bool:
+    if not math.isfinite(pct) or pct < 0:
+        raise FitError(f"tau shift {pct!r} is not a percentage")
+    return pct < limit

@@ -1,0 +1,114 @@
+"""The metastability method on one cell, corner and data edge: the balance search, the floor,
+fresh runs on the setup side and the fit of tau and Tw; and, for the sign-off bench, the same
+search repeated at half the maximum timestep."""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import balance, fit, nldm
+
+FIT_TOP = 3e-11           # s: the grid runs past the knee to here, where tcq is near tcq0
+FLOOR_FACTOR = 10.0       # the fit starts at this multiple of the resolution floor
+RESOLUTION = 1e-21        # s: bisection stops at this bracket width
+WARM_TRIES = 4            # warm starts of 1 fs, 10 fs, 100 fs and 1 ps about dt_b
+
+
+class MethodError(RuntimeError):
+    pass
+
+
+@dataclass
+class EdgeResult:
+    edge: str
+    dt_b: float
+    floor: float
+    monotonic: bool
+    tcq0: float
+    tau: float
+    tw: float
+    knee: float
+    delta_lo: float
+    tau_heldout: float
+    heldout_err_pct: float
+    n_fit: int
+    n_held: int
+    runs: int
+    tau_half: float | None = None
+    tau_shift_pct: float | None = None
+    dt_b_half: float | None = None          # dt_b at half the maximum timestep
+    warm_width: float | None = None         # s, half-width of the warm start that bracketed it
+
+    def to_json(self) -> dict:
+        return asdict(self)
+
+
+def tcq0_of(s: balance.Setup, folder: Path) -> float:
+    """Clock-to-Q with setup met, from the clock-to-Q deck at the same slews and load."""
+    p = nldm.Point(s.cell, s.corner, s.clock_slew, s.load, s.cell.q, s.header, s.netlist,
+                   data_slew=s.data_slew, slew_lo=s.slew_lo, slew_hi=s.slew_hi,
+                   in_th=s.in_th, out_th=s.out_th)
+    vals = nldm.measure(p, folder / "tcq0")
+    return vals["cell_rise" if s.edge == "rise" else "cell_fall"]
+
+
+def fit_points(s: balance.Setup, folder: Path, br: balance.Bracket, tstop: float,
+               floor: float, coarse: float, roles=("fit", "held"), tmax: float | None = None,
+               name: str = "fit") -> tuple[list, list[balance.Record]]:
+    lo = FLOOR_FACTOR * floor
+    pts = [g for g in fit.grid(lo, FIT_TOP) if g.role in roles]
+    recs = balance.offsets_session(s, folder, [br.dt_b + g.delta for g in pts], tstop,
+                                   coarse=coarse, tmax=tmax, name=name)
+    out = []
+    for g, r in zip(pts, recs):
+        if r.outcome != "new":
+            raise MethodError(f"{folder}/{name}: the run at delta {g.delta:.3g} s kept the old value; "
+                              "the outcome is not monotonic above the floor")
+        out.append((r.dt - br.dt_b, r.tcq, g.role))
+    return out, recs
+
+
+def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False) -> EdgeResult:
+    folder.mkdir(parents=True, exist_ok=True)
+    tcq0 = tcq0_of(s, folder)
+    srch = balance.search(s, folder, resolution=RESOLUTION)
+    br = srch.bracket
+    pts, recs = fit_points(s, folder, br, srch.tstop, br.floor, srch.coarse_start)
+    f = fit.characterise(pts, tcq0)
+    runs = len(srch.coarse) + len(srch.fine) + len(recs) + 1
+    res = EdgeResult(s.edge, br.dt_b, br.floor, br.monotonic, tcq0, f.tau, f.tw, f.knee,
+                     f.delta_lo, f.tau_heldout, f.heldout_err_pct, f.n_fit, f.n_held, runs)
+    if converge:
+        half = s.tmax / 2
+        # Warm start from dt_b +- 1 fs; where the halved timestep moved dt_b farther, the start
+        # widens tenfold, at most WARM_TRIES times, and the width that bracketed is reported.
+        for k in range(WARM_TRIES):
+            width = 1e-15 * 10 ** k
+            try:
+                warm = balance.search(s, folder, resolution=RESOLUTION, tmax=half, sweep=[],
+                                      warm=(br.dt_b + width, br.dt_b - width), tstop=srch.tstop,
+                                      coarse=srch.coarse_start, name=f"warm{k}")
+                break
+            except balance.NotBracketed:
+                if k == WARM_TRIES - 1:
+                    raise
+        bw = warm.bracket
+        if not bw.monotonic:
+            raise MethodError(f"{folder}/warm: outcome not monotonic at half the timestep")
+        hp, hrecs = fit_points(s, folder, bw, srch.tstop, br.floor, srch.coarse_start,
+                               roles=("fit",), tmax=half, name="fit_half")
+        used = [(d, t) for d, t, _ in hp if d <= f.knee]
+        if len(used) < fit.MIN_FIT_POINTS:
+            raise MethodError(f"{folder}: {len(used)} points below the knee at half the timestep")
+        tau_h, _ = fit.fit_law([d for d, _ in used], [t for _, t in used], tcq0)
+        res.tau_half = tau_h
+        res.tau_shift_pct = fit.shift_pct(f.tau, tau_h)
+        res.dt_b_half = bw.dt_b
+        res.warm_width = width
+        res.runs += len(warm.fine) + len(hrecs)
+    (folder / "result.json").write_text(json.dumps(
+        {"result": res.to_json(), "search": srch.to_json(),
+         "points": [list(p) for p in pts]}, indent=1))
+    return res
