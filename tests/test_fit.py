@@ -43,13 +43,28 @@ def test_characterise_on_the_bending_law():
     assert all(not used for d, t, r, used in f.points if r == "held")
 
 
-def test_knee_above_the_reference_half():
+def test_knee_where_the_slope_falls_off():
     d = np.logspace(-20, -10, 21)
     t = TCQ0 + TAU * np.log1p(TW / d)
     k = fit.knee(d, t)
     s = -np.diff(t) / np.diff(np.log(d))
     i = list(d).index(k)
-    assert s[i] < fit.KNEE_RATIO * np.median(s[:10]) <= s[i - 1]
+    assert s[i] < fit.KNEE_RATIO * TAU <= s[i - 1]
+    assert fit.law_range(d, t)[0] == d[0]
+
+
+def test_range_stops_where_tcq_stops_growing():
+    """Made from tcq0 + tau ln(1 + Tw/(delta + d0)): below d0 tcq flattens."""
+    d0 = 1e-18
+    d = np.logspace(-21, -10, 56)
+    t = TCQ0 + TAU * np.log1p(TW / (d + d0))
+    lo, hi = fit.law_range(d, t)
+    assert d0 < lo < 1e-16 and hi < TW
+    pts = [(x, y, g.role) for x, y, g in zip(d, t, fit.grid(1e-21, 1e-10))]
+    f = fit.characterise(pts, TCQ0)
+    fitted = [(x, y) for x, y, r in pts if r == "fit"]
+    assert f.delta_lo == fit.law_range([x for x, _ in fitted], [y for _, y in fitted])[0] > d0
+    assert f.tau == pytest.approx(TAU, rel=0.03)
 
 
 def test_too_few_points_raise():

@@ -19,11 +19,17 @@ from .cells import Cell
 
 RAIL_BAND = 0.10          # outcome must lie within 10% of a rail
 APPLIED_TOL_S = 1e-20     # the fine path must apply the requested offset to this (DR11)
-# The fine path shifts the data waveform's rails by dV as well as its edge: at most FINE_MAX of
-# offset (about 2 mV at sg13g2's slews). Larger offsets go by the coarse start, whose quantum
-# (6 significant digits of a time near 2 ns) is 10 fs. A fit run 6.3 ps out on the fine path
-# held D's low rail at 0.22 V and let the old-loading edge store a 1 (seen at ss).
-FINE_MAX = 50e-15
+# The fine path adds dV to the data ramp alone (a unit window on the ramp times dV): at most
+# FINE_RAIL of the swing, so an offset of at most FINE_RAIL times the data ramp (620 fs at
+# 18.6 ps slews), where the window's 10 fs corners and the shifted corners' second-order terms
+# stay below 2% of the offset.
+# Larger offsets go by the coarse start (a 10 fs quantum: 6 significant digits of a time near
+# 2 ns), which moves the time grid with the data ramp's breakpoints and with it dt_b, by tens
+# of fs at a 2 ps step: a fit run 63 fs out on its own coarse start gave a clock-to-Q 55 ps off
+# its neighbours. A fit run 6.3 ps out on the fine path held D's low rail at 0.22 V and let the
+# old-loading edge store a 1 (seen at ss).
+FINE_RAIL = 0.02
+WINDOW_EDGE = 10e-15      # s, the fine path's window rises and falls over this at the corners
 COARSE_RES = 20e-15       # the coarse session brackets dt_b to this
 FIRST_TAU_MIN = 5 * COARSE_RES
 TSTOP_TAUS = 32           # tstop = t2 + 0.6 ns + this many first taus (Q decides by
@@ -101,8 +107,13 @@ class Setup:
         return fs(self.clock_slew / (self.slew_hi - self.slew_lo))
 
     @property
-    def rd(self) -> float:        # 0-100% data ramp
-        return fs(self.data_slew / (self.slew_hi - self.slew_lo))
+    def rd(self) -> float:        # 0-100% data ramp, on the 10 fs grid of the coarse start so
+        # that ngspice's 6-digit {tdc + rd} ends it where the fine path's slope assumes
+        return round(self.data_slew / (self.slew_hi - self.slew_lo) / WINDOW_EDGE) * WINDOW_EDGE
+
+    @property
+    def fine_max(self) -> float:  # greatest offset the fine path moves the edge by
+        return FINE_RAIL * self.rd
 
     @property
     def dt_new(self) -> float:    # an offset that surely gives the new value
@@ -189,6 +200,7 @@ class Setup:
             "balance.sp", cell=cell.name, edge=self.edge, header=self.header, netlist=self.netlist,
             coarse=spice.num(coarse), ties=ties, clk_pwl=self.clk_pwl(), d_old=spice.num(self.old_level),
             t_old=spice.num(self.t_old), t_old_end=spice.num(fs(self.t_old + self.rd)),
+            eps=spice.num(WINDOW_EDGE), d_ramp_in=spice.num(self.rd - WINDOW_EDGE),
             d_new=spice.num(self.new_level), d_ramp=spice.num(self.rd), pins=" ".join(pins),
             q=cell.q.lower(), load=spice.num(self.load), options=options, vdd=spice.num(self.vdd),
             new_level=spice.num(self.new_level), dslope=spice.num(self.dslope), mode=mode,
@@ -364,9 +376,9 @@ def search(s: Setup, folder: Path, resolution: float = 1e-21, tstop_coarse: floa
     c0 = coarse if coarse is not None else s.coarse_for(mid)
     base = s.dt_of(c0, 0.0)
     xn, xk = hi_dt - base, lo_dt - base
-    if max(abs(xn), abs(xk)) > FINE_MAX:
+    if max(abs(xn), abs(xk)) > s.fine_max:
         raise BalanceError(f"fine bracket reaches {max(abs(xn), abs(xk)):.3g} s from its coarse start, "
-                           f"past FINE_MAX = {FINE_MAX:g} s")
+                           f"past the fine path's {s.fine_max:.3g} s")
     if tstop is None:
         if not out.tau_first:
             raise BalanceError("no tstop: give it, or run the coarse session first")
@@ -392,16 +404,16 @@ def _check_start(recs: list[Record], deck) -> None:
 
 def offsets_session(s: Setup, folder: Path, dts: list[float], tstop: float,
                     coarse: float, tmax: float | None = None, name: str = "fit") -> list[Record]:
-    """Fresh runs at the given offsets, in one session. Offsets within FINE_MAX of the search's
+    """Fresh runs at the given offsets, in one session. Offsets within fine_max of the search's
     coarse start keep it and move by the fine path (so that they share the time grid of the
     search that found dt_b); farther ones get a coarse start of their own."""
     c_near = coarse
     fixed = []
     for dt in dts:
-        c = c_near if abs(dt - s.dt_of(c_near, 0.0)) <= FINE_MAX else s.coarse_for(dt)
-        if abs(dt - s.dt_of(c, 0.0)) > FINE_MAX:
+        c = c_near if abs(dt - s.dt_of(c_near, 0.0)) <= s.fine_max else s.coarse_for(dt)
+        if abs(dt - s.dt_of(c, 0.0)) > s.fine_max:
             raise BalanceError(f"offset {dt!r} s lies {abs(dt - s.dt_of(c, 0.0)):.3g} s from the "
-                               f"nearest coarse start, past FINE_MAX")
+                               f"nearest coarse start, past the fine path's {s.fine_max:.3g} s")
         fixed.append((c, dt - s.dt_of(c, 0.0)))
     order = sorted(range(len(fixed)), key=lambda i: (fixed[i][0] != c_near, fixed[i][0]))
     deck = s.deck(tstop=tstop, mode=0, fixed=[fixed[i] for i in order], coarse=c_near, tmax=tmax)

@@ -4,9 +4,10 @@ The law (truncation paper, eq. 1): Ts(delta) = tcq(delta) - tcq0 = tau ln(Tw / d
 delta = dt - dt_b > 0. The runs lie on a grid of five points a decade in ln(delta), from ten
 times the resolution floor up past the knee where tcq bends toward tcq0; of each decade's five,
 three are fitted and two, at the midpoints between fitted neighbours, are held out. Least
-squares of tcq against ln(delta) over the fitted points below the knee gives tau = -slope and
-Tw from the intercept and tcq0. tau from the held-out points' own slope must lie within
-HELDOUT_LIMIT_PCT of it; held-out points are never fitted and never set the knee.
+squares of tcq against ln(delta) over the fitted points where tcq follows the law (law_range:
+below the knee, and above any offset where tcq stops growing) gives tau = -slope and Tw from the
+intercept and tcq0. tau from the held-out points' own slope must lie within HELDOUT_LIMIT_PCT of
+it; held-out points are never fitted and never set the range.
 """
 from __future__ import annotations
 
@@ -18,7 +19,7 @@ import numpy as np
 PER_DECADE = 5
 FIT_SLOTS = (0, 2, 4)          # of the five grid points a decade, these are fitted
 HELD_SLOTS = (1, 3)            # and these held out (midpoints between fitted neighbours)
-KNEE_RATIO = 0.95              # the knee: local slope below this share of the low-delta slope
+KNEE_RATIO = 0.95              # the law holds where the local slope keeps this share of its own
 MIN_FIT_POINTS = 4
 HELDOUT_LIMIT_PCT = 5.0        # tau from the held-out slope, against the fitted tau
 SHIFT_LIMIT_PCT = 2.0          # tau under timestep halving
@@ -73,25 +74,36 @@ def fit_law(delta, tcq, tcq0: float) -> tuple[float, float]:
     return tau, math.exp((a - tcq0) / tau)
 
 
-def knee(delta, tcq) -> float:
-    """The knee from fitted-grid points sorted by delta: the lower end of the first interval above
-    the lowest half whose slope -dtcq/dln(delta) falls below KNEE_RATIO of the lowest half's
-    median slope. With no such interval, the greatest delta."""
+def law_range(delta, tcq) -> tuple[float, float]:
+    """Where tcq follows the law, from fitted-grid points sorted by delta: the run of intervals
+    around the steepest one whose slope -dtcq/dln(delta) stays at or above KNEE_RATIO of the
+    reference slope, the median of the steeper half. Above it is the knee where tcq bends
+    toward tcq0; below it, where there is one, tcq stops growing as delta shrinks (seen at ff,
+    data falling, below about 1e-17 s). Returns the least and greatest delta of that run."""
     d = np.asarray(delta, dtype=float)
     t = np.asarray(tcq, dtype=float)
     if d.size < MIN_FIT_POINTS + 1:
-        raise FitError(f"{d.size} points: the knee needs at least {MIN_FIT_POINTS + 1}")
+        raise FitError(f"{d.size} points: the law's range needs at least {MIN_FIT_POINTS + 1}")
     if np.any(np.diff(d) <= 0):
-        raise FitError("knee: offsets must rise strictly")
+        raise FitError("law range: offsets must rise strictly")
     s = -np.diff(t) / np.diff(np.log(d))
-    half = max(1, s.size // 2)
-    ref = float(np.median(s[:half]))
+    ref = float(np.median(np.sort(s)[s.size // 2:]))
     if not ref > 0:
-        raise FitError("knee: tcq does not fall with delta at the lowest offsets")
-    for i in range(half, s.size):
-        if s[i] < KNEE_RATIO * ref:
-            return float(d[i])
-    return float(d[-1])
+        raise FitError("law range: tcq does not fall with delta")
+    ok = s >= KNEE_RATIO * ref
+    peak = int(np.argmax(s))
+    lo = peak
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    hi = peak
+    while hi < s.size - 1 and ok[hi + 1]:
+        hi += 1
+    return float(d[lo]), float(d[hi + 1])
+
+
+def knee(delta, tcq) -> float:
+    """The knee: the greatest delta where tcq still follows the law (law_range)."""
+    return law_range(delta, tcq)[1]
 
 
 @dataclass
@@ -122,9 +134,9 @@ def characterise(points: list[tuple[float, float, str]], tcq0: float) -> Fit:
             raise FitError(f"no clock-to-Q at delta {dlt!r}")
     fit_pts = sorted((d, t) for d, t, r in points if r == "fit")
     held_pts = sorted((d, t) for d, t, r in points if r == "held")
-    k = knee([d for d, _ in fit_pts], [t for _, t in fit_pts])
-    used = [(d, t) for d, t in fit_pts if d <= k]
-    held = [(d, t) for d, t in held_pts if d < k]
+    lo, k = law_range([d for d, _ in fit_pts], [t for _, t in fit_pts])
+    used = [(d, t) for d, t in fit_pts if lo <= d <= k]
+    held = [(d, t) for d, t in held_pts if lo < d < k]
     if len(used) < MIN_FIT_POINTS:
         raise FitError(f"{len(used)} fitted points below the knee; at least {MIN_FIT_POINTS} needed")
     if len(held) < 2:
@@ -133,7 +145,7 @@ def characterise(points: list[tuple[float, float, str]], tcq0: float) -> Fit:
     _, bh = line([d for d, _ in held], [t for _, t in held])
     tau_h = -bh
     err = abs(tau_h - tau) / tau * 100.0
-    pts = [(d, t, r, (r == "fit" and d <= k)) for d, t, r in sorted(points)]
+    pts = [(d, t, r, (r == "fit" and lo <= d <= k)) for d, t, r in sorted(points)]
     return Fit(tau, tw, tcq0, k, used[0][0], tau_h, err, len(used), len(held), pts)
 
 

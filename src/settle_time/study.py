@@ -27,7 +27,7 @@ VARIANTS = {
     "fixed grid, reltol 1e-3 (the method's)": (1e-3, "trtol=1000", 1.999999e-12),
     "fixed grid, reltol 1e-3, half step": (1e-3, "trtol=1000", 0.9999995e-12),
 }
-WARM = 40e-15      # the fine sessions start from the coarse bracket +- this (within FINE_MAX)
+WARM = 40e-15      # the fine sessions start from the coarse bracket +- this (on the fine path)
 
 
 def slug(name: str) -> str:

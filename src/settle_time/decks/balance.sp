@@ -3,8 +3,9 @@
 * t0 (loads the new value), D moves to the old value, CLK rises at t1 (loads it), D moves to the
 * new value, CLK rises again at t2 (the decision).
 * The data edge moves by two paths (design review DR11): its coarse start time tdc, which
-* ngspice substitutes with 6 significant digits, and a fine part as a voltage offset on the
-* linear data ramp (vfine), which keeps full double precision: dt = dV / slope.
+* ngspice substitutes with 6 significant digits, and a fine part as a voltage offset dV added
+* on the linear data ramp only (efine times the unit window vwin), which keeps full double
+* precision: dt = dV / slope, and the rails stay where they are.
 * Runs: the fixed list (fc, ff); then a bisection between xn (new value) and xk (old value)
 * on the coarse time (mode 1) or on the fine offset (mode 0); then the sweep sw about the
 * final bracket. Each run appends time, CLK, D and Q to runs.txt and prints k, c, x and vq.
@@ -17,7 +18,10 @@ vgnd vss 0 0
 {{ties}}
 vclk clk 0 pwl({{clk_pwl}})
 vdat d0 0 pwl(0 {{d_new}} {{t_old}} {{d_new}} {{t_old_end}} {{d_old}} {tdc} {{d_old}} {tdc+{{d_ramp}}} {{d_new}})
-vfine d d0 dc 0
+* The window is 1 on the ramp and 0 off it, with 10 fs edges at the ramp's corners: an offset
+* held on the rails as well moved the balance point about four times as far as the edge did.
+vwin w 0 pwl(0 0 {tdc} 0 {tdc+{{eps}}} 1 {tdc+{{d_ramp_in}}} 1 {tdc+{{d_ramp}}} 0)
+efine d d0 w 0 0
 xdut {{pins}} {{cell}}
 cload {{q}} 0 {{load}}
 .options {{options}}
@@ -72,7 +76,7 @@ while k < total
     let cur = c
   end
   let dv = x * dslope
-  alter vfine dc = dv
+  alter efine gain = dv
   tran {{tstep}} {{tstop}} {{tstart}} {{tmax}}
   let vq = v({{q}})[length(v({{q}})) - 1]
   let isnew = abs(vq - newv) lt vdd / 2
