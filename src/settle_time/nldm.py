@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells as cl, kit, netlist as nl, spice
+from . import balance, cells as cl, kit, netlist as nl, spice
 from .cells import Cell
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -65,7 +65,7 @@ class Point:
         pts = [(0.0, 0.0)]
         for t in self.edges():
             pts += [(t, 0.0), (t + rc, v), (t + P / 2, v), (t + P / 2 + rc, 0.0)]
-        return " ".join(f"{spice.num(t)} {spice.num(x)}" for t, x in pts)
+        return " ".join(f"{spice.num(balance.fs(t))} {spice.num(x)}" for t, x in pts)
 
     def d_pwl(self) -> str:
         # D = 0 for the first edge, 1 for the second, 0 for the third; it moves a quarter
@@ -74,7 +74,7 @@ class Point:
         e = self.edges()
         pts = [(0.0, 0.0), (e[0] + P / 4, 0.0), (e[0] + P / 4 + rd, v),
                (e[1] + P / 4, v), (e[1] + P / 4 + rd, 0.0)]
-        return " ".join(f"{spice.num(t)} {spice.num(x)}" for t, x in pts)
+        return " ".join(f"{spice.num(balance.fs(t))} {spice.num(x)}" for t, x in pts)
 
     tmax_s: float | None = None
 
@@ -92,7 +92,7 @@ class Point:
             pins=" ".join(cl.nodes(c, nl.ports_in(self.netlist, c.name))), load=spice.num(self.load),
             options=f"reltol={self.reltol!r}", q=c.q.lower(),
             outs=" ".join(f"v({o.lower()})" for o in outs), tstep=spice.num(self.tmax()),
-            tstop=spice.num(self.edges()[2] + self.period), tmax=spice.num(self.tmax()))
+            tstop=spice.num(balance.end_time(self.edges()[2] + self.period)), tmax=spice.num(self.tmax()))
 
     def folder_name(self) -> str:
         return f"{self.out}_s{self.clock_slew * 1e12:.4f}ps_c{self.load * 1e15:.4f}fF"

@@ -4,8 +4,8 @@ For each input pin one ngspice run (deck template decks/pincap.sp) drives the pi
 source with two pulses, each a linear ramp 0 -> VDD and back. The ramp is the smallest input
 transition of the kit's delay template, between the library's slew thresholds (18.6 ps between
 20% and 80%, so 0-100% takes slew / 0.6). The first pulse sets the cell's state; on the second,
-the current of the pin's source is integrated over each edge, from the start of the ramp to its
-end (the charge the driver moves while it switches, the standard window):
+the current of the pin's source is integrated over each edge, from the start of the ramp for
+WINDOW seconds, long enough for the nodes the edge disturbs to settle:
 
     C_rise = Q_rise / VDD,    C_fall = Q_fall / VDD.
 
@@ -16,9 +16,12 @@ operating point of sg13g2_dfrbp_1 with RESET_B low needs gmin stepping, which vo
 run raises if an output moves by more than a tenth of VDD during the measured pulse.
 
 The charge includes whatever the pin's edge couples in from the nodes it switches inside the
-cell (the Miller part) while the ramp lasts. Charge that flows after the ramp (internal nodes
-settling, about a third more for CLK of sg13g2_dfrbp_1 at tt over 0.8 ns) is not counted; a
-longer `window` (parse) gives it.
+cell (the Miller part) until they settle. Over the ramp alone CLK of sg13g2_dfrbp_1 at tt
+drew 2.77 fF, against 3.75 fF settled: signoff's charge over swing (arcs check) gave 3.747 to
+3.749 fF and failed the ramp-only figure at its factor of 1.35, so the settled window stands.
+Over a settled window the rising and falling charges are equal (the pulse leaves the cell as it
+found it); they differ only where a node has not settled (RESET_B falling pushes floating
+nodes between series NMOS below ground, and they recover over nanoseconds).
 """
 from __future__ import annotations
 
@@ -34,6 +37,7 @@ from .cells import Cell
 TEMPLATE = "TIMING_DELAY_7x7ds1"  # the kit template whose smallest input transition sets the ramp
 SETTLE = 1.0e-9        # s from the start to the first pulse, and each level's hold time
 START_DROP = 0.3e-9    # s: a pin whose quiet level is high leaves it here for 0 (see Layout.pwl)
+WINDOW = 0.8e-9        # s integrated from the start of each ramp
 LEAK_SPAN = 0.2e-9     # s just before each edge over which the steady current is averaged
 TMAX = 1e-12           # s, maximum timestep (0.25 ps gives the same CLK value to 1e-7)
 OPTIONS = "reltol=1e-5 abstol=1e-15 chgtol=1e-20"
@@ -170,7 +174,7 @@ def parse(run: spice.Run, cell: Cell, corner: kit.Corner, pin: str,
             raise PincapError(f"ngspice run {run.deck}: no {key} written")
     t, i = b["time"], b["i(vpin)"]
     lay = Layout(ramp_time(corner))
-    window = window or lay.ramp_grid
+    window = window or WINDOW
     vdd = corner.vdd
     measured = lay.edges[2:]
     if t[-1] < lay.tstop * (1 - 1e-9):
