@@ -1,0 +1,59 @@
+"""The sign-off bench of the metastability method: `python -m settle_time.bench CELL [CONFIG]`.
+
+signoff runs it once a corner with SIGNOFF_HEADER (models, temperature, vdd), SIGNOFF_NETLIST
+(the cells), SIGNOFF_DIR (its run folder), SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP set.
+It runs the whole method for both data edges, with the convergence search at half the maximum
+timestep, and prints `name = value` lines; it exits non-zero when any simulation fails.
+"""
+from __future__ import annotations
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import balance, cells as cl, cli, config, kit, method
+
+
+def env(name: str) -> str:
+    v = os.environ.get(name)
+    if not v:
+        raise SystemExit(f"settle_time.bench: {name} is not set (run it under signoff)")
+    return v
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        raise SystemExit("usage: python -m settle_time.bench CELL [CONFIG]")
+    cell = cl.cell(argv[0])
+    cfg = config.load(argv[1] if len(argv) > 1 else None)
+    name = env("SIGNOFF_CORNER")
+    known = kit.corner(name)
+    corner = kit.Corner(name, known.models, float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")),
+                        known.shipped)
+    header, netlist, folder = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), Path(env("SIGNOFF_DIR"))
+    th = cli.thresholds(known)
+    setups = {e: balance.Setup(cell=cell, corner=corner, edge=e, clock_slew=cfg.clock_slew,
+                               data_slew=cfg.data_slew, load=cfg.load, header=header,
+                               netlist=netlist, **th) for e in ("rise", "fall")}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futs = {e: pool.submit(method.characterise_edge, s, folder / "method" / e, True)
+                for e, s in setups.items()}
+        res = {e: f.result() for e, f in futs.items()}
+    for e, r in res.items():
+        print(f"tau_{e}_ps = {r.tau * 1e12:.6g}")
+        print(f"tw_{e}_ps = {r.tw * 1e12:.6g}")
+        print(f"dt_b_{e}_ps = {r.dt_b * 1e12:.9g}")
+        print(f"tcq0_{e}_ps = {r.tcq0 * 1e12:.6g}")
+        print(f"floor_{e}_as = {r.floor * 1e18:.6g}")
+        print(f"law_from_{e}_as = {r.delta_lo * 1e18:.6g}")
+        print(f"knee_{e}_fs = {r.knee * 1e15:.6g}")
+        print(f"tau_shift_{e}_pct = {r.tau_shift_pct:.6g}")
+        print(f"heldout_tau_err_{e}_pct = {r.heldout_err_pct:.6g}")
+        print(f"runs_{e} = {r.runs}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

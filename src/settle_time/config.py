@@ -1,0 +1,75 @@
+"""The run configuration: one TOML file (examples/default.toml is the embedded default)."""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+from . import cells as cl, kit
+
+KEYS = {"cells", "corners", "clock_period_ns", "data_period_ns", "stages", "chain", "load_ff",
+        "clock_slew_ps", "data_slew_ps"}
+
+
+class ConfigError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Config:
+    path: str
+    cells: tuple[str, ...]
+    corners: tuple[str, ...]
+    clock_period: float      # s, Tc
+    data_period: float       # s, Td (average time between data transitions)
+    stages: int              # n
+    chain: tuple[str, ...]   # one cell a stage
+    load: float              # F, per stage, on Q
+    clock_slew: float        # s
+    data_slew: float         # s
+
+
+def default_path() -> Path:
+    return Path(str(resources.files("settle_time") / "default.toml"))
+
+
+def _positive(d: dict, key: str, path) -> float:
+    if key not in d:
+        raise ConfigError(f"{path}: {key} is missing")
+    v = d[key]
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
+        raise ConfigError(f"{path}: {key} must be a positive number, not {v!r}")
+    return float(v)
+
+
+def load(path: str | Path | None = None) -> Config:
+    p = Path(path) if path else default_path()
+    if not p.is_file():
+        raise ConfigError(f"configuration file missing: {p}")
+    try:
+        d = tomllib.loads(p.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise ConfigError(f"{p}: {e}") from None
+    unknown = set(d) - KEYS
+    if unknown:
+        raise ConfigError(f"{p}: unknown key(s) {', '.join(sorted(unknown))}")
+    for key in ("cells", "corners", "chain"):
+        if not isinstance(d.get(key), list) or not d[key] or not all(isinstance(x, str) for x in d[key]):
+            raise ConfigError(f"{p}: {key} must be a non-empty list of names")
+    try:
+        for name in d["cells"] + d["chain"]:
+            cl.cell(name)
+        for name in d["corners"]:
+            kit.corner(name)
+    except (cl.CellError, kit.KitError) as e:
+        raise ConfigError(f"{p}: {e.args[0]}") from None
+    stages = d.get("stages")
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
+        raise ConfigError(f"{p}: stages must be an integer of at least 1, not {stages!r}")
+    if len(d["chain"]) != stages:
+        raise ConfigError(f"{p}: chain names {len(d['chain'])} cells for {stages} stages")
+    return Config(str(p), tuple(d["cells"]), tuple(d["corners"]),
+                  _positive(d, "clock_period_ns", p) * 1e-9, _positive(d, "data_period_ns", p) * 1e-9,
+                  stages, tuple(d["chain"]), _positive(d, "load_ff", p) * 1e-15,
+                  _positive(d, "clock_slew_ps", p) * 1e-12, _positive(d, "data_slew_ps", p) * 1e-12)
