@@ -44,3 +44,14 @@ def test_unterminated_subckt(tmp_path):
 def test_ports_in_missing_file(tmp_path):
     with pytest.raises(netlist.NetlistError, match="netlist file missing"):
         netlist.ports_in(tmp_path / "none.sp", "sg13g2_dfrbp_1")
+
+
+def test_ports_in_follows_includes(tmp_path):
+    (tmp_path / "cell.sp").write_text(".subckt c Q D VDD VSS\n.ends c\n")
+    (tmp_path / "cells.spice").write_text('* the cells\n.include "cell.sp"')
+    assert netlist.ports_in(tmp_path / "cells.spice", "c") == ["Q", "D", "VDD", "VSS"]
+    with pytest.raises(netlist.NetlistError, match="has no .subckt"):
+        netlist.ports_in(tmp_path / "cells.spice", "nokit_dff")
+    (tmp_path / "bad.spice").write_text('.include "none.sp"\n')
+    with pytest.raises(netlist.NetlistError, match="netlist file missing"):
+        netlist.ports_in(tmp_path / "bad.spice", "c")

@@ -71,12 +71,12 @@ class Setup:
     # Solver options, from the tolerance study (settle_time.study; reports/tolerance_study.md).
     # A fixed time grid: with trtol loosened the truncation-error check never shortens a step,
     # so every run of a session takes the same steps (tmax, and the breakpoints of its sources)
-    # and differs from its neighbours only by the offset. Newton's tolerance stays at ngspice's
-    # default (reltol 1e-3): on a fixed grid the predictor is close and Newton ends after the
-    # same number of iterations in every run. Tighter Newton tolerances (reltol 1e-6 to 1e-9,
-    # vntol 1e-9) made that count differ between neighbouring runs, and each such change kicked
-    # the metastable state by the equivalent of about 1e-18 s of offset: clock-to-Q jumped by up
-    # to 100 ps and the outcome stopped being monotonic. Accuracy is the timestep's, checked by
+    # and differs from its neighbours only by its offset. Newton's tolerance is ngspice's
+    # default: in the study every variant kept the outcome monotonic to the bisection's 6e-22 s
+    # (tt and ff, data rising; ff, data falling), and this one was the fastest of those that held
+    # one grid. The study looked at outcomes only. With the first fine path, which also moved
+    # D's rails, tighter Newton tolerances had given clock-to-Q jumps of up to 100 ps between
+    # neighbouring offsets; that path is gone. Accuracy is the timestep's, checked by
     # halving it. tmax is 2 ps less 1 as: with breakpoints on the femtosecond grid, steps of
     # exactly 2 ps landed within float noise of a later breakpoint (31 ps = 15.5 steps after the
     # one before it, counting ngspice's four short steps after a breakpoint) and stopped the run

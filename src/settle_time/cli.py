@@ -137,7 +137,7 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     r = sub.add_parser("run", help="characterise, write Liberty, print tau and Tw")
     r.add_argument("config", nargs="?", help="TOML configuration (default: the embedded default)")
-    r.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores - 1)")
+    r.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
     r.add_argument("--out", default="liberty", help="folder of the Liberty files (default: liberty)")
     r.set_defaults(func=cmd_run)
     args = ap.parse_args(argv)

@@ -77,13 +77,24 @@ def write(cell: str, out_dir: Path = Path("build/netlists"), cdl: Path | None = 
     return path
 
 
-def ports_in(path: Path | str, cell: str) -> list[str]:
-    """Port order of CELL's .subckt in a netlist file (the project's or signoff's)."""
+def ports_in(path: Path | str, cell: str, _depth: int = 0) -> list[str]:
+    """Port order of CELL's .subckt in a netlist file (the project's or signoff's), following
+    its .include lines (signoff's cells file includes the configured netlist)."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist file missing: {path}")
+    if _depth > 8:
+        raise NetlistError(f"{path}: .include nested too deep")
     for line in path.read_text().splitlines():
         head = line.split()
         if len(head) >= 2 and head[0].lower() == ".subckt" and head[1] == cell:
             return head[2:]
+        if len(head) >= 2 and head[0].lower() == ".include":
+            inc = Path(head[1].strip("'\""))
+            inc = inc if inc.is_absolute() else path.parent / inc
+            try:
+                return ports_in(inc, cell, _depth + 1)
+            except NetlistError as e:
+                if "has no .subckt" not in str(e):
+                    raise
     raise NetlistError(f"cell {cell} has no .subckt in {path}")

@@ -182,7 +182,8 @@ def default_workers() -> int:
         if n < 1:
             raise ValueError(f"SETTLE_TIME_JOBS must be at least 1, not {env}")
         return n
-    return max(1, (os.cpu_count() or 2) - 1)
+    # one ngspice run a core that this process may use (taskset and cgroups narrow it)
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def executor(workers: int | None = None) -> Executor:

@@ -21,8 +21,8 @@ they need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and ngspice on t
 
 `make run` is `settle-time run [CONFIG] [--out DIR] [--jobs N]`; an interrupted run resumes from
 its run folders in `build/runs` (a run whose deck is unchanged and that finished is not run
-again). `SETTLE_TIME_JOBS` or `--jobs` sets how many ngspice runs go at once (default: cores
-less one); each run takes one thread.
+again). `SETTLE_TIME_JOBS` or `--jobs` sets how many ngspice runs go at once (default: the cores this
+process may use); each run takes one thread.
 
 ## Sign-off
 
@@ -58,11 +58,11 @@ The locked specification is `signoff/settle_time.limits.toml`, a copy of the sha
   from dt_b +- 1 fs (widened tenfold, at most three times, where that does not bracket), and the
   fit again; tau must move by under 2%.
 - Solver: every run of a session on one fixed time grid (steps of 2 ps less 1 as, the truncation
-  check loosened with trtol) and ngspice's default Newton tolerance, so that neighbouring runs
-  differ only by their offset. Tighter Newton tolerances changed Newton's iteration count from
-  run to run, and each change kicked the metastable state by about 1e-18 s of offset. The study
-  behind this is `python -m settle_time.study` (reports/tolerance_study.md); the timestep's own
-  error is checked by halving it.
+  check loosened with trtol) with ngspice's default Newton tolerance, so that neighbouring runs
+  differ only by their offset; the timestep's own error is checked by halving it. The study
+  behind this, `python -m settle_time.study`, is in reports/tolerance_study.md. One thread a run:
+  every deck sets `num_threads=1`; without it one clock-to-Q run took 52.8 s against 4.6 s on two
+  cores that other runs shared.
 
 ## Layout
 
