@@ -24,16 +24,16 @@ APPLIED_TOL_S = 1e-20     # the fine path must apply the requested offset to thi
 # 18.6 ps slews), where the window's 10 fs corners and the shifted corners' second-order terms
 # stay below 2% of the offset.
 # Larger offsets go by the coarse start (a 10 fs quantum: 6 significant digits of a time near
-# 2 ns), which moves the time grid with the data ramp's breakpoints and with it dt_b, by tens
-# of fs at a 2 ps step: a fit run 63 fs out on its own coarse start gave a clock-to-Q 55 ps off
-# its neighbours. A fit run 6.3 ps out on the fine path held D's low rail at 0.22 V and let the
-# old-loading edge store a 1 (seen at ss).
+# 2 ns), which moves the time grid with the data ramp's breakpoints and dt_b with it, by about
+# 2 fs at a 2 ps step (tt, data rising: the two paths gave clock-to-Q 0.4 ps apart at 3e-13 s
+# above dt_b). When the fine path still held dV on the rails too, a fit run 6.3 ps out held D's
+# low rail at 0.22 V and let the old-loading edge store a 1 (seen at ss).
 FINE_RAIL = 0.02
 WINDOW_EDGE = 10e-15      # s, the fine path's window rises and falls over this at the corners
 COARSE_RES = 20e-15       # the coarse session brackets dt_b to this
 FIRST_TAU_MIN = 5 * COARSE_RES
 TSTOP_TAUS = 32           # tstop = t2 + 0.6 ns + this many first taus (Q decides by
-                          # tcq0 + tau ln(Tw/delta), about 21 tau at 1e-21 s for Tw near 2 ps)
+                          # tcq0 + tau ln(Tw/delta), about 23 tau at 1e-21 s for Tw near 8 ps)
 
 
 class BalanceError(RuntimeError):
