@@ -21,8 +21,11 @@ falling while the state is still undecided; the configuration carries the clock'
 exponent of the MTBF is the sum, over the phases of the settling interval, of each phase's
 settling time over its own tau; a bench whose settling crosses the falling edge holds it.
 
-Simulated: see ``reports/slave_tau_probe.md`` (``probes/slave_tau.py``). Status: not built yet;
-row ``plan:review2:slave_tau``.
+Simulated (``probes/slave_tau.py``, report ``reports/slave_tau_probe.md``): sg13g2_dfrbp_1 at
+tt, data rising, with the deciding clock pulse falling 0.5 ns after it rose. Where Q resolves
+after the fall, tcq against ln(delta) has a slope of 93 ps, against 65 ps with the clock held
+high over the same offsets (1.42 times), and the slope is not one constant across the fall (up
+to 121 ps near 1e-15 s). The case holds. Status: not built yet; row ``plan:review2:slave_tau``.
 
 2. The last stage's settling time
 ---------------------------------
@@ -68,5 +71,8 @@ Rule for the calculator: near the balance point it answers only at characterised
 loads; elsewhere it runs a fresh balance search first; its accuracy row includes unseen slews
 and loads.
 
-Simulated: see ``reports/dtb_vs_slew_probe.md`` (``probes/dtb_vs_slew.py``). Status: not built
-yet; row ``plan:review2:calculator_slew``.
+Simulated (``probes/dtb_vs_slew.py``, report ``reports/dtb_vs_slew_probe.md``): sg13g2_dfrbp_1
+at tt, data rising, data slews 18.6, 35 and 50 ps. dt_b moves by about 0.38 ps per ps of slew,
+and not linearly: interpolating between 18.6 and 50 ps misses the 35 ps value by -52 fs, far
+above the femtosecond the case needs. The case holds. Status: not built yet; row
+``plan:review2:calculator_slew``.
