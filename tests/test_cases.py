@@ -56,5 +56,5 @@ def test_recorded_tau_and_tw_by_hand():
     tau_hand = (t1 - t2) / math.log(d2 / d1)
     f = fit.characterise([(p[0], p[1], p[2]) for p in c["points"]], tcq0)
     tw_hand = d1 * math.exp((t1 - tcq0) / f.tau)
-    assert f.tau == pytest.approx(tau_hand, rel=0.03), "fitted tau against two points by hand"
-    assert f.tw == pytest.approx(tw_hand, rel=0.15), "fitted Tw against one point by hand"
+    assert f.tau == pytest.approx(tau_hand, rel=0.03), "fitted tau against the two-point hand calculation"
+    assert f.tw == pytest.approx(tw_hand, rel=0.15), "fitted Tw against the one-point hand calculation"

@@ -20,13 +20,7 @@ from . import __version__, balance, cells as cl, config, fit, kit, liberty, meth
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 
 
-def header_file(corner: kit.Corner, root: Path = Path("build/headers")) -> Path:
-    root.mkdir(parents=True, exist_ok=True)
-    path = root / f"{corner.name}.sp"
-    text = kit.header_text(corner)
-    if not path.exists() or path.read_text() != text:
-        path.write_text(text)
-    return path
+header_file = kit.header_file
 
 
 def thresholds(corner: kit.Corner) -> dict:

@@ -99,6 +99,16 @@ def header_text(corner: Corner) -> str:
             f".param vdd={corner.vdd:g}\n")
 
 
+def header_file(corner: Corner, root: Path = Path("build/headers")) -> Path:
+    """The corner's header, written once to root/CORNER.sp (rewritten only if it changed)."""
+    root.mkdir(parents=True, exist_ok=True)
+    path = root / f"{corner.name}.sp"
+    text = header_text(corner)
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
 @dataclass
 class LibertyHeader:
     """What the project takes from a shipped Liberty: its header only."""

@@ -225,13 +225,7 @@ def measure_pin(cell: Cell, corner: kit.Corner, pin: str, folder: Path, header: 
     return parse(spice.run(text, where), cell, corner, pin)
 
 
-def write_header(corner: kit.Corner, folder: Path) -> Path:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{corner.name}.sp"
-    text = kit.header_text(corner)
-    if not path.exists() or path.read_text() != text:
-        path.write_text(text)
-    return path
+write_header = kit.header_file
 
 
 def measure(cell: Cell, corner: kit.Corner, folder: Path = Path("build/pincap"),
