@@ -114,3 +114,18 @@ def test_shift_is_the_same_in_both_orders_of_unequal_taus():
     assert fit.shift_pct(102.01e-12, 100e-12) == pytest.approx(2.01 / 1.0201)
     with pytest.raises(fit.FitError):
         fit.shift_pct(0.0, 1e-12)
+
+
+def test_fit_in_range_leaves_out_points_below_and_above():
+    """The half-step fit takes the full-step fit's range: a flattened point below it and a bent
+    one above it would pull tau off."""
+    d = np.logspace(-20, -14, 13)
+    t = list(fit.law(d, TAU, TW, TCQ0))
+    t[0] -= 30e-12                    # below the range: tcq stopped growing
+    t[-1] += 30e-12                   # above it: bending toward tcq0, above the law
+    pts = list(zip(d, t))
+    tau, tw = fit.fit_in_range(pts, d[1], d[-2], TCQ0)
+    assert tau == pytest.approx(TAU, rel=1e-9) and tw == pytest.approx(TW, rel=1e-9)
+    assert fit.fit_in_range(pts, d[0], d[-1], TCQ0)[0] != pytest.approx(TAU, rel=1e-3)
+    with pytest.raises(fit.FitError, match="at least"):
+        fit.fit_in_range(pts, d[5], d[7], TCQ0)

@@ -149,6 +149,15 @@ def characterise(points: list[tuple[float, float, str]], tcq0: float) -> Fit:
     return Fit(tau, tw, tcq0, k, used[0][0], tau_h, err, len(used), len(held), pts)
 
 
+def fit_in_range(points, lo: float, hi: float, tcq0: float) -> tuple[float, float]:
+    """tau and Tw from the points (delta, tcq) with lo <= delta <= hi: the range another fit
+    found, as the convergence search at half the timestep uses the full-step fit's range."""
+    used = [(d, t) for d, t in points if lo <= d <= hi]
+    if len(used) < MIN_FIT_POINTS:
+        raise FitError(f"{len(used)} points in [{lo:.3g}, {hi:.3g}] s; at least {MIN_FIT_POINTS} needed")
+    return fit_law([d for d, _ in used], [t for _, t in used], tcq0)
+
+
 def heldout_ok(err_pct: float, limit: float = HELDOUT_LIMIT_PCT) -> bool:
     """The held-out slope agrees with the fit: error under the limit."""
     if not math.isfinite(err_pct) or err_pct < 0:

@@ -99,10 +99,7 @@ def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False) ->
             raise MethodError(f"{folder}/warm: outcome not monotonic at half the timestep")
         hp, hrecs = fit_points(s, folder, bw, srch.tstop, br.floor, srch.coarse_start,
                                roles=("fit",), tmax=half, name="fit_half")
-        used = [(d, t) for d, t, _ in hp if d <= f.knee]
-        if len(used) < fit.MIN_FIT_POINTS:
-            raise MethodError(f"{folder}: {len(used)} points below the knee at half the timestep")
-        tau_h, _ = fit.fit_law([d for d, _ in used], [t for _, t in used], tcq0)
+        tau_h, _ = fit.fit_in_range([(d, t) for d, t, _ in hp], f.delta_lo, f.knee, tcq0)
         res.tau_half = tau_h
         res.tau_shift_pct = fit.shift_pct(f.tau, tau_h)
         res.dt_b_half = bw.dt_b
