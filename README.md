@@ -84,5 +84,16 @@ The locked specification is `signoff/settle_time.limits.toml`, a copy of the sha
 (sg13g2_dfrbp_1 at tt, into build/liberty), prints `signoff/pending`, runs `signoff run` whole
 and fails when it fails or when an accuracy row stands on the pending list.
 
-Stage budgets on two cores (`taskset -c 0,1`): see the table below, measured by the run named
-there.
+Stage budgets on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone), and the times
+measured by that run at commit 5b03b17 on 2026-12-20 (21:49 UTC):
+
+| stage | budget | measured |
+|---|---|---|
+| install (Debian packages only where missing; tools checked) | 2 min | 0 s |
+| tests (`make test`: venv, package, pytest with its ngspice runs) | 4 min | 57 s |
+| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances, method for both edges, Liberty) | 12 min | 454 s |
+| signoff (arcs, logic, reference, the method bench at tt, ss and ff with its half-step search, faults) | 35 min | 1409 s |
+| whole | 53 min | 32 min |
+
+signoff runs the bench's corners side by side, two edges each, so the bench's six ngspice
+processes share the two cores; its `minutes` (45) allows for that.
