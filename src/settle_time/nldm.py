@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import balance, cells as cl, kit, netlist as nl, spice
+from . import balance, cells as cl, kit, netlist as nl, spice, table
 from .cells import Cell
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -131,32 +131,6 @@ def measure(p: Point, folder: Path) -> dict:
     return out
 
 
-def tables(cell: Cell, corner: kit.Corner, index_1: list[float], index_2: list[float],
-           header: str, netlist: str, folder: Path, pool: Executor, progress=None,
-           data_slew: float = 18.6e-12, thresholds: dict | None = None) -> dict:
-    """{out: {kind: array [len(index_1)][len(index_2)] in seconds}} for every output pin."""
-    outs = [cell.q] + ([cell.qn] if cell.qn else [])
-    th = thresholds or {}
-    jobs = {}
-    for out in outs:
-        for i, s in enumerate(index_1):
-            for j, c in enumerate(index_2):
-                p = Point(cell, corner, s, c, out, header, netlist, data_slew=data_slew, **th)
-                jobs[(out, i, j)] = pool.submit(measure, p, folder)
-    res = {o: {k: np.full((len(index_1), len(index_2)), np.nan) for k in KINDS} for o in outs}
-    for (out, i, j), fut in jobs.items():
-        vals = fut.result()
-        for k in KINDS:
-            res[out][k][i, j] = vals[k]
-        if progress:
-            progress(1)
-    for o in outs:
-        for k in KINDS:
-            if np.isnan(res[o][k]).any():
-                raise NldmError(f"{cell.name} {o} {k}: a point has no value")
-    return res
-
-
 TARGET_PCT = 3.0        # a cell centre must interpolate within this share of ngspice ...
 TARGET_S = 1.5e-12      # ... or within this many seconds; below the 5% / 2 ps arc limits
 MAX_ROUNDS = 4
@@ -169,10 +143,6 @@ class Tables:
     values: dict                    # {out: {kind: array}}
     centre_error: dict              # {(out, kind): worst relative error at cell centres}
     runs: int
-
-
-def bilinear_centre(t: np.ndarray, i: int, j: int) -> float:
-    return float(t[i, j] + t[i + 1, j] + t[i, j + 1] + t[i + 1, j + 1]) / 4.0
 
 
 def _miss(interp: float, sim: float) -> float:
@@ -213,9 +183,10 @@ def refined_tables(cell: Cell, corner: kit.Corner, index_1: list[float], index_2
         for o in outs:
             for i in range(len(idx1) - 1):
                 for j in range(len(idx2) - 1):
-                    sim = cache[(o, (idx1[i] + idx1[i + 1]) / 2, (idx2[j] + idx2[j + 1]) / 2)]
+                    s1, s2 = (idx1[i] + idx1[i + 1]) / 2, (idx2[j] + idx2[j + 1]) / 2
+                    sim = cache[(o, s1, s2)]
                     for k in KINDS:
-                        m = _miss(bilinear_centre(vals[o][k], i, j), sim[k])
+                        m = _miss(table.bilinear(idx1, idx2, vals[o][k], s1, s2), sim[k])
                         worst[(o, k)] = max(worst.get((o, k), 0.0), m)
                         if m * 100 > TARGET_PCT:
                             failing.append((i, j))
