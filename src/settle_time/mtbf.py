@@ -1,0 +1,268 @@
+"""MTBF of a synchroniser chain from each stage's settling law, after the truncation paper
+(sections 2 and 3): one stage by eq. 5, n stages by the truncated product of eq. 15 and by the
+exact nested window, and the relative truncation error of eqs. 16 and 17.
+
+Windows, MTBFs and errors are carried as natural logarithms, because e^(Ts/tau) overflows a
+double past Ts/tau = 709 and the nested window underflows near 745. Tw is the setup-side
+window until the hold side is characterised, so every MTBF here is a setup-side figure.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from typing import Mapping, Sequence
+
+import mpmath
+
+LN2 = math.log(2.0)
+LN10 = math.log(10.0)
+YEAR_S = 365.25 * 86400.0       # Julian year
+
+# Below this x the window and the error are taken from their series: in doubles
+# x / (-expm1(-x)) - 1 is already 5e-4 off at Ts/tau = 28 and reads 0 at 40.
+SERIES_BELOW = 1e-3
+
+
+class MtbfError(ValueError):
+    pass
+
+
+class TruncationDomainError(MtbfError):
+    pass
+
+
+def _positive(name: str, value) -> float:
+    if isinstance(value, bool):
+        raise MtbfError(f"{name} must be a number, not {value!r}")
+    try:
+        v = float(value)
+    except (TypeError, ValueError):
+        raise MtbfError(f"{name} must be a number, not {value!r}") from None
+    if not (math.isfinite(v) and v > 0):
+        raise MtbfError(f"{name} must be positive and finite, not {value!r}")
+    return v
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One stage's law dt(T) = Tw e^(-T/tau) (eq. 2) and the settling time it is given.
+    knee is the greatest offset delta where the fitted law holds; a settling time whose window
+    would lie above it is refused, because the law would be extrapolated there."""
+    tau: float                  # s
+    tw: float                   # s
+    ts: float                   # s
+    knee: float | None = None   # s
+
+    def __post_init__(self):
+        for name in ("tau", "tw", "ts"):
+            object.__setattr__(self, name, _positive(name, getattr(self, name)))
+        if self.knee is not None:
+            object.__setattr__(self, "knee", _positive("knee", self.knee))
+
+    def ln_window(self) -> float:
+        """ln dt(Ts), the input window that settles in Ts or longer (eq. 2)."""
+        return math.log(self.tw) - self.ts / self.tau
+
+    def knee_ts(self) -> float:
+        """The least settling time where the law holds: tau ln(Tw / knee)."""
+        if self.knee is None:
+            raise MtbfError("the stage has no knee")
+        return self.tau * math.log(self.tw / self.knee)
+
+
+def _exp(ln: float) -> float:
+    return math.exp(ln) if ln < 709.0 else math.inf
+
+
+def ln_one_minus_exp(ln_x: float) -> float:
+    """ln(1 - e^-x) from ln x, without forming x where it would underflow."""
+    x = _exp(ln_x)
+    if x < SERIES_BELOW:
+        # 1 - e^-x = x (1 - x/2 + x^2/6 - x^3/24 + x^4/120)
+        return ln_x + math.log1p(x * (-1 / 2 + x * (1 / 6 + x * (-1 / 24 + x / 120))))
+    return math.log(-math.expm1(-x))
+
+
+def ln_step_error(ln_x: float) -> float:
+    """ln eps of one linear step, eps = x / (1 - e^-x) - 1 (eq. 17), x = W_(k+1) / tau_k."""
+    x = _exp(ln_x)
+    if x < SERIES_BELOW:
+        # eps = x/2 + x^2/12 - x^4/720 + x^6/30240
+        return ln_x - LN2 + math.log1p(x / 6 - x ** 3 / 360 + x ** 5 / 15120)
+    if math.isinf(x):
+        return ln_x
+    return math.log(x / -math.expm1(-x) - 1)
+
+
+def _ln_log1p(ln_e: float) -> float:
+    """ln log1p(e) from ln e."""
+    e = _exp(ln_e)
+    if e < SERIES_BELOW:
+        return ln_e + math.log1p(e * (-1 / 2 + e * (1 / 3 - e / 4)))
+    if math.isinf(e):
+        return math.log(ln_e)
+    return math.log(math.log1p(e))
+
+
+def _ln_expm1(ln_y: float) -> float:
+    """ln(e^y - 1) from ln y."""
+    y = _exp(ln_y)
+    if y < SERIES_BELOW:
+        return ln_y + math.log1p(y * (1 / 2 + y * (1 / 6 + y / 24)))
+    if y > 700.0:
+        return y + math.log1p(-math.exp(-y))
+    return math.log(math.expm1(y))
+
+
+def logsumexp(values: Sequence[float]) -> float:
+    top = max(values)
+    if top == -math.inf:
+        return -math.inf
+    return top + math.log(math.fsum(math.exp(v - top) for v in values))
+
+
+@dataclass(frozen=True)
+class Windows:
+    """One data edge through the chain; every figure is a natural logarithm, windows in s."""
+    exact: tuple[float, ...]        # W_k, the exact nested window
+    linear: tuple[float, ...]       # the truncated product's window at stage k (eq. 14)
+    step_error: tuple[float, ...]   # eps_k of the linear step at stages 1 .. n-1
+    error: float                    # the chain's relative truncation error, -inf for one stage
+    domain: str                     # why the truncated product is undefined, or ''
+
+
+def windows(stages: Sequence[Stage]) -> Windows:
+    """The nested windows, from the last stage back to the first:
+    W_n = Tw_n e^(-Ts_n/tau_n), W_k = Tw_k e^(-Ts_k/tau_k) (1 - e^(-W_(k+1)/tau_k))."""
+    if len(stages) < 1:
+        raise MtbfError("a chain needs at least one stage")
+    for i, s in enumerate(stages, 1):
+        if not isinstance(s, Stage):
+            raise MtbfError(f"stage {i} is not a Stage: {s!r}")
+        if s.knee is not None and s.ln_window() > math.log(s.knee):
+            raise MtbfError(f"stage {i}: settling time {s.ts * 1e12:.6g} ps lies below the knee "
+                            f"of its law ({s.knee_ts() * 1e12:.6g} ps, where the window is "
+                            f"{s.knee * 1e15:.6g} fs); the law would be extrapolated")
+
+    n = len(stages)
+    exact = [0.0] * n
+    linear = [0.0] * n
+    steps = [0.0] * (n - 1)
+    domain = ""
+    exact[-1] = linear[-1] = stages[-1].ln_window()
+    for k in range(n - 2, -1, -1):
+        s = stages[k]
+        ln_tau = math.log(s.tau)
+        ln_x = exact[k + 1] - ln_tau
+        ln_step = linear[k + 1] - ln_tau
+        # both sums in one order, so that rounding keeps exact <= linear
+        exact[k] = s.ln_window() + ln_one_minus_exp(ln_x)
+        linear[k] = s.ln_window() + ln_step
+        steps[k] = ln_step_error(ln_x)
+        if ln_step >= 0 and not domain:
+            domain = (f"stage {k + 1}: the linear step W{k + 2}/tau{k + 1} = "
+                      f"{_exp(ln_step):.6g} is not below 1, so the truncated "
+                      f"product (eq. 15) is outside its domain")
+
+    # total error as expm1(sum log1p eps_k), each term kept as a logarithm
+    error = _ln_expm1(logsumexp([_ln_log1p(e) for e in steps])) if steps else -math.inf
+    return Windows(tuple(exact), tuple(linear), tuple(steps), error, domain)
+
+
+@dataclass(frozen=True)
+class Mtbf:
+    """MTBF of a chain, data transitions split evenly between the edges given."""
+    ln_exact_s: float
+    ln_linear_s: float              # the truncated product's MTBF, defined where domain is ''
+    ln_error: float                 # ln(MTBF_exact / MTBF_truncated - 1)
+    domain: str
+    edges: dict                     # edge name -> Windows
+
+    @property
+    def ln_truncated_s(self) -> float:
+        if self.domain:
+            raise TruncationDomainError(self.domain)
+        return self.ln_linear_s
+
+    @property
+    def log10_exact_s(self) -> float:
+        return self.ln_exact_s / LN10
+
+    @property
+    def log10_truncated_s(self) -> float:
+        return self.ln_truncated_s / LN10
+
+    @property
+    def truncation_error(self) -> float:
+        """MTBF_exact / MTBF_truncated - 1 (eq. 16 over the chain); 0 for one stage."""
+        return _exp(self.ln_error)
+
+
+def mtbf(tc: float, td: float, chains: Mapping[str, Sequence[Stage]]) -> Mtbf:
+    """MTBF = Tc Td / W_1 for each data edge (eq. 5 and eq. 15), with 1/Td split evenly between
+    the edges given in chains (edge name -> stages)."""
+    ln_tc = math.log(_positive("Tc", tc))
+    ln_td = math.log(_positive("Td", td))
+    if not chains:
+        raise MtbfError("no data edge given")
+    sizes = {len(st) for st in chains.values()}
+    if len(sizes) != 1:
+        raise MtbfError(f"the edges' chains have different stage counts: {sorted(sizes)}")
+    edges = {}
+    for name, st in chains.items():
+        where = f"data {name}: " if len(chains) > 1 else ""
+        try:
+            edges[name] = windows(st)
+        except MtbfError as e:
+            raise MtbfError(f"{where}{e}") from None
+
+    share = math.log(len(edges))
+    w_exact = [w.exact[0] for w in edges.values()]
+    w_linear = [w.linear[0] for w in edges.values()]
+    ln_exact = ln_tc + ln_td + share - logsumexp(w_exact)
+    ln_linear = ln_tc + ln_td + share - logsumexp(w_linear)
+    # the edges' errors weighted by their exact windows: sum W_e eps_e / sum W_e
+    ln_error = logsumexp([w.exact[0] + w.error for w in edges.values()]) - logsumexp(w_exact)
+    domain = "; ".join((f"data {e}: " if len(edges) > 1 else "") + w.domain
+                       for e, w in edges.items() if w.domain)
+    return Mtbf(ln_exact, ln_linear, ln_error, domain, edges)
+
+
+def single(tc: float, td: float, stage: Stage) -> float:
+    """ln MTBF of one stage, eq. 5: MTBF = Tc Td e^(Ts/tau) / Tw."""
+    return (math.log(_positive("Tc", tc)) + math.log(_positive("Td", td))
+            + stage.ts / stage.tau - math.log(stage.tw))
+
+
+def worst(by_corner: Mapping[str, Mtbf], method: str = "exact") -> tuple[str, Mtbf]:
+    """The least MTBF over corners, with the corner that gives it."""
+    if not by_corner:
+        raise MtbfError("no corner given")
+    if method not in ("exact", "truncated"):
+        raise MtbfError(f"unknown method {method!r}: exact or truncated")
+    attr = "ln_exact_s" if method == "exact" else "ln_truncated_s"
+    return min(by_corner.items(), key=lambda item: getattr(item[1], attr))
+
+
+def taylor_error(ln_x) -> mpmath.mpf:
+    """eps of one linear step from the Taylor remainder (eq. 13 over eq. 16), summed in mpmath:
+    sum over i >= 2 of (-1)^i x^i / i!, over 1 - e^-x. The working precision is
+    20 + |log10 x| digits, so that 1 - e^-x keeps 20 digits, plus x / ln 10 above x = 1,
+    where the alternating terms grow to about e^x before they fall."""
+    ln_x = mpmath.mpf(ln_x)
+    digits = 20 + int(abs(ln_x) / LN10) + 1
+    x_guess = math.exp(min(float(ln_x), 700.0))
+    if x_guess > 1:
+        digits += int(x_guess / LN10) + 1
+    with mpmath.workdps(digits):
+        x = mpmath.exp(ln_x)
+        term = x * x / 2
+        total = term
+        i = 2
+        while True:
+            i += 1
+            term = -term * x / i
+            total += term
+            if i > x and abs(term) < abs(total) * mpmath.mpf(10) ** (-digits):
+                break
+        return +(total / (1 - mpmath.exp(-x)))
