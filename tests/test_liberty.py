@@ -25,7 +25,8 @@ CAPS = {"CLK": {"rise": 3.749e-15, "fall": 3.6123e-15},
         "D": {"rise": 1.7204e-15, "fall": 1.7311e-15},
         "RESET_B": {"rise": 3.7725e-15, "fall": 3.7639e-15}}
 META = {"tau_rise": 17.34567e-12, "tau_fall": 18.12345e-12, "tw_rise": 1.2345678e-12,
-        "tw_fall": 2.3456789e-12, "clock_slew": 18.6e-12, "data_slew": 96.6e-12, "load": 23.4e-15}
+        "tw_fall": 2.3456789e-12, "knee_rise": 63.09573e-15, "knee_fall": 39.81072e-15,
+        "clock_slew": 18.6e-12, "data_slew": 96.6e-12, "load": 23.4e-15}
 
 
 def made_up_tables():
@@ -146,6 +147,31 @@ def test_metastability_attributes(on_grid):
         assert defines[attr] == ("cell", "float")
         scale = TU if kind == "time" else CU
         assert float(cell[attr]) * scale == pytest.approx(META[key], rel=1e-6)
+
+
+def test_metastability_read_back(on_grid):
+    got = liberty.read_metastability(on_grid)
+    assert set(got) == set(META)
+    for key, value in META.items():
+        assert got[key] == pytest.approx(value, rel=1e-7), key
+
+
+def test_metastability_read_fails_without_an_attribute(tmp_path, on_grid):
+    text = Path(on_grid).read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text("\n".join(line for line in text.splitlines()
+                             if not line.strip().startswith("metastability_knee_fall")) + "\n")
+    with pytest.raises(liberty.LibertyError, match="metastability_knee_fall"):
+        liberty.read_metastability(cut)
+
+
+def test_metastability_read_fails_on_a_missing_or_garbled_file(tmp_path, on_grid):
+    with pytest.raises(liberty.LibertyError, match="missing"):
+        liberty.read_metastability(tmp_path / "none.lib")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(Path(on_grid).read_text()[:-40])
+    with pytest.raises(liberty.LibertyError, match="not readable"):
+        liberty.read_metastability(bad)
 
 
 def test_no_meta_writes_no_metastability(off_grid):

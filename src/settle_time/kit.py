@@ -140,6 +140,22 @@ def _text(value) -> str:
     return s[1:-1] if len(s) >= 2 and s[0] == s[-1] == '"' else s
 
 
+def time_unit_s(text: str) -> float | None:
+    """A Liberty time_unit ("1ns") in seconds, or None where it cannot be read."""
+    m = re.fullmatch(r"\s*([0-9.]+)\s*([a-z]+)\s*", _text(text))
+    if not m or m.group(2) not in _UNIT:
+        return None
+    return float(m.group(1)) * _UNIT[m.group(2)]
+
+
+def cap_unit_f(value) -> float:
+    """A Liberty capacitive_load_unit (1, pf) in farads."""
+    try:
+        return float(value[0]) * _CAP[str(value[1]).lower()]
+    except (TypeError, IndexError, KeyError, ValueError):
+        raise KitError(f"unreadable capacitive_load_unit {value!r}") from None
+
+
 @lru_cache(maxsize=None)
 def liberty_header(corner_name: str) -> LibertyHeader:
     """Parse the header (everything before the first cell group) of a corner's shipped Liberty."""
@@ -159,13 +175,11 @@ def liberty_header(corner_name: str) -> LibertyHeader:
                 "leakage_power_unit", "capacitive_load_unit"):
         if key not in hdr.attributes:
             raise KitError(f"shipped Liberty {path} lacks {key}")
-    tu = _text(hdr.attributes["time_unit"])
-    mt = re.fullmatch(r"\s*([0-9.]+)\s*([a-z]+)\s*", tu)
-    if not mt or mt.group(2) not in _UNIT:
-        raise KitError(f"shipped Liberty {path}: unreadable time_unit {tu!r}")
-    hdr.time_unit_s = float(mt.group(1)) * _UNIT[mt.group(2)]
-    cu = hdr.attributes["capacitive_load_unit"]
-    hdr.cap_unit_f = float(cu[0]) * _CAP[str(cu[1]).lower()]
+    tu = time_unit_s(hdr.attributes["time_unit"])
+    if tu is None:
+        raise KitError(f"shipped Liberty {path}: unreadable time_unit {hdr.attributes['time_unit']!r}")
+    hdr.time_unit_s = tu
+    hdr.cap_unit_f = cap_unit_f(hdr.attributes["capacitive_load_unit"])
     for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                 "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
                 "slew_upper_threshold_pct_rise", "slew_lower_threshold_pct_fall",

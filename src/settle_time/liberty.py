@@ -28,6 +28,8 @@ META = {
     "tau_fall": ("metastability_tau_fall", "time"),
     "tw_rise": ("metastability_tw_rise", "time"),
     "tw_fall": ("metastability_tw_fall", "time"),
+    "knee_rise": ("metastability_knee_rise", "time"),
+    "knee_fall": ("metastability_knee_fall", "time"),
     "clock_slew": ("metastability_clock_slew", "time"),
     "data_slew": ("metastability_data_slew", "time"),
     "load": ("metastability_load", "cap"),
@@ -113,8 +115,8 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
       each [len(index_1)][len(index_2)] in seconds: the rising_edge arcs from the clock pin.
     index_1: clock input transitions (s); index_2: output loads (F).
     caps: {input pin: {"rise": F, "fall": F}}.
-    meta: None, or {"tau_rise", "tau_fall", "tw_rise", "tw_fall", "clock_slew", "data_slew"} in
-      seconds and {"load"} in farads.
+    meta: None, or {"tau_rise", "tau_fall", "tw_rise", "tw_fall", "knee_rise", "knee_fall",
+      "clock_slew", "data_slew"} in seconds and {"load"} in farads.
     run: which run made the numbers; written in the leading comment.
     """
     if cell.kind != "ff":
@@ -206,7 +208,8 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
     w("       and the RESET_B clear/preset arcs to Q and Q_N. */")
     if meta is not None:
         w("    /* Metastability model: tau and the window tw per data edge at the stated clock")
-        w("       and data slews and load on Q (time in time_unit, load in capacitive_load_unit). */")
+        w("       and data slews and load on Q, and the knee, the greatest offset from the balance")
+        w("       point where the law was fitted (time in time_unit, load in capacitive_load_unit). */")
         for k, (attr, kind) in META.items():
             scale = tu if kind == "time" else cu
             w(f"    {attr} : {num(meta[k] / scale)};")
@@ -268,3 +271,37 @@ def _check_conditions(hdr: kit.LibertyHeader, corner: kit.Corner) -> None:
         if got is None or abs(float(_bare(got)) - want) > 1e-9:
             raise LibertyError(f"shipped Liberty {hdr.name}: {what} {got}, corner {corner.name} "
                                f"has {want:g}")
+
+
+def read_metastability(path) -> dict:
+    """The metastability attributes of the one cell in a Liberty file written here, as
+    {name in META: value in s or F}. A missing file, cell or attribute raises naming it."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty file missing: {path}")
+    try:
+        lib = parse_liberty(path.read_text())
+    except Exception as e:
+        raise LibertyError(f"{path}: not readable as Liberty ({e})") from None
+    found = lib.get_groups("cell")
+    if len(found) != 1:
+        raise LibertyError(f"{path}: {len(found)} cells; expected one")
+    cell = found[0]
+    attrs = {a.name: a.value for a in lib.attributes}
+    tu = kit.time_unit_s(attrs.get("time_unit", ""))
+    if tu is None:
+        raise LibertyError(f"{path}: unreadable time_unit {attrs.get('time_unit')!r}")
+    cap = attrs.get("capacitive_load_unit")
+    cells_attrs = {a.name: a.value for a in cell.attributes}
+    out = {}
+    for key, (attr, kind) in META.items():
+        if attr not in cells_attrs:
+            raise LibertyError(f"{path}: cell {cell.args[0]} has no {attr}")
+        scale = tu if kind == "time" else kit.cap_unit_f(cap)
+        value = float(cells_attrs[attr]) * scale
+        if not (math.isfinite(value) and value > 0):
+            raise LibertyError(f"{path}: {attr} = {cells_attrs[attr]!r} is not a positive number")
+        out[key] = value
+    return out
