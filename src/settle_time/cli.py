@@ -1,6 +1,8 @@
-"""settle-time: characterise the configured cells and corners, and write their Liberty.
+"""settle-time: characterise the configured cells and corners, and write their Liberty; MTBF of a
+synchroniser chain.
 
     settle-time run [CONFIG]     (default: the embedded examples/default.toml)
+    settle-time mtbf --tc 5ns --td 7.519ns --stage tau=64.8ps,tw=8.47ps,ts=4.6ns [--stage ...]
 
 An interrupted run resumes from its run folders (build/runs): a run whose deck is unchanged and
 that finished cleanly is not run again.
@@ -9,13 +11,15 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 import threading
 from pathlib import Path
 
 from tqdm import tqdm
 
-from . import __version__, balance, cells as cl, config, fit, kit, liberty, method, netlist, nldm, spice
+from . import (__version__, balance, cells as cl, config, fit, kit, liberty, method, mtbf, netlist,
+               nldm, spice, units)
 
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 
@@ -76,6 +80,7 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
     if ok:
         meta = {"tau_rise": res["rise"].tau, "tau_fall": res["fall"].tau,
                 "tw_rise": res["rise"].tw, "tw_fall": res["fall"].tw,
+                "knee_rise": res["rise"].knee, "knee_fall": res["fall"].knee,
                 "clock_slew": cfg.clock_slew, "data_slew": cfg.data_slew, "load": cfg.load}
     run = (f"settle-time run {label} (settle_time {__version__}); "
            f"runs in {folder.as_posix()}")
@@ -125,6 +130,105 @@ def cmd_run(args) -> int:
     return 0
 
 
+class InputError(ValueError):
+    pass
+
+
+EDGES = ("rise", "fall")
+ONE_EDGE = ("tau", "tw", "knee")
+PER_EDGE = tuple(f"{k}_{e}" for e in EDGES for k in ONE_EDGE)
+
+
+def parse_stage(text: str, number: int) -> dict[str, mtbf.Stage]:
+    """One --stage: key=value pairs, times as in SPICE. Either tau and tw (one law for both data
+    edges), or tau_rise, tw_rise, tau_fall and tw_fall, or lib=FILE (the Liberty's metastability
+    attributes); ts always, knee (or knee_rise, knee_fall) where known. Returns {edge: Stage},
+    edge "data" for one law."""
+    name = f"stage {number}"
+    fields = {}
+    for part in text.split(","):
+        key, eq, value = (x.strip() for x in part.partition("="))
+        if not eq or not key or not value:
+            raise InputError(f"{name}: cannot read {part!r} as key=value")
+        if key not in ONE_EDGE + PER_EDGE + ("ts", "lib"):
+            raise InputError(f"{name}: unknown key {key!r}")
+        if key in fields:
+            raise InputError(f"{name}: {key} given twice")
+        fields[key] = value
+    if "ts" not in fields:
+        raise InputError(f"{name}: ts (the settling time) is missing")
+    ts = units.parse(fields.pop("ts"), "s", f"{name} ts")
+
+    if "lib" in fields:
+        if len(fields) > 1:
+            raise InputError(f"{name}: lib= gives tau, tw and knee; give only ts with it")
+        m = liberty.read_metastability(fields["lib"])
+        return {e: mtbf.Stage(m[f"tau_{e}"], m[f"tw_{e}"], ts, m[f"knee_{e}"]) for e in EDGES}
+    q = {k: units.parse(v, "s", f"{name} {k}") for k, v in fields.items()}
+    if set(q) <= set(ONE_EDGE):
+        need = ("tau", "tw")
+    elif set(q) <= set(PER_EDGE):
+        need = ("tau_rise", "tw_rise", "tau_fall", "tw_fall")
+    else:
+        raise InputError(f"{name}: give tau and tw, or their _rise and _fall forms, not both")
+    missing = [k for k in need if k not in q]
+    if missing:
+        raise InputError(f"{name}: {', '.join(missing)} missing")
+    if "tau" in q:
+        return {"data": mtbf.Stage(q["tau"], q["tw"], ts, q.get("knee"))}
+    return {e: mtbf.Stage(q[f"tau_{e}"], q[f"tw_{e}"], ts, q.get(f"knee_{e}")) for e in EDGES}
+
+
+def chains(stages: list[dict[str, mtbf.Stage]]) -> dict[str, list[mtbf.Stage]]:
+    """Per data edge, the chain of stages; a stage with one law serves both edges."""
+    if all("data" in s for s in stages):
+        return {"data": [s["data"] for s in stages]}
+    return {e: [s.get(e) or s["data"] for s in stages] for e in EDGES}
+
+
+def sci(ln_value: float, digits: int = 7) -> str:
+    """e^ln_value in decimal, also beyond the range of a double."""
+    if ln_value == -math.inf:
+        return "0"
+    l10 = ln_value / mtbf.LN10
+    exponent = math.floor(l10)
+    mantissa = 10.0 ** (l10 - exponent)
+    if float(f"{mantissa:.{digits - 1}f}") >= 10.0:
+        mantissa /= 10.0
+        exponent += 1
+    return f"{mantissa:.{digits - 1}f}e{exponent:+d}"
+
+
+def cmd_mtbf(args) -> int:
+    tc = units.parse(args.tc, "s", "--tc")
+    td = units.parse(args.td, "s", "--td")
+    if not args.stage:
+        raise InputError("at least one --stage is needed")
+    result = mtbf.mtbf(tc, td, chains([parse_stage(t, i) for i, t in enumerate(args.stage, 1)]))
+    ln_year = math.log(mtbf.YEAR_S)
+
+    print("window = setup-side")
+    print(f"stages = {len(args.stage)}")
+    print(f"edges = {' '.join(result.edges)}")
+    methods = [("exact", result.ln_exact_s)]
+    if not result.domain:
+        methods.insert(0, ("truncated", result.ln_truncated_s))
+    for method, ln_s in methods:
+        print(f"mtbf_{method}_s = {sci(ln_s)}")
+        print(f"mtbf_{method}_log10_s = {ln_s / mtbf.LN10:.9f}")
+        print(f"mtbf_{method}_years = {sci(ln_s - ln_year)}")
+        print(f"mtbf_{method}_log10_years = {(ln_s - ln_year) / mtbf.LN10:.9f}")
+    if result.domain:
+        print(f"settle-time mtbf: no truncated MTBF: {result.domain}", file=sys.stderr)
+        return 1
+    print(f"truncation_error_rel = {sci(result.ln_error)}")
+    print(f"truncation_error_log10 = {result.ln_error / mtbf.LN10:.9f}")
+    for edge, w in result.edges.items():
+        for k, ln_e in enumerate(w.step_error, 1):
+            print(f"truncation_error_{edge}_stage{k}_rel = {sci(ln_e)}")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="settle-time", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -134,8 +238,23 @@ def main(argv=None) -> int:
     r.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
     r.add_argument("--out", default="liberty", help="folder of the Liberty files (default: liberty)")
     r.set_defaults(func=cmd_run)
+    m = sub.add_parser("mtbf", help="MTBF of a synchroniser chain, truncated and exact",
+                       description="MTBF of a chain of stages, each given by its law and settling "
+                       "time; times as in SPICE (5ns, 39.83ps, 1.759n). The data transitions "
+                       "(one each Td on average) split evenly between the edges given.")
+    m.add_argument("--tc", required=True, help="clock period Tc")
+    m.add_argument("--td", required=True, help="average time between data transitions Td")
+    m.add_argument("--stage", action="append", metavar="KEY=VALUE,...",
+                   help="one stage, first to last: tau=..,tw=..,ts=..[,knee=..], or "
+                   "tau_rise, tw_rise, tau_fall, tw_fall and ts, or lib=FILE.lib,ts=..")
+    m.set_defaults(func=cmd_mtbf)
     args = ap.parse_args(argv)
-    return args.func(args)
+    try:
+        return args.func(args)
+    except (InputError, mtbf.MtbfError, units.UnitError, liberty.LibertyError, kit.KitError,
+            config.ConfigError) as e:
+        print(f"settle-time {args.cmd}: {e}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":
