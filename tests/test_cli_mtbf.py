@@ -1,5 +1,5 @@
-"""settle-time mtbf: figures at one point by hand, Liberty input, and every bad input failing
-with one line that names it."""
+"""settle-time mtbf: figures at one point against a hand calculation, Liberty input, and every
+bad input failing with one line that names it."""
 import math
 import re
 from pathlib import Path
@@ -18,8 +18,8 @@ def run(capsys, *args):
     return code, figures, err
 
 
-def test_two_stage_chain_by_hand(capsys):
-    """The chain of test_mtbf.test_two_stage_chain_by_hand: 6.441321 s truncated, 6.443524 s
+def test_two_stage_chain_hand_calculation(capsys):
+    """The chain of test_mtbf.test_two_stage_chain_hand_calculation: 6.441321 s truncated, 6.443524 s
     exact, error 3.419947e-4; one Julian year is 31557600 s."""
     code, f, _ = run(capsys, "--tc", "1ns", "--td", "2n", "--stage", "tau=20ps,tw=10ps,ts=200ps",
                      "--stage", "tau=30ps,tw=15ps,ts=210ps")
@@ -35,8 +35,8 @@ def test_two_stage_chain_by_hand(capsys):
     assert f["window"] == "setup-side"
 
 
-def test_edges_by_hand(capsys):
-    """test_mtbf.test_edges_share_the_data_rate_by_hand through the command: 1.876778e-3 s."""
+def test_edges_hand_calculation(capsys):
+    """test_mtbf.test_edges_share_the_data_rate_hand_calculation through the command: 1.876778e-3 s."""
     code, f, _ = run(capsys, "--tc", "1ns", "--td", "2ns", "--stage",
                      "tau_rise=20ps,tw_rise=10ps,tau_fall=25ps,tw_fall=5ps,ts=200ps")
     assert code == 0 and f["edges"] == "rise fall"
@@ -68,9 +68,9 @@ def test_liberty_stage_equals_its_figures(capsys):
                           "--stage", f"lib={LIB},ts=4.6ns", "--stage", f"lib={LIB},ts=4.6ns")
     assert code == 0
     plain = ",".join(f"{k}={v!r}n" for k, v in g.items()) + ",ts=4.6ns"
-    code, by_hand, _ = run(capsys, "--tc", "5ns", "--td", "7.519ns", "--stage", plain,
+    code, by_figures, _ = run(capsys, "--tc", "5ns", "--td", "7.519ns", "--stage", plain,
                            "--stage", plain)
-    assert code == 0 and by_lib == by_hand
+    assert code == 0 and by_lib == by_figures
 
 
 def test_liberty_stage_under_its_knee_fails(capsys):

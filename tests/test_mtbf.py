@@ -12,7 +12,7 @@ from settle_time.mtbf import Stage
 PS = 1e-12
 
 
-def test_two_stage_chain_by_hand():
+def test_two_stage_chain_hand_calculation():
     """Stage 1: tau 20 ps, Tw 10 ps, Ts 200 ps. Stage 2: tau 30 ps, Tw 15 ps, Ts 210 ps.
     Tc 1 ns, Td 2 ns.
 
@@ -32,7 +32,7 @@ def test_two_stage_chain_by_hand():
     assert math.exp(m.edges["data"].step_error[0]) == pytest.approx(3.419947e-4, rel=1e-6)
 
 
-def test_single_stage_by_hand():
+def test_single_stage_hand_calculation():
     """tau 25 ps, Tw 20 ps, Ts 500 ps, Tc 1 ns, Td 4 ns: MTBF = 4e-18 e^20 / 20 ps = 97.03304 s."""
     s = Stage(25 * PS, 20 * PS, 500 * PS)
     assert math.exp(mtbf.single(1e-9, 4e-9, s)) == pytest.approx(97.03304, rel=1e-6)
@@ -40,14 +40,16 @@ def test_single_stage_by_hand():
     assert math.exp(m.ln_exact_s) == pytest.approx(97.03304, rel=1e-6)
 
 
-def test_edges_share_the_data_rate_by_hand():
+def test_edges_share_the_data_rate_hand_calculation():
     """One stage, Ts 200 ps, Tc 1 ns, Td 2 ns. Rising: tau 20 ps, Tw 10 ps, W = 4.539993e-16 s.
     Falling: tau 25 ps, Tw 5 ps, W = 1.677313e-15 s. Half the transitions each:
     MTBF = 2e-18 / ((W_rise + W_fall) / 2) = 1.876778e-3 s (1.116811e-3 s with the two Tw
     swapped)."""
-    m = mtbf.mtbf(1e-9, 2e-9, {"rise": [Stage(20 * PS, 10 * PS, 200 * PS)],
-                               "fall": [Stage(25 * PS, 5 * PS, 200 * PS)]})
-    assert math.exp(m.ln_exact_s) == pytest.approx(1.876778e-3, rel=1e-6)
+    rise = [Stage(20 * PS, 10 * PS, 200 * PS)]
+    fall = [Stage(25 * PS, 5 * PS, 200 * PS)]
+    for chains in ({"rise": rise, "fall": fall}, {"fall": fall, "rise": rise}):
+        m = mtbf.mtbf(1e-9, 2e-9, chains)
+        assert math.exp(m.ln_exact_s) == pytest.approx(1.876778e-3, rel=1e-6)
 
 
 # -- reference in mpmath, independent of the module's logarithms

@@ -8,7 +8,7 @@ Tests are named by file and test; runs by the command that makes them.
 |---|---|---|
 | DR1 | unseen points were not unseen | The fit's runs are fresh, on a lattice of five offsets a decade (`settle_time.fit.grid`): three fitted, two held out at the midpoints in ln(delta), never fitted and never setting the knee (`tests/test_fit.py::test_grid_has_three_fitted_and_two_held_a_decade`, `test_characterise_on_the_bending_law`). tau from the held-out points' own slope is held to 5% by the [[spec]] rows `heldout_tau_rise` and `heldout_tau_fall` at every corner (the `method` bench). The calculator's held-out error (5% or 2 ps) waits for the calculator: `plan:calculator`. |
 | DR2 | latches mixed the opening and the closing edge | Latches are not characterised yet: `plan:cell:sg13g2_dlhq_1`, `plan:cell:sg13g2_dllrq_1` (their closing-edge frame and one-point tests come with them). |
-| DR3 | MTBF truncation error cancels, the nested window underflows | `settle_time.mtbf` keeps windows, MTBFs and errors as logarithms, takes ln(1 - e^-x) and each step's error from their series below x = 1e-3 without forming x, and sums the chain's error as expm1(sum log1p eps_k). `tests/test_mtbf.py::test_limits_of_a_double` holds the windows and the error against mpmath at Ts/tau = 28, 40, 800 and 4000, two stages with equal tau and unequal tau in both orders, and `test_error_equals_taylor_remainder` holds the error to the Taylor remainder of eq. 13 (mpmath, dps = 20 + |log10 x|) within 1e-9 relative over the property range. The faults `last_stage_tau` and `taylor_sign` fail `test_two_stage_chain_by_hand`. |
+| DR3 | MTBF truncation error cancels, the nested window underflows | `settle_time.mtbf` keeps windows, MTBFs and errors as logarithms, takes ln(1 - e^-x) and each step's error from their series below x = 1e-3 without forming x, and sums the chain's error as expm1(sum log1p eps_k). `tests/test_mtbf.py::test_limits_of_a_double` holds the windows and the error against mpmath at Ts/tau = 28, 40, 800 and 4000, two stages with equal tau and unequal tau in both orders, and `test_error_equals_taylor_remainder` holds the error to the Taylor remainder of eq. 13 (mpmath, dps = 20 + |log10 x|) within 1e-9 relative over the property range. The faults `last_stage_tau` and `taylor_sign` fail `test_two_stage_chain_hand_calculation`. |
 | DR4 | the balance search raised on the crossing that a keep-old run cannot have | A run's outcome is v(Q) at tstop within 10% of a rail; a keep run is asked no clock-to-Q, so no crossing is missing by design; anything else raises as undecided (`tests/test_balance.py::test_undecided_run_raises`, `test_session_outcomes_and_applied_offset`). The runner reads the whole log and fails a run on any error, checkvalid warning, aborted transient or failed step (`tests/test_spice.py::test_error_lines_void_a_run`). tstop comes from a first tau of the coarse session (`balance.first_tau`, 32 of them past the deciding edge). Tolerances come from a measured study, `python -m settle_time.study` (reports/tolerance_study.md), not from a run that happened to pass. |
 | DR5 | law characterised at one slew, used at every slew | tau, Tw and dt_b are characterised at the configured clock and data slews and load, which the Liberty carries as `metastability_clock_slew`, `metastability_data_slew` and `metastability_load` (`tests/test_liberty.py`). The chain's data slews and the calculator's refusal outside the characterised range wait: `plan:chain_slews`, `plan:calculator`. |
 | DR6 | OpenSTA's settling time rounded to 10 ps | STA is not built: `plan:sta`. |
