@@ -47,3 +47,24 @@ def test_cell_area_from_lef():
     assert kit.cell_area("sg13g2_dfrbp_1") == pytest.approx(13.92 * 3.78, rel=1e-12)
     with pytest.raises(kit.KitError, match="not in the kit's LEF"):
         kit.cell_area("nokit_dff")
+
+
+@pytest.mark.parametrize("text, seconds", [('"1ns"', 1e-9), ("1ps", 1e-12), ("10ps", 1e-11)])
+def test_time_unit(text, seconds):
+    assert kit.time_unit_s(text) == pytest.approx(seconds, rel=1e-15)
+
+
+@pytest.mark.parametrize("text", ["1", "ns", "1xs", "1 ns", ""])
+def test_garbled_time_unit_is_not_read(text):
+    assert kit.time_unit_s(text) is None
+
+
+@pytest.mark.parametrize("value, farads", [((1, "pf"), 1e-12), (("1", "ff"), 1e-15), ((2, "PF"), 2e-12)])
+def test_cap_unit(value, farads):
+    assert kit.cap_unit_f(value) == pytest.approx(farads, rel=1e-15)
+
+
+@pytest.mark.parametrize("value", [(1, "f"), (1, "p"), (1, "xf"), ("one", "pf"), (1,), None])
+def test_garbled_cap_unit_fails(value):
+    with pytest.raises(kit.KitError, match="capacitive_load_unit"):
+        kit.cap_unit_f(value)

@@ -11,6 +11,8 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from . import units
+
 KIT = "ihp-sg13g2"
 
 
@@ -131,10 +133,6 @@ class LibertyHeader:
             raise KitError(f"shipped Liberty {self.name} has no template {template} index_{i}") from None
 
 
-_UNIT = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
-_CAP = {"f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15}
-
-
 def _text(value) -> str:
     s = str(value)
     return s[1:-1] if len(s) >= 2 and s[0] == s[-1] == '"' else s
@@ -142,17 +140,23 @@ def _text(value) -> str:
 
 def time_unit_s(text: str) -> float | None:
     """A Liberty time_unit ("1ns") in seconds, or None where it cannot be read."""
-    m = re.fullmatch(r"\s*([0-9.]+)\s*([a-z]+)\s*", _text(text))
-    if not m or m.group(2) not in _UNIT:
+    text = _text(text).strip()
+    if not text.lower().endswith("s"):
         return None
-    return float(m.group(1)) * _UNIT[m.group(2)]
+    try:
+        return units.parse(text, "s")
+    except units.UnitError:
+        return None
 
 
 def cap_unit_f(value) -> float:
     """A Liberty capacitive_load_unit (1, pf) in farads."""
     try:
-        return float(value[0]) * _CAP[str(value[1]).lower()]
-    except (TypeError, IndexError, KeyError, ValueError):
+        # a scale letter and f (ff, pf): a bare f would read as femto in SPICE's style
+        if len(str(value[1])) != 2 or not str(value[1]).lower().endswith("f"):
+            raise ValueError(value[1])
+        return units.parse(f"{float(value[0])!r}{value[1]}", "f")
+    except (TypeError, IndexError, ValueError):
         raise KitError(f"unreadable capacitive_load_unit {value!r}") from None
 
 
