@@ -80,6 +80,50 @@ def test_liberty_stage_under_its_knee_fails(capsys):
     assert code == 2 and "data rise: stage 1: settling time" in err and "knee" in err
 
 
+TWO_PHASE = {f"{key}_{edge}": value for edge in ("rise", "fall") for key, value in (
+    ("tau", 65e-12), ("tw", 8.5e-12), ("knee", 60e-15), ("tau_slave", 93e-12),
+    ("tw_slave", 8.5e-12), ("tcq0", 100e-12))}
+
+
+def two_phase_lib(monkeypatch, **changes):
+    """read_metastability answering with a slave segment on both edges."""
+    figures = dict(TWO_PHASE, **changes)
+    monkeypatch.setattr(cli.liberty, "read_metastability", lambda path: dict(figures))
+
+
+def test_two_phase_liberty_stage_hand_calculation(capsys, monkeypatch):
+    """test_law.test_two_phase_stage_hand_calculation through the command: 38705.18 s, with
+    T_f = T_n = 900 ps on both edges."""
+    two_phase_lib(monkeypatch)
+    code, f, _ = run(capsys, "--tc", "2ns", "--td", "10ns", "--high", "1ns",
+                     "--stage", "lib=two_phase.lib,ts=1.8ns")
+    assert code == 0
+    assert f["stage_1_t_f_rise_ps"] == f["stage_1_t_f_fall_ps"] == "900.000000"
+    assert float(f["mtbf_exact_log10_s"]) == pytest.approx(10.5637287530860 / math.log(10),
+                                                           abs=1e-9)
+
+
+def test_one_segment_stage_takes_any_high_time(capsys):
+    _, plain, _ = run(capsys, "--tc", "1ns", "--td", "2ns", "--stage", "tau=20ps,tw=10ps,ts=200ps")
+    _, with_high, _ = run(capsys, "--tc", "1ns", "--td", "2ns", "--high", "0.3ns",
+                          "--stage", "tau=20ps,tw=10ps,ts=200ps")
+    assert plain == with_high and not any("t_f" in k for k in plain)
+
+
+@pytest.mark.parametrize("args, changes, says", [
+    ([], {}, "stage 1: two_phase.lib: the rise law has a slave segment, so --high"),
+    (["--high", "1ns"], {"tau_slave_fall": 60e-12}, "fall: tau_s 60 ps is below tau_m 65 ps"),
+    (["--high", "0ns"], {}, "--high must be positive"),
+    (["--high", "1nq"], {}, "--high: cannot read '1nq'"),
+])
+def test_two_phase_bad_input_fails_naming_it(capsys, monkeypatch, args, changes, says):
+    two_phase_lib(monkeypatch, **changes)
+    code, _, err = run(capsys, "--tc", "2ns", "--td", "10ns", *args,
+                       "--stage", "lib=two_phase.lib,ts=1.8ns")
+    assert code == 2
+    assert says in err and len(err.strip().splitlines()) == 1 and "Traceback" not in err
+
+
 def test_outside_the_truncated_domain_prints_exact_and_fails(capsys):
     code, f, err = run(capsys, "--tc", "5ns", "--td", "7.5ns", "--stage", "tau=40ps,tw=1ns,ts=4ns",
                        "--stage", "tau=5ps,tw=1ns,ts=2.5ps")

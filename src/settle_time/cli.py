@@ -18,8 +18,8 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from . import (__version__, balance, cells as cl, config, fit, kit, liberty, method, mtbf, netlist,
-               nldm, spice, units)
+from . import (__version__, balance, cells as cl, config, fit, kit, law, liberty, method, mtbf,
+               netlist, nldm, spice, units)
 
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 
@@ -139,11 +139,12 @@ ONE_EDGE = ("tau", "tw", "knee")
 PER_EDGE = tuple(f"{k}_{e}" for e in EDGES for k in ONE_EDGE)
 
 
-def parse_stage(text: str, number: int) -> dict[str, mtbf.Stage]:
+def parse_stage(text: str, number: int, high: float | None = None) -> dict[str, mtbf.Stage]:
     """One --stage: key=value pairs, times as in SPICE. Either tau and tw (one law for both data
     edges), or tau_rise, tw_rise, tau_fall and tw_fall, or lib=FILE (the Liberty's metastability
     attributes); ts always, knee (or knee_rise, knee_fall) where known. Returns {edge: Stage},
-    edge "data" for one law."""
+    edge "data" for one law. A Liberty law with a slave segment is built for the clock high
+    time high, which it then needs."""
     name = f"stage {number}"
     fields = {}
     for part in text.split(","):
@@ -163,7 +164,8 @@ def parse_stage(text: str, number: int) -> dict[str, mtbf.Stage]:
         if len(fields) > 1:
             raise InputError(f"{name}: lib= gives tau, tw and knee; give only ts with it")
         m = liberty.read_metastability(fields["lib"])
-        return {e: mtbf.Stage(m[f"tau_{e}"], m[f"tw_{e}"], ts, m[f"knee_{e}"]) for e in EDGES}
+        return {e: mtbf.Stage(liberty_law(m, e, high, f"{name}: {fields['lib']}"), ts)
+                for e in EDGES}
     q = {k: units.parse(v, "s", f"{name} {k}") for k, v in fields.items()}
     if set(q) <= set(ONE_EDGE):
         need = ("tau", "tw")
@@ -175,8 +177,30 @@ def parse_stage(text: str, number: int) -> dict[str, mtbf.Stage]:
     if missing:
         raise InputError(f"{name}: {', '.join(missing)} missing")
     if "tau" in q:
-        return {"data": mtbf.Stage(q["tau"], q["tw"], ts, q.get("knee"))}
-    return {e: mtbf.Stage(q[f"tau_{e}"], q[f"tw_{e}"], ts, q.get(f"knee_{e}")) for e in EDGES}
+        return {"data": mtbf.Stage.single(q["tau"], q["tw"], ts, q.get("knee"))}
+    return {e: mtbf.Stage.single(q[f"tau_{e}"], q[f"tw_{e}"], ts, q.get(f"knee_{e}"))
+            for e in EDGES}
+
+
+SLAVE = ("tau_slave", "tw_slave", "tcq0")
+
+
+def liberty_law(m: dict, edge: str, high: float | None, where: str) -> law.StageLaw:
+    """One edge's law from read_metastability: two phases where the file has a slave segment."""
+    given = [k for k in SLAVE if f"{k}_{edge}" in m]
+    if not given or given == ["tcq0"]:
+        return law.StageLaw(m[f"tau_{edge}"], m[f"tw_{edge}"], knee=m[f"knee_{edge}"])
+    missing = [f"{k}_{edge}" for k in SLAVE if k not in given]
+    if missing:
+        raise InputError(f"{where}: the slave segment lacks {', '.join(missing)}")
+    if high is None:
+        raise InputError(f"{where}: the {edge} law has a slave segment, so --high (the clock "
+                         f"high time) is needed")
+    try:
+        return law.StageLaw(m[f"tau_{edge}"], m[f"tw_{edge}"], m[f"tcq0_{edge}"],
+                            m[f"tau_slave_{edge}"], m[f"tw_slave_{edge}"], high, m[f"knee_{edge}"])
+    except law.LawError as e:
+        raise type(e)(f"{where}: {edge}: {e}") from None
 
 
 def chains(stages: list[dict[str, mtbf.Stage]]) -> dict[str, list[mtbf.Stage]]:
@@ -202,14 +226,24 @@ def sci(ln_value: float, digits: int = 7) -> str:
 def cmd_mtbf(args) -> int:
     tc = units.parse(args.tc, "s", "--tc")
     td = units.parse(args.td, "s", "--td")
+    high = None
+    if args.high is not None:
+        high = units.parse(args.high, "s", "--high")
+        if not high > 0:
+            raise InputError(f"--high must be positive, not {args.high!r}")
     if not args.stage:
         raise InputError("at least one --stage is needed")
-    result = mtbf.mtbf(tc, td, chains([parse_stage(t, i) for i, t in enumerate(args.stage, 1)]))
+    stages = [parse_stage(t, i, high) for i, t in enumerate(args.stage, 1)]
+    result = mtbf.mtbf(tc, td, chains(stages))
     ln_year = math.log(mtbf.YEAR_S)
 
     print("window = setup-side")
     print(f"stages = {len(args.stage)}")
     print(f"edges = {' '.join(result.edges)}")
+    for k, stage in enumerate(stages, 1):
+        for edge, s in stage.items():
+            if s.law.high is not None:
+                print(f"stage_{k}_t_f_{edge}_ps = {s.law.t_f * 1e12:.6f}")
     methods = [("exact", result.ln_exact_s)]
     if not result.domain:
         methods.insert(0, ("truncated", result.ln_truncated_s))
@@ -244,6 +278,8 @@ def main(argv=None) -> int:
                        "(one each Td on average) split evenly between the edges given.")
     m.add_argument("--tc", required=True, help="clock period Tc")
     m.add_argument("--td", required=True, help="average time between data transitions Td")
+    m.add_argument("--high", metavar="TIME", help="clock high time, needed by a Liberty law "
+                   "with a slave segment")
     m.add_argument("--stage", action="append", metavar="KEY=VALUE,...",
                    help="one stage, first to last: tau=..,tw=..,ts=..[,knee=..], or "
                    "tau_rise, tw_rise, tau_fall, tw_fall and ts, or lib=FILE.lib,ts=..")
@@ -251,8 +287,8 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     try:
         return args.func(args)
-    except (InputError, mtbf.MtbfError, units.UnitError, liberty.LibertyError, kit.KitError,
-            config.ConfigError) as e:
+    except (InputError, mtbf.MtbfError, law.LawError, units.UnitError, liberty.LibertyError,
+            kit.KitError, config.ConfigError) as e:
         print(f"settle-time {args.cmd}: {e}", file=sys.stderr)
         return 2
 

@@ -14,6 +14,8 @@ from typing import Mapping, Sequence
 
 import mpmath
 
+from . import law
+
 LN2 = math.log(2.0)
 LN10 = math.log(10.0)
 YEAR_S = 365.25 * 86400.0       # Julian year
@@ -45,29 +47,40 @@ def _positive(name: str, value) -> float:
 
 @dataclass(frozen=True)
 class Stage:
-    """One stage's law dt(T) = Tw e^(-T/tau) (eq. 2) and the settling time it is given.
-    knee is the greatest offset delta where the fitted law holds; a settling time whose window
-    would lie above it is refused, because the law would be extrapolated there."""
-    tau: float                  # s
-    tw: float                   # s
+    """One stage's law dt(T) and the settling time Ts it is given. The law's knee is the
+    greatest offset where the fit holds; a settling time whose window would lie above it is
+    refused, because the law would be extrapolated there."""
+    law: law.StageLaw
     ts: float                   # s
-    knee: float | None = None   # s
 
     def __post_init__(self):
-        for name in ("tau", "tw", "ts"):
-            object.__setattr__(self, name, _positive(name, getattr(self, name)))
-        if self.knee is not None:
-            object.__setattr__(self, "knee", _positive("knee", self.knee))
+        if not isinstance(self.law, law.StageLaw):
+            raise MtbfError(f"the stage's law must be a StageLaw, not {self.law!r}")
+        object.__setattr__(self, "ts", _positive("ts", self.ts))
 
-    def ln_window(self) -> float:
-        """ln dt(Ts), the input window that settles in Ts or longer (eq. 2)."""
-        return math.log(self.tw) - self.ts / self.tau
+    @classmethod
+    def single(cls, tau: float, tw: float, ts: float, knee: float | None = None) -> Stage:
+        """A stage with the one-segment law dt(T) = Tw e^(-T/tau) (eq. 2)."""
+        tau = _positive("tau", tau)
+        tw = _positive("tw", tw)
+        ts = _positive("ts", ts)
+        if knee is not None:
+            knee = _positive("knee", knee)
+        return cls(law.StageLaw(tau, tw, knee=knee), ts)
+
+    @property
+    def knee(self) -> float | None:
+        return self.law.knee
+
+    def ln_dt(self) -> float:
+        """ln dt(Ts), the input window that settles in Ts or longer."""
+        return self.law.ln_dt(self.ts)
 
     def knee_ts(self) -> float:
-        """The least settling time where the law holds: tau ln(Tw / knee)."""
+        """The least settling time where the law holds, dt(T) = knee."""
         if self.knee is None:
             raise MtbfError("the stage has no knee")
-        return self.tau * math.log(self.tw / self.knee)
+        return self.law.settling(self.knee)
 
 
 def _exp(ln: float) -> float:
@@ -132,14 +145,16 @@ class Windows:
 
 
 def windows(stages: Sequence[Stage]) -> Windows:
-    """The nested windows, from the last stage back to the first:
-    W_n = Tw_n e^(-Ts_n/tau_n), W_k = Tw_k e^(-Ts_k/tau_k) (1 - e^(-W_(k+1)/tau_k))."""
+    """The nested windows, from the last stage back to the first: W_n = dt_n(Ts_n),
+    W_k = dt_k(Ts_k) - dt_k(Ts_k + W_(k+1)), which for one segment is
+    Tw_k e^(-Ts_k/tau_k) (1 - e^(-W_(k+1)/tau_k)). The truncated product and the domain
+    rule take the local tau at Ts_k."""
     if len(stages) < 1:
         raise MtbfError("a chain needs at least one stage")
     for i, s in enumerate(stages, 1):
         if not isinstance(s, Stage):
             raise MtbfError(f"stage {i} is not a Stage: {s!r}")
-        if s.knee is not None and s.ln_window() > math.log(s.knee):
+        if s.knee is not None and s.ln_dt() > math.log(s.knee):
             raise MtbfError(f"stage {i}: settling time {s.ts * 1e12:.6g} ps lies below the knee "
                             f"of its law ({s.knee_ts() * 1e12:.6g} ps, where the window is "
                             f"{s.knee * 1e15:.6g} fs); the law would be extrapolated")
@@ -149,16 +164,13 @@ def windows(stages: Sequence[Stage]) -> Windows:
     linear = [0.0] * n
     steps = [0.0] * (n - 1)
     domain = ""
-    exact[-1] = linear[-1] = stages[-1].ln_window()
+    exact[-1] = linear[-1] = stages[-1].ln_dt()
     for k in range(n - 2, -1, -1):
         s = stages[k]
-        ln_tau = math.log(s.tau)
-        ln_x = exact[k + 1] - ln_tau
-        ln_step = linear[k + 1] - ln_tau
-        # both sums in one order, so that rounding keeps exact <= linear
-        exact[k] = s.ln_window() + ln_one_minus_exp(ln_x)
-        linear[k] = s.ln_window() + ln_step
-        steps[k] = ln_step_error(ln_x)
+        exact[k] = s.law.ln_window(s.ts, exact[k + 1])
+        linear[k] = s.law.ln_linear(s.ts, linear[k + 1])
+        steps[k] = s.law.ln_step_error(s.ts, exact[k + 1])
+        ln_step = linear[k + 1] - math.log(s.law.local_tau(s.ts))
         if ln_step >= 0 and not domain:
             domain = (f"stage {k + 1}: the linear step W{k + 2}/tau{k + 1} = "
                       f"{_exp(ln_step):.6g} is not below 1, so the truncated "
@@ -229,9 +241,8 @@ def mtbf(tc: float, td: float, chains: Mapping[str, Sequence[Stage]]) -> Mtbf:
 
 
 def single(tc: float, td: float, stage: Stage) -> float:
-    """ln MTBF of one stage, eq. 5: MTBF = Tc Td e^(Ts/tau) / Tw."""
-    return (math.log(_positive("Tc", tc)) + math.log(_positive("Td", td))
-            + stage.ts / stage.tau - math.log(stage.tw))
+    """ln MTBF of one stage, MTBF = Tc Td / dt(Ts), eq. 5 for one segment."""
+    return math.log(_positive("Tc", tc)) + math.log(_positive("Td", td)) - stage.ln_dt()
 
 
 def worst(by_corner: Mapping[str, Mtbf], method: str = "exact") -> tuple[str, Mtbf]:
