@@ -68,9 +68,9 @@ def test_setup_refuses_nonsense():
                       data_slew=1e-11, load=0.0, header="h", netlist="n")
 
 
-def fake_session(tmp_path, s, vqs, fines, shift=0.0):
+def fake_session(tmp_path, s, vqs, fines, shift=0.0, node=None):
     """A session log and runs.txt as the balance deck writes them: ramps placed as the deck
-    places them, Q ending at the given levels."""
+    places them, Q ending at the given levels, and node(t) as v(xdut.net5) where given."""
     t = np.linspace(s.t1, s.t2 + 2e-9, 4001)
     lines, log = [], []
     c = s.coarse_for(0.0)
@@ -80,8 +80,9 @@ def fake_session(tmp_path, s, vqs, fines, shift=0.0):
         ramp = np.clip((t - td) / s.rd, 0, 1)
         d = (ramp if s.edge == "rise" else 1 - ramp) * s.vdd
         q = np.where(t < s.t2 + 2e-10, s.old_level, vq)
-        lines.append(" time v(clk) v(d) v(q)")
-        lines += [" ".join(repr(float(v)) for v in row) for row in zip(t, clk, d, q)]
+        cols = [t, clk, d, q] + ([node(t)] if node else [])
+        lines.append(" time v(clk) v(d) v(q)" + (" v(xdut.net5)" if node else ""))
+        lines += [" ".join(repr(float(v)) for v in row) for row in zip(*cols)]
         log += [f"k = {k}", f"c = {c!r}", f"x = {x!r}", f"vq = {vq!r}"]
     (tmp_path / "runs.txt").write_text("\n".join(lines) + "\n")
     return spice.Run(tmp_path, tmp_path / "deck.sp", "\n".join(log) + "\n")
@@ -115,4 +116,46 @@ def test_unequal_counts_raise(tmp_path):
     run = fake_session(tmp_path, s, [1.2, 5e-8], [1e-12, -1e-12])
     run = spice.Run(run.folder, run.deck, run.log + "k = 2\n")
     with pytest.raises(balance.BalanceError, match="unequal count"):
+        balance.parse_session(run, s, 2, 0)
+
+
+def storage(s, t_res, top):
+    """The storage node: at mid-rail until 1 ns after the clock, then a 100 ps ramp that passes
+    the resolution level at t_res after CLK 50%, on its way to top (a share of VDD)."""
+    t_clk = s.t2 + s.in_th * s.rc
+    start = t_clk + t_res - 100e-12 * balance.RESOLVED / (top - 0.5)
+    up = lambda t: (0.5 + (top - 0.5) * np.clip((t - start) / 100e-12, 0, 1)) * s.vdd
+    if s.edge == "fall":
+        return lambda t: s.vdd - up(t)
+    return up
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_resolution_at_the_storage_node(tmp_path, edge):
+    import dataclasses
+    s = dataclasses.replace(setup(edge), nodes=("net5",))
+    new = 1.2 if edge == "rise" else 5e-8
+    run = fake_session(tmp_path, s, [new, 1.2 - new], [1e-12, -1e-12], node=storage(s, 1.3e-9, 1.0))
+    recs = balance.parse_session(run, s, 2, 0)
+    assert recs[0].tres == pytest.approx(1.3e-9, abs=1e-13)
+    assert recs[1].tres is None
+
+
+def test_storage_node_just_short_of_the_level_raises(tmp_path):
+    import dataclasses
+    s = dataclasses.replace(setup(), nodes=("net5",))
+    short = 0.5 + balance.RESOLVED - 1e-4
+    run = fake_session(tmp_path, s, [1.2, 5e-8], [1e-12, -1e-12], node=storage(s, 1.3e-9, short))
+    with pytest.raises(spice.SpiceError, match="net5 never crosses"):
+        balance.parse_session(run, s, 2, 0)
+    just = 0.5 + balance.RESOLVED + 1e-4
+    run = fake_session(tmp_path, s, [1.2, 5e-8], [1e-12, -1e-12], node=storage(s, 1.3e-9, just))
+    assert balance.parse_session(run, s, 2, 0)[0].tres is not None
+
+
+def test_storage_node_not_written_raises(tmp_path):
+    import dataclasses
+    s = dataclasses.replace(setup(), nodes=("net5",))
+    run = fake_session(tmp_path, s, [1.2, 5e-8], [1e-12, -1e-12])
+    with pytest.raises(balance.BalanceError, match="wrote no v\\(xdut.net5\\)"):
         balance.parse_session(run, s, 2, 0)

@@ -26,7 +26,8 @@ CAPS = {"CLK": {"rise": 3.749e-15, "fall": 3.6123e-15},
         "RESET_B": {"rise": 3.7725e-15, "fall": 3.7639e-15}}
 META = {"tau_rise": 17.34567e-12, "tau_fall": 18.12345e-12, "tw_rise": 1.2345678e-12,
         "tw_fall": 2.3456789e-12, "knee_rise": 63.09573e-15, "knee_fall": 39.81072e-15,
-        "clock_slew": 18.6e-12, "data_slew": 96.6e-12, "load": 23.4e-15}
+        "clock_slew": 18.6e-12, "data_slew": 96.6e-12, "load": 23.4e-15,
+        "dt_b_rise": 93.740894313156662e-12, "dt_b_fall": -97.518832912345678e-12}
 
 
 def made_up_tables():
@@ -149,9 +150,17 @@ def test_metastability_attributes(on_grid):
         assert float(cell[attr]) * scale == pytest.approx(META[key], rel=1e-6)
 
 
+def test_balance_point_at_full_precision(on_grid):
+    """dt_b goes out at 17 digits: a 1e-20 s offset from it must survive the round trip. A
+    negative dt_b (data after the clock) is a number like any other."""
+    got = liberty.read_metastability(on_grid)
+    for key in liberty.BALANCE:
+        assert abs(got[key] - META[key]) < 1e-25, key
+
+
 def test_metastability_read_back(on_grid):
     got = liberty.read_metastability(on_grid)
-    assert set(got) == set(META)
+    assert set(got) == set(META) and set(liberty.BALANCE) <= set(META)
     for key, value in META.items():
         assert got[key] == pytest.approx(value, rel=1e-7), key
 

@@ -1,11 +1,14 @@
 """Figures that signoff does not re-simulate, against direct ngspice runs (tens of seconds).
 
 - tau, Tw and dt_b of the recorded search (tests/cases/dfrbp_1_tt_rise.json) against fresh runs
-  at chosen offsets: tau as the difference of two clock-to-Q delays a decade apart over the
+  at chosen offsets: tau as the difference of two settling times a decade apart over the
   natural log of ten, Tw from one run and that tau, and dt_b from one run on each side of it.
+  A settling time is the storage node's resolution less that of the session's run with a
+  nanosecond of setup.
 - tcq0, from the clock-to-Q deck, against the balance session's run with a nanosecond of setup.
 - The committed Liberty's clock-to-Q at one point off its grid, in both axes, against a run there.
 """
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -41,13 +44,18 @@ def setup(case, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def direct(case, setup):
-    """One session at dt_b - 1e-19 and dt_b + 1e-20, 1e-19, 1e-18, 1e-17, 1e-16 (s)."""
+    """One session at dt_b - 1e-19 and dt_b + 1e-20, 1e-19, 1e-18, 1e-17, 1e-16 (s), and the
+    reference with setup met."""
     s, work = setup
+    s = dataclasses.replace(s, nodes=(CELL.storage,))
     dt_b = case["result"]["dt_b"]
     offs = [-1e-19, 1e-20, 1e-19, 1e-18, 1e-17, 1e-16]
-    recs = balance.offsets_session(s, work, [dt_b + o for o in offs], case["tstop"],
+    recs = balance.offsets_session(s, work, [dt_b + o for o in offs] + [s.dt_new], case["tstop"],
                                    coarse=case["coarse_start"], name="direct")
-    return dict(zip(offs, recs))
+    ref = recs.pop()
+    out = dict(zip(offs, recs))
+    out["ts"] = {o: r.tres - ref.tres for o, r in out.items() if r.tres is not None}
+    return out
 
 
 def test_balance_point_by_one_run_each_side(direct):
@@ -56,15 +64,13 @@ def test_balance_point_by_one_run_each_side(direct):
 
 
 def tau_by_hand(case, direct, lo, hi):
-    r1, r2 = direct[lo], direct[hi]
-    d1, d2 = r1.dt - case["result"]["dt_b"], r2.dt - case["result"]["dt_b"]
-    return (r1.tcq - r2.tcq) / math.log(d2 / d1)
+    d1, d2 = direct[lo].dt - case["result"]["dt_b"], direct[hi].dt - case["result"]["dt_b"]
+    return (direct["ts"][lo] - direct["ts"][hi]) / math.log(d2 / d1)
 
 
 def tw_by_hand(case, direct, at):
-    r = direct[at]
-    d = r.dt - case["result"]["dt_b"]
-    return d * math.exp((r.tcq - case["result"]["tcq0"]) / case["result"]["tau"])
+    d = direct[at].dt - case["result"]["dt_b"]
+    return d * math.exp(direct["ts"][at] / case["result"]["tau"])
 
 
 def test_tau_by_hand_from_two_runs_a_decade_apart(case, direct):

@@ -18,6 +18,11 @@ from . import kit, spice
 from .cells import Cell
 
 RAIL_BAND = 0.10          # outcome must lie within 10% of a rail
+# A run has resolved when the slave's storage node (the node Q buffers) is this share of the
+# swing past mid-rail toward the new value. Q's own 50% crossing does not mark it: with data
+# falling the output inverters read the new value while the latch still sits near mid-rail, so
+# Q drifts across 50% before the latch decides.
+RESOLVED = 0.25
 APPLIED_TOL_S = 1e-20     # the fine path must apply the requested offset to this (DR11)
 # The fine path adds dV to the data ramp alone (a unit window on the ramp times dV): at most
 # FINE_RAIL of the swing, so an offset of at most FINE_RAIL times the data ramp (620 fs at
@@ -89,6 +94,12 @@ class Setup:
     slew_hi: float = 0.8
     in_th: float = 0.5             # input threshold (fraction of the swing)
     out_th: float = 0.5            # output threshold
+    # The deciding clock pulse: None holds CLK high to tstop (the master's law, tau_m); a time
+    # is its high time, CLK 50% rising to 50% falling (the slave's segment after the fall).
+    high: float | None = None
+    # Internal nodes of the cell (names in its netlist) saved and written with every run, for
+    # the divergence fit; saving more vectors does not change the solution.
+    nodes: tuple = ()
 
     def __post_init__(self):
         if self.edge not in ("rise", "fall"):
@@ -96,6 +107,8 @@ class Setup:
         for name in ("clock_slew", "data_slew", "load", "tmax", "reltol"):
             if not getattr(self, name) > 0:
                 raise BalanceError(f"{name} must be positive, not {getattr(self, name)!r}")
+        if self.high is not None and not self.high > self.rc:
+            raise BalanceError(f"clock high time {self.high!r} s must exceed the clock ramp {self.rc!r} s")
 
     # -- time layout ---------------------------------------------------------------------
     @property
@@ -144,6 +157,12 @@ class Setup:
         return self.t2 + self.in_th * self.rc
 
     @property
+    def t_fall(self) -> float:    # start of the deciding pulse's falling ramp (50% at t_clk + high)
+        if self.high is None:
+            raise BalanceError("the clock is held high: no falling edge")
+        return fs(self.t_clk + self.high - (1.0 - self.in_th) * self.rc)
+
+    @property
     def d_frac(self) -> float:    # where on the data ramp its threshold lies
         return self.in_th if self.edge == "rise" else 1.0 - self.in_th
 
@@ -179,6 +198,8 @@ class Setup:
             th = t + rc + 0.4e-9
             pts += [(t, 0), (t + rc, v), (th, v), (th + rc, 0)]
         pts += [(self.t2, 0), (self.t2 + rc, v)]
+        if self.high is not None:
+            pts += [(self.t_fall, v), (self.t_fall + rc, 0)]
         pts = [(fs(t), x) for t, x in pts]
         return " ".join(f"{spice.num(t)} {spice.num(x)}" for t, x in pts)
 
@@ -202,7 +223,8 @@ class Setup:
             t_old=spice.num(self.t_old), t_old_end=spice.num(fs(self.t_old + self.rd)),
             eps=spice.num(WINDOW_EDGE), d_ramp_in=spice.num(self.rd - WINDOW_EDGE),
             d_new=spice.num(self.new_level), d_ramp=spice.num(self.rd), pins=" ".join(pins),
-            q=cell.q.lower(), load=spice.num(self.load), options=options, vdd=spice.num(self.vdd),
+            q=cell.q.lower(), saves="".join(f" v(xdut.{n})" for n in self.nodes),
+            load=spice.num(self.load), options=options, vdd=spice.num(self.vdd),
             new_level=spice.num(self.new_level), dslope=spice.num(self.dslope), mode=mode,
             n_fixed=len(fixed), n_bisect=n_bisect, n_sweep=len(sweep),
             fixed_coarse=nums([c for c, _ in fixed]), fixed_fine=nums([x for _, x in fixed]),
@@ -221,6 +243,7 @@ class Record:
     outcome: str        # new or keep
     vq: float           # V, v(Q) at tstop
     tcq: float | None   # s, CLK to Q threshold, new runs only
+    tres: float | None = None   # s, CLK to the storage node's resolution, where it was saved
 
 
 def parse_session(run: spice.Run, s: Setup, n_fixed: int, n_bisect: int) -> list[Record]:
@@ -256,12 +279,20 @@ def parse_session(run: spice.Run, s: Setup, n_fixed: int, n_bisect: int) -> list
         t_clk = spice.first_crossing(t, b["v(clk)"], level, "rise", s.t2 - s.rc, "CLK", run.deck)
         d_dir = s.edge
         t_d = spice.first_crossing(t, b["v(d)"], level, d_dir, 0.0, "D", run.deck)
-        tcq = None
+        tcq = tres = None
         if outcome == "new":
             t_q = spice.first_crossing(t, b[f"v({q})"], s.out_th * s.vdd, s.edge, t_clk, "Q", run.deck)
             tcq = t_q - t_clk
+            node = s.cell.storage
+            if node and node in s.nodes:
+                key = f"v(xdut.{node})"
+                if key not in b:
+                    raise BalanceError(f"ngspice run {run.deck}: run {i} wrote no {key}")
+                resolved_at = (0.5 + RESOLVED * (1 if s.edge == "rise" else -1)) * s.vdd
+                tres = spice.first_crossing(t, b[key], resolved_at, s.edge, t_clk, node, run.deck) - t_clk
         stage = "fixed" if i < n_fixed else ("bisect" if i < n_fixed + n_bisect else "sweep")
-        recs.append(Record(i, stage, vals["c"][i], vals["x"][i], t_clk - t_d, outcome, vq_last, tcq))
+        recs.append(Record(i, stage, vals["c"][i], vals["x"][i], t_clk - t_d, outcome, vq_last, tcq,
+                           tres))
     check_applied(recs, s, run.deck)
     return recs
 

@@ -2,8 +2,9 @@
 
 signoff runs it once a corner with SIGNOFF_HEADER (models, temperature, vdd), SIGNOFF_NETLIST
 (the cells), SIGNOFF_DIR (its run folder), SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP set.
-It runs the whole method for both data edges, with the convergence search at half the maximum
-timestep, and prints `name = value` lines; it exits non-zero when any simulation fails.
+It runs the whole method for both data edges, with the master latch's divergence and the
+convergence search at half the maximum timestep, and prints `name = value` lines; it exits
+non-zero when any simulation fails.
 """
 from __future__ import annotations
 
@@ -51,6 +52,8 @@ def main(argv=None) -> int:
         print(f"knee_{e}_fs = {r.knee * 1e15:.6g}")
         print(f"tau_shift_{e}_pct = {r.tau_shift_pct:.6g}")
         print(f"heldout_tau_err_{e}_pct = {r.heldout_err_pct:.6g}")
+        print(f"tau_div_{e}_ps = {r.tau_div * 1e12:.6g}")
+        print(f"div_err_{e}_pct = {r.div_err_pct:.6g}")
         print(f"runs_{e} = {r.runs}")
     return 0
 

@@ -18,6 +18,10 @@ class Cell:
     ties: dict = field(default_factory=dict)     # other inputs: pin -> 0 or 1 (logic level)
     group: dict = field(default_factory=dict)    # Liberty ff/latch group attributes
     inputs: tuple = ()                           # every input pin, for capacitance
+    # internal nodes of the kit netlist
+    master: tuple = ()             # the master latch's two storage nodes
+    slave: tuple = ()              # the slave latch's two storage nodes
+    storage: str = ""              # the slave node that Q buffers, same polarity as Q
 
 
 CELLS = {
@@ -26,6 +30,7 @@ CELLS = {
         ties={"RESET_B": 1},
         group={"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"},
         inputs=("CLK", "D", "RESET_B"),
+        master=("net6", "net4"), slave=("net5", "net2"), storage="net5",
     ),
 }
 

@@ -81,6 +81,7 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
         meta = {"tau_rise": res["rise"].tau, "tau_fall": res["fall"].tau,
                 "tw_rise": res["rise"].tw, "tw_fall": res["fall"].tw,
                 "knee_rise": res["rise"].knee, "knee_fall": res["fall"].knee,
+                "dt_b_rise": res["rise"].dt_b, "dt_b_fall": res["fall"].dt_b,
                 "clock_slew": cfg.clock_slew, "data_slew": cfg.data_slew, "load": cfg.load}
     run = (f"settle-time run {label} (settle_time {__version__}); "
            f"runs in {folder.as_posix()}")
@@ -116,12 +117,40 @@ def print_summary(s: dict) -> None:
         print(f"liberty = {s['liberty']}")
 
 
+class Lines:
+    """Progress for a log: a line every EVERY updates, where a bar would write one per update."""
+    EVERY = 50
+
+    def __init__(self, stream=sys.stderr):
+        self.count = 0
+        self.stream = stream
+
+    def update(self, n: int = 1) -> None:
+        before = self.count // self.EVERY
+        self.count += n
+        if self.count // self.EVERY > before:
+            print(f"ngspice runs: {self.count} done", file=self.stream, flush=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        print(f"ngspice runs: {self.count} done", file=self.stream, flush=True)
+
+
+def progress():
+    """A bar on a terminal, a few lines otherwise (CI's log)."""
+    if sys.stderr.isatty():
+        return tqdm(desc="ngspice runs", unit="run", file=sys.stderr)
+    return Lines()
+
+
 def cmd_run(args) -> int:
     cfg = config.load(args.config)
     # the file as the user named it; the embedded default by its place in the repository
     label = args.config or "examples/default.toml (the embedded default)"
     pool = spice.executor(args.jobs)
-    with tqdm(desc="ngspice runs", unit="run", file=sys.stderr) as bar:
+    with progress() as bar:
         out = [characterise(cfg, c, k, pool, bar, out_root=Path(args.out), label=label)
                for c in cfg.cells for k in cfg.corners]
     pool.shutdown()

@@ -34,6 +34,9 @@ META = {
     "data_slew": ("metastability_data_slew", "time"),
     "load": ("metastability_load", "cap"),
 }
+# The balance point per data edge, at full precision: the law's offsets are measured from it
+# down to 1e-20 s, far below the 8 digits of the other values.
+BALANCE = {"dt_b_rise": "metastability_dt_b_rise", "dt_b_fall": "metastability_dt_b_fall"}
 
 # Header attributes copied from the shipped Liberty of the corner, in this order.
 UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
@@ -160,10 +163,11 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
                            f"{sorted(set(caps) - set(cell.inputs))}")
 
     if meta is not None:
-        if set(meta) != set(META):
-            raise LibertyError(f"meta must have exactly {sorted(META)}, not {sorted(meta)}")
+        if set(meta) != set(META) | set(BALANCE):
+            raise LibertyError(f"meta must have exactly {sorted(set(META) | set(BALANCE))}, "
+                               f"not {sorted(meta)}")
         for k, v in meta.items():
-            if not (math.isfinite(v) and v > 0):
+            if not (math.isfinite(v) and (v > 0 or k in BALANCE)):
                 raise LibertyError(f"meta {k} = {v!r} is not a positive number")
 
     L: list[str] = []
@@ -200,7 +204,7 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
     w(f"    index_2 ({_list(t['index_2'])});")
     w("  }")
     if meta is not None:
-        for k, (attr, _) in META.items():
+        for attr in [a for a, _ in META.values()] + list(BALANCE.values()):
             w(f"  define ({attr}, cell, float);")
     w(f"  cell ({cell.name}) {{")
     w(f"    area : {num(kit.cell_area(cell.name))};")
@@ -209,10 +213,15 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
     if meta is not None:
         w("    /* Metastability model: tau and the window tw per data edge at the stated clock")
         w("       and data slews and load on Q, and the knee, the greatest offset from the balance")
-        w("       point where the law was fitted (time in time_unit, load in capacitive_load_unit). */")
+        w("       point where the law was fitted, and the balance point dt_b = t(CLK) - t(D) at 50%")
+        w("       (time in time_unit, load in capacitive_load_unit). The settling time is taken")
+        w("       where the slave's storage node has resolved, 75% of the swing toward the new")
+        w("       value, less that time with setup met. */")
         for k, (attr, kind) in META.items():
             scale = tu if kind == "time" else cu
             w(f"    {attr} : {num(meta[k] / scale)};")
+        for k, attr in BALANCE.items():
+            w(f"    {attr} : {meta[k] / tu:.17g};")
     w("    ff (IQ, IQN) {")
     for k in ("clear", "preset", "clocked_on", "next_state"):
         if k in cell.group:
@@ -303,5 +312,12 @@ def read_metastability(path) -> dict:
         value = float(cells_attrs[attr]) * scale
         if not (math.isfinite(value) and value > 0):
             raise LibertyError(f"{path}: {attr} = {cells_attrs[attr]!r} is not a positive number")
+        out[key] = value
+    for key, attr in BALANCE.items():
+        if attr not in cells_attrs:
+            raise LibertyError(f"{path}: cell {cell.args[0]} has no {attr}")
+        value = float(cells_attrs[attr]) * tu
+        if not math.isfinite(value):
+            raise LibertyError(f"{path}: {attr} = {cells_attrs[attr]!r} is not a number")
         out[key] = value
     return out

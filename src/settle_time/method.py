@@ -3,12 +3,13 @@ fresh runs on the setup side and the fit of tau and Tw; and, for the sign-off be
 search repeated at half the maximum timestep."""
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import balance, fit, nldm
+from . import balance, divergence, fit, nldm
 
 FIT_TOP = 3e-11           # s: the grid runs past the knee to here, where tcq is near tcq0
 FLOOR_FACTOR = 10.0       # the fit starts at this multiple of the resolution floor
@@ -40,6 +41,9 @@ class EdgeResult:
     tau_shift_pct: float | None = None
     dt_b_half: float | None = None          # dt_b at half the maximum timestep
     warm_width: float | None = None         # s, half-width of the warm start that bracketed it
+    tau_div: float | None = None            # s, from the master latch's divergence
+    div_err_pct: float | None = None        # fitted tau against it
+    tcq_ref: float | None = None            # s, Q's clock-to-Q in the reference run
 
     def to_json(self) -> dict:
         return asdict(self)
@@ -55,19 +59,26 @@ def tcq0_of(s: balance.Setup, folder: Path) -> float:
 
 
 def fit_points(s: balance.Setup, folder: Path, br: balance.Bracket, tstop: float,
-               floor: float, coarse: float, roles=("fit", "held"), tmax: float | None = None,
-               name: str = "fit") -> tuple[list, list[balance.Record]]:
+               floor: float, coarse: float, tcq0: float, roles=("fit", "held"),
+               tmax: float | None = None, name: str = "fit") -> tuple[list, list[balance.Record]]:
+    """Fresh runs on the lattice, and one with setup met as the reference. A run's settling time
+    is its storage node's resolution time less the reference's (balance.RESOLVED); the points
+    carry it as tcq0 + Ts, so that the fit's Tw is the law's."""
     lo = FLOOR_FACTOR * floor
     pts = [g for g in fit.grid(lo, FIT_TOP) if g.role in roles]
-    recs = balance.offsets_session(s, folder, [br.dt_b + g.delta for g in pts], tstop,
-                                   coarse=coarse, tmax=tmax, name=name)
+    probe = dataclasses.replace(s, nodes=(s.cell.storage,))
+    recs = balance.offsets_session(probe, folder, [br.dt_b + g.delta for g in pts] + [s.dt_new],
+                                   tstop, coarse=coarse, tmax=tmax, name=name)
+    ref = recs.pop()
+    if ref.outcome != "new" or ref.tres is None:
+        raise MethodError(f"{folder}/{name}: the reference run with setup met did not resolve")
     out = []
     for g, r in zip(pts, recs):
         if r.outcome != "new":
             raise MethodError(f"{folder}/{name}: the run at delta {g.delta:.3g} s kept the old value; "
                               "the outcome is not monotonic above the floor")
-        out.append((r.dt - br.dt_b, r.tcq, g.role))
-    return out, recs
+        out.append((r.dt - br.dt_b, tcq0 + r.tres - ref.tres, g.role))
+    return out, recs + [ref]
 
 
 def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False) -> EdgeResult:
@@ -75,11 +86,14 @@ def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False) ->
     tcq0 = tcq0_of(s, folder)
     srch = balance.search(s, folder, resolution=RESOLUTION)
     br = srch.bracket
-    pts, recs = fit_points(s, folder, br, srch.tstop, br.floor, srch.coarse_start)
+    pts, recs = fit_points(s, folder, br, srch.tstop, br.floor, srch.coarse_start, tcq0)
     f = fit.characterise(pts, tcq0)
-    runs = len(srch.coarse) + len(srch.fine) + len(recs) + 1
+    div = divergence.master(s, folder, br.dt_b, srch.tstop, srch.coarse_start)
+    runs = len(srch.coarse) + len(srch.fine) + len(recs) + div.runs + 1
     res = EdgeResult(s.edge, br.dt_b, br.floor, br.monotonic, tcq0, f.tau, f.tw, f.knee,
-                     f.delta_lo, f.tau_heldout, f.heldout_err_pct, f.n_fit, f.n_held, runs)
+                     f.delta_lo, f.tau_heldout, f.heldout_err_pct, f.n_fit, f.n_held, runs,
+                     tau_div=div.tau, div_err_pct=divergence.error_pct(f.tau, div.tau),
+                     tcq_ref=recs[-1].tcq)
     if converge:
         half = s.tmax / 2
         # Warm start from dt_b +- 1 fs; where the halved timestep moved dt_b farther, the start
@@ -97,7 +111,7 @@ def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False) ->
         bw = warm.bracket
         if not bw.monotonic:
             raise MethodError(f"{folder}/warm: outcome not monotonic at half the timestep")
-        hp, hrecs = fit_points(s, folder, bw, srch.tstop, br.floor, srch.coarse_start,
+        hp, hrecs = fit_points(s, folder, bw, srch.tstop, br.floor, srch.coarse_start, tcq0,
                                roles=("fit",), tmax=half, name="fit_half")
         tau_h, _ = fit.fit_in_range([(d, t) for d, t, _ in hp], f.delta_lo, f.knee, tcq0)
         res.tau_half = tau_h
@@ -107,5 +121,6 @@ def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False) ->
         res.runs += len(warm.fine) + len(hrecs)
     (folder / "result.json").write_text(json.dumps(
         {"result": res.to_json(), "search": srch.to_json(),
-         "points": [list(p) for p in pts]}, indent=1))
+         "points": [list(p) for p in pts], "divergence": div.to_json(),
+         "q_tcq": [[r.dt - br.dt_b, r.tcq] for r in recs[:-1]]}, indent=1))
     return res

@@ -31,7 +31,7 @@ set numdgt=17
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-save v(clk) v(d) v({{q}})
+save v(clk) v(d) v({{q}}){{saves}}
 let vdd = {{vdd}}
 let newv = {{new_level}}
 let dslope = {{dslope}}
@@ -84,7 +84,7 @@ while k < total
   print c
   print x
   print vq
-  wrdata runs.txt v(clk) v(d) v({{q}})
+  wrdata runs.txt v(clk) v(d) v({{q}}){{saves}}
   destroy all
   if k lt nfix
     if nbis gt 0
