@@ -1,78 +1,161 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-The second review of the plan raised four cases, found by reading the plan and the
-specification. Each case below held for the plan as it stood; each is described in the
-project's own words, with what was simulated for it, what the rule is now, and where it stands.
-The pending rows named here are in ``signoff/pending``.
+The table holds every case raised in *settle-time: design review of the architecture*: the
+first review (DR1-DR11), the "Second review" (DR12-DR15, its cases 1 to 4) and the "Review of
+the changed plan" (DR16-DR20). Each row gives the failing case, its severity, the fix or the
+reason there is none yet, and what covers it. Severity is high where the case would put an MTBF
+or a delay off by a factor, medium where it would put a figure off by a few percent or leave it
+unchecked or unproduced, and low where it costs only run time. The last column names pytest
+tests (``file::name``), [[spec]] rows of ``signoff/settle_time.toml`` and the reports of runs.
+Keys that begin with ``plan:`` are rows of ``signoff/pending``, which lists every part of the
+plan that is not built yet.
 
-1. The slave latch's tau after the clock falls
-----------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 9 35 8 26 32
 
-While the clock is high the master latch is metastable and drives Q through the open slave.
-When the clock falls, the slave closes and holds whatever undecided level it has, so from then
-on the slave's own loop sets the rate of resolution. The method measures one tau, with the clock
-held high until every run has decided, and so characterises the master only; an MTBF that
-divides the whole settling time by that tau misjudges every synchroniser whose settling spans a
-falling clock edge.
-
-Rule for the parts concerned (fit, divergence, MTBF): the slave's tau is measured with the clock
-falling while the state is still undecided; the configuration carries the clock's high time; the
-exponent of the MTBF is the sum, over the phases of the settling interval, of each phase's
-settling time over its own tau; a bench whose settling crosses the falling edge holds it.
-
-Simulated (``probes/slave_tau.py``, report ``reports/slave_tau_probe.md``): sg13g2_dfrbp_1 at
-tt, data rising, with the deciding clock pulse falling 0.5 ns after it rose. Where Q resolves
-after the fall, tcq against ln(delta) has a slope of 93 ps, against 65 ps with the clock held
-high over the same offsets (1.42 times), and the slope is not one constant across the fall (up
-to 121 ps near 1e-15 s). The case holds. Status: not built yet; row ``plan:review2:slave_tau``.
-
-2. The last stage's settling time
----------------------------------
-
-The settling time available to stage k is defined with the setup time of stage k+1, which the
-last stage does not have, and the configuration holds nothing about the logic that follows the
-synchroniser. Giving the last stage a whole cycle, or taking it as the sampler only, differ by a
-factor e^(Ts/tau) in MTBF, and every invariant holds either way.
-
-Rule for the MTBF part and its configuration: the downstream path delay and the receiving setup
-time are required inputs; Ts_n = Tc - tcq(n) - path delay - receiving setup; OpenSTA constrains
-the same path, and the report prints Ts_n.
-
-Simulated: nothing (a gap in the definitions, shown by the arithmetic of the case). Status: not
-built yet; row ``plan:review2:last_stage_ts``.
-
-3. The settling interval of latch chains
-----------------------------------------
-
-For a chain of latches the interval in which a stage may settle runs from its own closing edge
-to the closing edge of the next stage, which depends on the clock's duty and on each latch's
-polarity. The plan's formula starts from the whole period, and the slack that OpenSTA reports
-with set_max_time_borrow 0 runs from opening edge to opening edge, so neither is the latch's
-settling interval.
-
-Rule for the STA and MTBF parts: each stage's interval is taken from its own closing (or
-capturing) edge to the next stage's, from the clock's duty and polarity; the closing-edge
-clock-to-Q and the setup are taken off it; the borrow-0 slack is not used as a latch's settling
-time.
-
-Simulated: nothing (latches are not characterised yet). Status: not built yet; row
-``plan:review2:latch_interval``.
-
-4. The calculator near the balance point at a slew between characterised ones
------------------------------------------------------------------------------
-
-Near the balance point the clock-to-Q depends on delta = dt - dt_b through ln(delta), so dt_b
-has to be known to a small fraction of delta. dt_b moves with the data slew, and interpolating it
-between characterised slews cannot hold it to femtoseconds; a calculator that answers there
-gives a delay far off, or the wrong final value.
-
-Rule for the calculator: near the balance point it answers only at characterised slews and
-loads; elsewhere it runs a fresh balance search first; its accuracy row includes unseen slews
-and loads.
-
-Simulated (``probes/dtb_vs_slew.py``, report ``reports/dtb_vs_slew_probe.md``): sg13g2_dfrbp_1
-at tt, data rising, data slews 18.6, 35 and 50 ps. dt_b moves by about 0.38 ps per ps of slew,
-and not linearly: interpolating between 18.6 and 50 ps misses the 35 ps value by -52 fs, far
-above the femtosecond the case needs. The case holds. Status: not built yet; row
-``plan:review2:calculator_slew``.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR1
+     - The search's own points were noise or pushout nodes, so the held-out gate failed on noise
+       or passed trivially.
+     - medium
+     - Fresh runs five a decade, three fitted and two held out at midpoints in ln(delta).
+     - ``tests/test_fit.py::test_grid_has_three_fitted_and_two_held_a_decade`` and
+       ``::test_characterise_on_the_bending_law``, ``heldout_tau_rise``, ``heldout_tau_fall``
+       (method bench), ``plan:calculator``
+   * - DR2
+     - A latch's tcq0 came from the GATE-opening arc (151 ps against 176 ps), so Tw is off by
+       e^(tens of ps / tau).
+     - high
+     - Closing-edge frame for every latch figure, latch chains timed with borrow 0. Latches are
+       not characterised yet.
+     - ``plan:cell:sg13g2_dlhq_1``, ``plan:cell:sg13g2_dllrq_1``
+   * - DR3
+     - The truncation error is 5e-4 off at Ts/tau = 28, and at 800 W_2 underflows and the exact
+       MTBF divides by zero.
+     - medium
+     - Windows as logarithms, series below x = 1e-3, chain error as expm1(sum log1p eps_k).
+     - ``tests/test_mtbf.py::test_limits_of_a_double`` and
+       ``::test_error_equals_taylor_remainder``, faults ``last_stage_tau`` and ``taylor_sign`` fail
+       ``::test_two_stage_chain_hand_calculation``
+   * - DR4
+     - The first hold-side run keeps Q, its missing crossing raised, and dt_b was never
+       bracketed.
+     - medium
+     - Outcome from v(Q) at tstop within 10% of a rail, whole log read, tolerances from a
+       measured study.
+     - ``tests/test_balance.py::test_undecided_run_raises`` and
+       ``::test_session_outcomes_and_applied_offset``,
+       ``tests/test_spice.py::test_error_lines_void_a_run``, ``reports/tolerance_study.md``
+   * - DR5
+     - At a D slew of 0.52 ns the setup moves from 112 to 272 ps, so the calculator would give
+       the wrong final value.
+     - high
+     - tau, Tw and dt_b characterised at stated slews and load and carried in the Liberty. Chain
+       slews and the calculator's range check are not built.
+     - ``tests/test_liberty.py::test_metastability_attributes``, ``plan:chain_slews``,
+       ``plan:calculator``
+   * - DR6
+     - report_checks prints 2 digits in ns, so each stage's Ts is off by up to 5 ps, a factor
+       1.6 per stage in MTBF.
+     - high
+     - Slack read at 6 digits, clock and input slews set. STA is not built.
+     - ``plan:sta``
+   * - DR7
+     - A rise/fall swap on dfrbpq_2 stays inside signoff's 5%, and CI did not rebuild the cell.
+     - medium
+     - Own test at 0.3 pF and 18.6 ps, where the edges differ by about 16%. The cell is not
+       characterised yet.
+     - ``plan:cell:sg13g2_dfrbpq_2``, ``plan:fault:rise_fall_swap``
+   * - DR8
+     - CI as planned took 112 to 134 minutes on 2 cores against 60.
+     - low
+     - Faults fail own tests on committed cases, half-timestep search in the bench only, every
+       CI stage timed on two cores.
+     - ``tests/test_cases.py``, README section "CI"
+   * - DR9
+     - The attosecond search had no budget, and the 1 as floor was reported but never held.
+     - low
+     - Bisection to 1e-21 s, floor held by a row, half-timestep search warm-started from
+       dt_b +- 1 fs.
+     - ``floor_rise``, ``floor_fall`` (method bench)
+   * - DR10
+     - The full library needs about 31,000 runs (17 to 43 CPU-hours), too many for one issue.
+     - low
+     - One cell per issue with warm-started constraint searches, the rest pending.
+     - ``plan:cell:*``, ``plan:liberty:ss``, ``plan:liberty:ff``, ``plan:arcs:constraints``
+   * - DR11
+     - numparam writes the edge time to 6 digits, so below 1 fs at 1 ns the bisection flips
+       between identical circuits.
+     - medium
+     - The fine offset is a voltage offset on the linear data ramp, and every applied offset is
+       measured.
+     - ``tests/test_balance.py::test_applied_offset_that_differs_raises``,
+       ``tests/test_second_sim.py::test_balance_point_by_one_run_each_side``
+   * - DR12 (case 1)
+     - Settling after CLK falls used the master's tau, an MTBF e^15 too high per stage in the
+       example.
+     - high
+     - A two-phase stage law (``settle_time.law``) that sums each phase over its own tau. The
+       slave segment is measured but not built into the law: its window moves with the high
+       time.
+     - ``tests/test_law.py`` (phase-sum hand calculation), runs ``reports/slave_tau_probe.md``
+       and ``reports/slave_segment_probe.md``, ``plan:review2:slave_tau``
+   * - DR13 (case 2)
+     - The last stage's settling time is undefined, and the two readings differ by up to e^20
+       in MTBF.
+     - high
+     - Downstream path delay and receiving setup become required inputs. Not built.
+     - ``plan:review2:last_stage_ts``
+   * - DR14 (case 3)
+     - Latch-chain intervals started from Tc, while the closing edges are 0.8 ns apart one way
+       and 1.2 ns the other.
+     - high
+     - Each interval runs from a closing edge to the next closing or capturing edge. Not built.
+     - ``plan:review2:latch_interval``
+   * - DR15 (case 4)
+     - Between characterised slews dt_b cannot be interpolated to a femtosecond, so near
+       balance the delay or the final value is wrong.
+     - high
+     - Near balance the calculator answers only at characterised slews and loads, else it runs
+       a fresh balance search. Not built.
+     - ``plan:review2:calculator_slew``, run ``reports/dtb_vs_slew_probe.md``
+       (``probes/dtb_vs_slew.py``)
+   * - DR16
+     - At 100 MHz the slave's runs would need offsets 24 decades below the floor, and one tau
+       puts the MTBF 7e9 too high.
+     - high
+     - Slave fitted at short high times. tau_s agrees within 1%, its window referred to the
+       fall does not (up to 12% between the first two), so no law is built yet.
+     - run ``reports/slave_segment_probe.md`` (``probes/slave_segment.py``),
+       ``plan:review2:slave_tau``
+   * - DR17
+     - A latch followed by an opposite-phase latch counted as two stages, an exponent of 39
+       where about 0.6 ns of settling is true.
+     - high
+     - The pair becomes one stage ending at the successor's closing edge. Latches are not
+       characterised yet.
+     - ``plan:review2:latch_pair``
+   * - DR18
+     - The calculator used one tau where the slave rows hold two, 7.8% off at a 1 ns high time
+       against the 5% row.
+     - medium
+     - One stage law (``settle_time.law``), carrying the high time, for MTBF and the
+       calculator.
+     - ``plan:calculator``
+   * - DR19
+     - The slave fits and added benches put CI at 64 to 105 minutes on 2 cores.
+     - low
+     - Full bench on the sample cell only, short benches at most 20 s, a measured budget table.
+     - README section "CI" (stage budgets measured on two cores)
+   * - DR20
+     - At the phase boundary the truncation error is 0.43 against a remainder of 7.7e-6, and
+       the exact window can exceed the linear one.
+     - medium
+     - Local tau from the right-hand segment, windows split at T_f, tau_s >= tau_m checked.
+     - ``tests/test_law.py`` (boundary at T_f and T_f +- W/2, both orders of the two taus)
