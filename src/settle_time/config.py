@@ -8,8 +8,8 @@ from pathlib import Path
 
 from . import cells as cl, kit
 
-KEYS = {"cells", "corners", "clock_period_ns", "data_period_ns", "stages", "chain", "load_ff",
-        "clock_slew_ps", "data_slew_ps"}
+KEYS = {"cells", "corners", "clock_period_ns", "clock_high_ns", "data_period_ns", "stages", "chain",
+        "load_ff", "clock_slew_ps", "data_slew_ps"}
 
 
 class ConfigError(ValueError):
@@ -22,6 +22,7 @@ class Config:
     cells: tuple[str, ...]
     corners: tuple[str, ...]
     clock_period: float      # s, Tc
+    clock_high: float        # s, CLK 50% rising to 50% falling
     data_period: float       # s, Td (average time between data transitions)
     stages: int              # n
     chain: tuple[str, ...]   # one cell a stage
@@ -69,7 +70,11 @@ def load(path: str | Path | None = None) -> Config:
         raise ConfigError(f"{p}: stages must be an integer of at least 1, not {stages!r}")
     if len(d["chain"]) != stages:
         raise ConfigError(f"{p}: chain names {len(d['chain'])} cells for {stages} stages")
+    period = _positive(d, "clock_period_ns", p)
+    high = _positive(d, "clock_high_ns", p)
+    if not high < period:
+        raise ConfigError(f"{p}: clock_high_ns ({high!r}) must be less than clock_period_ns ({period!r})")
     return Config(str(p), tuple(d["cells"]), tuple(d["corners"]),
-                  _positive(d, "clock_period_ns", p) * 1e-9, _positive(d, "data_period_ns", p) * 1e-9,
+                  period * 1e-9, high * 1e-9, _positive(d, "data_period_ns", p) * 1e-9,
                   stages, tuple(d["chain"]), _positive(d, "load_ff", p) * 1e-15,
                   _positive(d, "clock_slew_ps", p) * 1e-12, _positive(d, "data_slew_ps", p) * 1e-12)

@@ -25,7 +25,8 @@ they need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and ngspice on t
 `make run` is `settle-time run [CONFIG] [--out DIR] [--jobs N]`; an interrupted run resumes from
 its run folders in `build/runs` (a run whose deck is unchanged and that finished is not run
 again). `SETTLE_TIME_JOBS` or `--jobs` sets how many ngspice runs go at once (default: the cores this
-process may use); each run takes one thread.
+process may use); each run takes one thread. Progress goes to stderr, as a bar on a terminal and
+as a line every 50 runs otherwise.
 
 ## Sign-off
 
