@@ -157,19 +157,20 @@ which overstates the MTBF where settling runs past the clock's falling edge.
 and fails when it fails or when an accuracy row stands on the pending list.
 
 Stage budgets on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone), and the times
-measured by that run at commit c9bed1a on 2026-12-21 (01:44 UTC), with an empty HOME:
+measured by that run at commit 5c39658 on 2026-12-21 (05:07 UTC), with an empty HOME:
 
 | stage | budget | measured |
 |---|---|---|
 | install (Debian packages only where missing; tools checked) | 2 min | 1 s |
-| tests (`make test`: venv, package, pytest with its ngspice runs) | 4 min | 80 s |
-| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances, method for both edges, Liberty) | 12 min | 562 s |
-| signoff (arcs, logic, reference, the method bench at tt, ss and ff with its half-step search, faults) | 35 min | 2002 s |
-| whole | 53 min | 44 min |
+| tests (`make test`: venv, package, pytest with its ngspice runs) | 4 min | 69 s |
+| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances, method for both edges, Liberty) | 12 min | 448 s |
+| signoff (arcs, logic, reference, the method bench at tt, ss and ff with its divergence and half-step search, faults) | 35 min | 1627 s |
+| whole | 53 min | 36 min |
 
-The same stages took 57 s, 454 s and 1409 s (32 minutes in all) at commit 5b03b17 on
-2026-12-20. The MTBF tests and faults added since account for about 40 s of the difference,
-and the rest came with the machine: characterise and the bench do the same runs as before.
+The run before it, at commit c9bed1a (01:44 UTC the same day), took 80 s, 562 s and 2002 s
+(44 minutes in all). This run did more ngspice runs (163 to 172 an edge in the bench, against
+about 165, with the divergence pair and the setup-met reference of each fit), so its shorter
+times do not come from less work.
 
 signoff runs the bench's corners side by side, two edges each, so the bench's six ngspice
 processes share the two cores; its `minutes` (45) allows for that.
