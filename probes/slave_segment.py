@@ -1,8 +1,9 @@
 """Probe: can the slave segment be built from two short clock high times and hold at a third?
+And how does its window move with the high time?
 
 sg13g2_dfrbp_1, both data edges, at tt, ss and ff, the embedded default's slews and load. For each
 edge the method (settle_time.method, clock held high) gives dt_b, tcq0, tau_m and Tw_m; then, for
-three high times H = tcq0 + (6, 7.5, 9) tau_m, the deciding clock pulse falls after H and:
+five high times H = tcq0 + (6, 7.5, 9, 10.5, 12) tau_m, the deciding clock pulse falls after H and:
   - a warm balance search on the method's coarse start finds that clock's own dt_b;
   - fresh runs at dt_b + delta, five a decade from ten times the floor, give the settling time
     at the slave's storage node (balance.RESOLVED), as the method takes it;
@@ -11,7 +12,10 @@ three high times H = tcq0 + (6, 7.5, 9) tau_m, the deciding clock pulse falls af
     takes in the bend after the fall);
   - the last two runs of the search (new, keep) give the slave's divergence tau after the fall.
 law.agreement compares the first two high times; law.build, when they agree, gives the law at the
-third, whose error is taken on the third high time's own runs.
+third, whose error is taken on the third high time's own runs. With one tau_s for all high times
+(the mean of the fits), each run past the bend gives the slave's window referred to the fall,
+ln Tw_sf = ln delta + T_n / tau_m + (T - T_n) / tau_s; their mean shows how the window moves
+with the high time, also where too few points remain for a fit.
 
     .venv/bin/python probes/slave_segment.py     (from the project root, PDK_ROOT set)
 
@@ -31,7 +35,7 @@ import numpy as np
 from settle_time import balance, cells, cli, divergence, fit, kit, law, method, netlist, spice
 
 ROOT = Path("build/probes/slave_segment")
-MULTIPLES = (6.0, 7.5, 9.0)        # H - tcq0 in units of tau_m
+MULTIPLES = (6.0, 7.5, 9.0, 10.5, 12.0)    # H - tcq0 in units of tau_m
 AFTER_FALL = 10                    # tau_m between the fall and the fitted resolutions
 WARM = 40e-15                      # s, half-width of the warm start about the method's dt_b
 
@@ -88,7 +92,22 @@ def one_edge(corner: str, edge: str) -> dict:
     highs = [m.tcq0 + a * m.tau for a in MULTIPLES]
     res = [one_high(s, m, search, balance.fs(h), folder / f"high{i + 1}") for i, h in enumerate(highs)]
     out = dict(corner=corner, edge=edge, master=m.to_json(), highs=res)
+    taus = [r["tau_s"] for r in res if "tau_s" in r]
+    tau_s = sum(taus) / len(taus)
+    out["tau_s_mean"] = tau_s
+    for r in res:
+        t_n = r["high"] - m.tcq0
+        est = [math.log(d) + t_n / m.tau + (t - t_n) / tau_s for d, t, _ in r["points"]
+               if t >= t_n + AFTER_FALL * m.tau]
+        r["tw_sf_points"] = len(est)
+        if est:
+            r["tw_sf_mean"] = math.exp(sum(est) / len(est))
+            r["tw_sf_sd"] = float(np.std(est))
     fits = [(r["high"], r["tau_s"], r["tw_s"]) for r in res[:2] if "tau_s" in r]
+    for a, b in ((1, 2), (0, 2)):
+        if "tau_s" in res[a] and "tau_s" in res[b]:
+            pair = [(r["high"], r["tau_s"], r["tw_s"]) for r in (res[a], res[b])]
+            out[f"agree_{a + 1}{b + 1}_pct"] = law.agreement(pair, m.tau, m.tcq0)
     if len(fits) == 2:
         out["agree_tau_pct"], out["agree_tw_pct"] = law.agreement(fits, m.tau, m.tcq0)
         try:
@@ -115,10 +134,16 @@ def main() -> int:
             print(f"  H {h['high'] * 1e12:.0f} ps: dt_b shift {h['shift'] * 1e15:.4g} fs, "
                   f"tau_s {h.get('tau_s', math.nan) * 1e12:.2f} ps, held-out "
                   f"{h.get('held_err_pct', math.nan):.2f}%, divergence "
-                  f"{(h['tau_div'] or math.nan) * 1e12:.2f} ps, {h['n_fit']} fitted, {h['n_held']} held")
+                  f"{(h['tau_div'] or math.nan) * 1e12:.2f} ps, {h['n_fit']} fitted, {h['n_held']} held; "
+                  f"Tw_sf at tau_s {r['tau_s_mean'] * 1e12:.2f} ps: "
+                  f"{h.get('tw_sf_mean', math.nan) * 1e12:.3f} ps from {h['tw_sf_points']} runs "
+                  f"(sd of ln {h.get('tw_sf_sd', math.nan):.3f})")
         print(f"  agreement: tau_s {r.get('agree_tau_pct', math.nan):.2f}%, "
               f"Tw_sf {r.get('agree_tw_pct', math.nan):.2f}%; third: "
               f"{r.get('third_err_pct', r.get('build'))}")
+        for key in ("agree_23_pct", "agree_13_pct"):
+            if key in r:
+                print(f"  high times {key[6]} and {key[7]}: tau_s {r[key][0]:.2f}%, Tw_sf {r[key][1]:.2f}%")
     return 0
 
 

@@ -6,11 +6,14 @@ For that, tau_s and the slave's window referred to the clock's fall (Tw_sf, see
 `settle_time.law`) must agree between the two high times within 5%.
 
 Every figure below was printed by one command, run from the project's root (PDK_ROOT set) on
-2026-12-21 from 04:53 UTC, with the product code of commit 5c39658:
+2026-12-21 at 06:05 UTC, with the product code of commit 0715fd6 and the probe as committed
+with this report:
 
     .venv/bin/python probes/slave_segment.py
 
-Run folders and `result.json` are in `build/probes/slave_segment/` (not committed).
+Its ngspice runs were made from 04:53 UTC by earlier invocations with the same decks (the first
+three high times, then the last two) and reused, since a run folder whose deck is unchanged is
+not run again. Run folders and `result.json` are in `build/probes/slave_segment/` (not committed).
 
 ## What was run
 
@@ -18,7 +21,8 @@ Run folders and `result.json` are in `build/probes/slave_segment/` (not committe
   and data slews 18.6 ps, 5 fF on Q, the solver options of `balance.Setup`.
 - The method (`method.characterise_edge`, clock held high) for dt_b, tcq0, tau_m and Tw_m,
   and the master's divergence tau.
-- Three high times per edge, H = tcq0 + 6, 7.5 and 9 tau_m (CLK 50% rising to 50% falling).
+- Five high times per edge, H = tcq0 + 6, 7.5, 9, 10.5 and 12 tau_m (CLK 50% rising to 50%
+  falling).
   For each, a warm balance search (+-40 fs about the method's dt_b, on its coarse start), then
   fresh runs five a decade from ten times the floor to 0.3 ps and one with setup met. Settling
   time as in the method (the storage node's resolution less the setup-met run's).
@@ -63,19 +67,39 @@ the plan would build the law from):
 | ff rise | 0.19 | 5.10 | 8.28 | 13.81 |
 | ff fall | 0.43 | 1.72 | 1.66 | 0.06 |
 
-The last two columns were computed from the same `result.json` with `law.agreement`.
+The fits at 10.5 and 12 tau_m, where there were enough points, keep tau_s within 1.5% of these
+(result.json).
+
+## How the window moves with the high time
+
+With one tau_s for all high times (the mean of the fits), each run that resolves at least ten
+tau_m after the fall gives the window referred to the fall. Their mean per high time (ps), with
+the change from the high time before:
+
+| corner, edge | tau_s (ps) | 6 tau_m | 7.5 tau_m | 9 tau_m | 10.5 tau_m | 12 tau_m |
+|---|---|---|---|---|---|---|
+| tt rise | 92.33 | 10.212 | 11.183 (+9.5%) | 12.134 (+8.5%) | 13.187 (+8.7%) | 13.701 (+3.9%) |
+| tt fall | 91.57 | 5.341 | 5.416 (+1.4%) | 5.628 (+3.9%) | 5.804 (+3.1%) | 6.007 (+3.5%) |
+| ss rise | 174.69 | 13.803 | 15.171 (+9.9%) | 16.571 (+9.2%) | 18.076 (+9.1%) | 19.044 (+5.4%) |
+| ss fall | 175.15 | 8.666 | 8.977 (+3.6%) | 9.437 (+5.1%) | 9.865 (+4.5%) | 10.344 (+4.9%) |
+| ff rise | 50.55 | 8.341 | 8.962 (+7.4%) | 9.483 (+5.8%) | 10.128 (+6.8%) | 10.549 (+4.2%) |
+| ff fall | 50.09 | 3.407 | 3.507 (+2.9%) | 3.628 (+3.5%) | 3.811 (+5.0%) | 3.890 (+2.1%) |
+
+The spread of ln Tw_sf among one high time's runs is at most 0.018, so the steps are not the
+estimate's noise. At the last high time only two to seven runs remain above the bend, and no
+fit was possible where fewer than four were fitted (tt fall, ss fall and ff at 12 tau_m).
 
 ## Findings
 
 1. tau_s is one figure per corner. It agrees between the three high times within 1% and with
    the slave's divergence within 1.2% everywhere: 92 ps at tt, 175 ps at ss, 50 ps at ff, about
    1.4 times tau_m.
-2. The slave's window referred to the fall does not stay put. The first pair misses 5% at five
-   of the six corners and edges (5.1% to 12.2%). With data falling it settles at the longer
-   pair (0.7% to 1.7%); with data rising it keeps moving in one direction (6.7% to 12.6%
-   between the second and third high times), so no pair of short high times carries it to a
-   long one. `law.build` refused every pair but ff, data falling, whose law met the third high
-   time's held-out points to 0.25%.
+2. The slave's window referred to the fall does not stay put. From each pair's own fits the
+   first pair misses 5% at five of the six corners and edges (5.1% to 12.2%). With one tau_s
+   the window grows at every step from 6 to 12 tau_m, by 2% to 10% a step and by 12% (tt,
+   data falling) to 38% (ss, data rising) over the whole span, with no sign yet of settling, so
+   no pair of short high times carries it to a long one. `law.build` refused every pair but ff,
+   data falling, whose law met the third high time's held-out points to 0.25%.
 3. The stage law for a configured high time (2.5 ns in the embedded default) therefore cannot
    be built from these runs to the 5% of the plan, and the runs cannot reach that high time
    (the floor of about 6e-22 s). The slave segment stays on signoff/pending.
@@ -87,5 +111,5 @@ The last two columns were computed from the same `result.json` with `law.agreeme
   third high time: 1.20 V to 0.88 V in 700 ps with data rising, 0.00 V to 0.25 V falling), so
   the slave's state at the fall depends on the high time. Whether that drift sets the window
   was not tested.
-- High times beyond 9 tau_m: the fitted points shrink to five or six there.
+- High times beyond 12 tau_m, where too few runs remain above the floor.
 - No timestep-halving check of these figures.
