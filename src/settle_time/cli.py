@@ -43,6 +43,13 @@ def thresholds(corner: kit.Corner) -> dict:
                 out_th=h.threshold("output_threshold_pct_rise"))
 
 
+def conditions(cfg: config.Config) -> str:
+    """The run folder's name for what the method's decks take from the configuration, so that
+    runs at other slews or loads sit beside the finished ones instead of replacing them."""
+    return (f"clock{cfg.clock_slew * 1e12:g}ps_data{cfg.data_slew * 1e12:g}ps_"
+            f"load{cfg.load * 1e15:g}fF")
+
+
 def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar,
                  out_root: Path = Path("liberty"), run_root: Path = Path("build/runs"),
                  write_lib: bool = True, label: str | None = None) -> dict:
@@ -64,11 +71,13 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
     for edge in ("rise", "fall"):
         s = balance.Setup(cell=cell, corner=corner, edge=edge, clock_slew=cfg.clock_slew,
                           data_slew=cfg.data_slew, load=cfg.load, header=header, netlist=net, **th)
-        edges[edge] = pool.submit(method.characterise_edge, s, folder / "method" / edge)
+        edges[edge] = pool.submit(method.characterise_edge, s,
+                                  folder / "method" / conditions(cfg) / edge)
     tu = hdr.time_unit_s
     i1 = [x * tu for x in hdr.index(TEMPLATE, 1)]
     i2 = [x * hdr.cap_unit_f for x in hdr.index(TEMPLATE, 2)]
-    tables = nldm.refined_tables(cell, corner, i1, i2, header, net, folder / "nldm", pool,
+    tables = nldm.refined_tables(cell, corner, i1, i2, header, net,
+                                 folder / "nldm" / f"data{cfg.data_slew * 1e12:g}ps", pool,
                                  progress=tick, data_slew=cfg.data_slew, thresholds=th)
     from . import pincap
     caps = pincap.caps(pincap.measure(cell, corner, folder / "pincap", netlist=Path(net),
@@ -134,8 +143,9 @@ class Lines:
     def __enter__(self):
         return self
 
-    def __exit__(self, *exc):
-        print(f"ngspice runs: {self.count} done", file=self.stream, flush=True)
+    def __exit__(self, kind, *exc):
+        if kind is None:
+            print(f"ngspice runs: {self.count} done", file=self.stream, flush=True)
 
 
 def progress():
@@ -292,13 +302,36 @@ def cmd_mtbf(args) -> int:
     return 0
 
 
+class Parser(argparse.ArgumentParser):
+    """Usage errors end in one line that names the command and the input, and status 2."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def jobs(text: str) -> int:
+    try:
+        n = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a whole number, not {text!r}") from None
+    if n < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {n}")
+    return n
+
+
+# A failed simulation or measurement: one line naming the deck or the figure, status 1.
+FAILED = (spice.SpiceError, balance.BalanceError, method.MethodError, fit.FitError,
+          nldm.NldmError, netlist.NetlistError)
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="settle-time", description=__doc__,
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
-    sub = ap.add_subparsers(dest="cmd", required=True)
+    argv = sys.argv[1:] if argv is None else argv
+    ap = Parser(prog="settle-time", description=__doc__,
+                formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = ap.add_subparsers(dest="cmd", metavar="COMMAND")
     r = sub.add_parser("run", help="characterise, write Liberty, print tau and Tw")
     r.add_argument("config", nargs="?", help="TOML configuration (default: the embedded default)")
-    r.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores this process may use)")
+    r.add_argument("--jobs", type=jobs, default=None, help="ngspice runs at once (default: the cores this process may use)")
     r.add_argument("--out", default="liberty", help="folder of the Liberty files (default: liberty)")
     r.set_defaults(func=cmd_run)
     m = sub.add_parser("mtbf", help="MTBF of a synchroniser chain, truncated and exact",
@@ -314,12 +347,18 @@ def main(argv=None) -> int:
                    "tau_rise, tw_rise, tau_fall, tw_fall and ts, or lib=FILE.lib,ts=..")
     m.set_defaults(func=cmd_mtbf)
     args = ap.parse_args(argv)
+    if args.cmd is None:
+        ap.error(f"a command is needed: {', '.join(sub.choices)} (settle-time --help)")
     try:
         return args.func(args)
     except (InputError, mtbf.MtbfError, law.LawError, units.UnitError, liberty.LibertyError,
-            kit.KitError, config.ConfigError) as e:
-        print(f"settle-time {args.cmd}: {e}", file=sys.stderr)
+            kit.KitError, config.ConfigError, cl.CellError) as e:
+        print(f"settle-time {args.cmd}: {e.args[0] if isinstance(e, KeyError) else e}",
+              file=sys.stderr)
         return 2
+    except FAILED as e:
+        print(f"settle-time {args.cmd}: {e}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -26,7 +26,32 @@ they need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and ngspice on t
 its run folders in `build/runs` (a run whose deck is unchanged and that finished is not run
 again). `SETTLE_TIME_JOBS` or `--jobs` sets how many ngspice runs go at once (default: the cores this
 process may use); each run takes one thread. Progress goes to stderr, as a bar on a terminal and
-as a line every 50 runs otherwise.
+as a line every 50 runs otherwise. On two cores, `settle-time run` on the embedded default took
+448 s with no run folders to reuse, and `make test` 69 s including the venv (the characterise
+and tests stages of the CI run at commit 5c39658).
+
+Run folders are named by what their decks take from the configuration
+(`method/clock18.6ps_data18.6ps_load5fF/rise`, `nldm/data18.6ps`), so a run at other slews or
+loads adds folders beside the finished ones. `build/` holds:
+
+| folder | contents |
+|---|---|
+| `build/netlists` | each cell's netlist, written from the kit's CDL |
+| `build/headers` | each corner's deck header (models, temperature, VDD) |
+| `build/runs/CELL/CORNER` | run folders (deck, log, waveforms) and each edge's `result.json` |
+| `build/liberty` | the Liberty that CI rebuilds, compared with the committed one |
+| `build/signoff` | signoff's own folders and report |
+
+`settle-time run` prints, per cell, corner and data edge:
+
+| line | meaning |
+|---|---|
+| `tau_EDGE_ps`, `tw_EDGE_ps` | the law Ts = tau ln(Tw / delta), from the fit |
+| `dt_b_EDGE_ps` | the balance point, t(CLK 50%) - t(D 50%) where Q's final value flips |
+| `floor_EDGE_as` | the resolution floor of the balance search, in attoseconds (1 as = 1e-18 s) |
+| `law_from_EDGE_as` | the least offset from dt_b that the fit used |
+| `heldout_tau_err_EDGE_pct` | tau from the held-out points' slope against the fit, in % (at most 5) |
+| `liberty` | the Liberty file written |
 
 ## Sign-off
 
