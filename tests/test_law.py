@@ -1,4 +1,4 @@
-"""The two-phase stage law: boundary, windows across it, high time, build, one stage by hand."""
+"""The two-phase stage law: boundary, windows across it, high time, build, a hand calculation."""
 import math
 
 import mpmath
@@ -188,7 +188,7 @@ def test_garbled_fit_raises(bad, says):
         law.build(TAU_M, 8.5 * PS, TCQ0, [fit(0.4 * NS, 93 * PS), bad], 1 * NS)
 
 
-# -- one stage by hand
+# -- one stage, hand calculation
 
 def test_two_phase_stage_hand_calculation():
     """Tc 2 ns at 50% duty (high 1 ns), Td 10 ns, tcq0 100 ps, tau_m 65 ps, tau_s 93 ps,
