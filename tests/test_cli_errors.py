@@ -54,3 +54,13 @@ def test_pdk_root_unset_or_wrong(capsys, monkeypatch, root, says):
         monkeypatch.setenv("PDK_ROOT", root)
     status, line = one_line(capsys, ["run", "--jobs", "1"])
     assert status == 2 and line.startswith("settle-time run: ") and says in line
+
+
+@pytest.mark.parametrize("error", [cli.divergence.DivergenceError, cli.pincap.PincapError,
+                                   cli.spice.SpiceError])
+def test_failed_run_ends_in_one_line(capsys, monkeypatch, error):
+    def fail(*args, **kwargs):
+        raise error("ngspice run nokit/deck.sp failed: made up")
+    monkeypatch.setattr(cli, "characterise", fail)
+    status, line = one_line(capsys, ["run", "--jobs", "1"])
+    assert status == 1 and line == "settle-time run: ngspice run nokit/deck.sp failed: made up"

@@ -18,8 +18,8 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from . import (__version__, balance, cells as cl, config, fit, kit, law, liberty, method, mtbf,
-               netlist, nldm, spice, units)
+from . import (__version__, balance, cells as cl, config, divergence, fit, kit, law, liberty,
+               method, mtbf, netlist, nldm, pincap, spice, units)
 
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 
@@ -79,7 +79,6 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
     tables = nldm.refined_tables(cell, corner, i1, i2, header, net,
                                  folder / "nldm" / f"data{cfg.data_slew * 1e12:g}ps", pool,
                                  progress=tick, data_slew=cfg.data_slew, thresholds=th)
-    from . import pincap
     caps = pincap.caps(pincap.measure(cell, corner, folder / "pincap", netlist=Path(net),
                                       header=Path(header)))
     res = {e: f.result() for e, f in edges.items()}
@@ -321,7 +320,7 @@ def jobs(text: str) -> int:
 
 # A failed simulation or measurement: one line naming the deck or the figure, status 1.
 FAILED = (spice.SpiceError, balance.BalanceError, method.MethodError, fit.FitError,
-          nldm.NldmError, netlist.NetlistError)
+          nldm.NldmError, netlist.NetlistError, divergence.DivergenceError, pincap.PincapError)
 
 
 def main(argv=None) -> int:

@@ -20,15 +20,7 @@ class SlaveFasterError(LawError):
 
 
 def _time(name: str, value) -> float:
-    if isinstance(value, bool):
-        raise LawError(f"{name} must be a time in s, not {value!r}")
-    try:
-        v = float(value)
-    except (TypeError, ValueError):
-        raise LawError(f"{name} must be a time in s, not {value!r}") from None
-    if not (math.isfinite(v) and v > 0):
-        raise LawError(f"{name} must be positive and finite, not {value!r}")
-    return v
+    return mtbf._positive(name, value, LawError)
 
 
 def _ps(t: float) -> str:

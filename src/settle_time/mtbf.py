@@ -33,15 +33,15 @@ class TruncationDomainError(MtbfError):
     pass
 
 
-def _positive(name: str, value) -> float:
+def _positive(name: str, value, error: type[Exception] = MtbfError) -> float:
     if isinstance(value, bool):
-        raise MtbfError(f"{name} must be a number, not {value!r}")
+        raise error(f"{name} must be a number, not {value!r}")
     try:
         v = float(value)
     except (TypeError, ValueError):
-        raise MtbfError(f"{name} must be a number, not {value!r}") from None
+        raise error(f"{name} must be a number, not {value!r}") from None
     if not (math.isfinite(v) and v > 0):
-        raise MtbfError(f"{name} must be positive and finite, not {value!r}")
+        raise error(f"{name} must be positive and finite, not {value!r}")
     return v
 
 
