@@ -70,7 +70,7 @@ class Setup:
     edge: str                      # data edge: "rise" or "fall"
     clock_slew: float              # s, between the library's slew thresholds
     data_slew: float               # s
-    load: float                    # F on Q
+    load: float                    # F on each output (cells.loads)
     header: str                    # path of the corner header the deck includes
     netlist: str                   # path of the cell netlist
     # Solver options, from the tolerance study (settle_time.study; reports/tolerance_study.md).
@@ -224,7 +224,7 @@ class Setup:
             eps=spice.num(WINDOW_EDGE), d_ramp_in=spice.num(self.rd - WINDOW_EDGE),
             d_new=spice.num(self.new_level), d_ramp=spice.num(self.rd), pins=" ".join(pins),
             q=cell.q.lower(), saves="".join(f" v(xdut.{n})" for n in self.nodes),
-            load=spice.num(self.load), options=options, vdd=spice.num(self.vdd),
+            loads=cl.loads(cell, spice.num(self.load)), options=options, vdd=spice.num(self.vdd),
             new_level=spice.num(self.new_level), dslope=spice.num(self.dslope), mode=mode,
             n_fixed=len(fixed), n_bisect=n_bisect, n_sweep=len(sweep),
             fixed_coarse=nums([c for c, _ in fixed]), fixed_fine=nums([x for _, x in fixed]),

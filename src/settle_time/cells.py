@@ -52,6 +52,15 @@ def nodes(c: Cell, ports: list[str]) -> list[str]:
     return [fixed.get(p, p.lower()) for p in ports]
 
 
+def loads(c: Cell, load: str) -> str:
+    """One capacitor on every output of the cell, of the same value (a SPICE number). The output
+    that is not measured carries the load too: signoff's direct runs load both outputs so, and
+    with Q_N unloaded Q's rise at 96.6 ps and 23.4 fF was 280.2 ps against 270.5 ps
+    (reports/other_output_load_probe.md)."""
+    outs = [c.q] + ([c.qn] if c.qn else [])
+    return "\n".join(f"cload_{o.lower()} {o.lower()} 0 {load}" for o in outs)
+
+
 def ties(c: Cell) -> str:
     """Sources that hold the cell's other inputs at their quiet level."""
     return "\n".join(f"vtie_{p.lower()} {p.lower()} 0 {{{'vdd' if lvl else '0'}}}"

@@ -1,8 +1,8 @@
 """Clock-to-Q delay and slew tables (NLDM) from direct ngspice runs, one run a slew and load point.
 
 Delays are CLK threshold to Q threshold; slews are between the library's slew thresholds,
-all read from the shipped header. Each point is one run with the load on the output of its
-table (the other output unloaded); that run gives both Q edges.
+all read from the shipped header. Each point is one run with the same load on every output
+(cells.loads); that run gives both edges of the output of its table.
 """
 from __future__ import annotations
 
@@ -89,7 +89,7 @@ class Point:
         return spice.render(
             "clock_to_q.sp", cell=c.name, out=self.out.lower(), header=self.header,
             netlist=self.netlist, ties=cl.ties(c), clk_pwl=self.clk_pwl(), d_pwl=self.d_pwl(),
-            pins=" ".join(cl.nodes(c, nl.ports_in(self.netlist, c.name))), load=spice.num(self.load),
+            pins=" ".join(cl.nodes(c, nl.ports_in(self.netlist, c.name))), loads=cl.loads(c, spice.num(self.load)),
             options=f"reltol={self.reltol!r}", q=c.q.lower(),
             outs=" ".join(f"v({o.lower()})" for o in outs), tstep=spice.num(self.tmax()),
             tstop=spice.num(balance.end_time(self.edges()[2] + self.period)), tmax=spice.num(self.tmax()))

@@ -23,7 +23,8 @@ vdat d0 0 pwl(0 {{d_new}} {{t_old}} {{d_new}} {{t_old_end}} {{d_old}} {tdc} {{d_
 vwin w 0 pwl(0 0 {tdc} 0 {tdc+{{eps}}} 1 {tdc+{{d_ramp_in}}} 1 {tdc+{{d_ramp}}} 0)
 efine d d0 w 0 0
 xdut {{pins}} {{cell}}
-cload {{q}} 0 {{load}}
+* every output carries the load (Q and, where the cell has it, Q_N)
+{{loads}}
 .options {{options}}
 .control
 set num_threads=1

@@ -10,7 +10,8 @@ vgnd vss 0 0
 vclk clk 0 pwl({{clk_pwl}})
 vdat d 0 pwl({{d_pwl}})
 xdut {{pins}} {{cell}}
-cload {{out}} 0 {{load}}
+* every output carries the load, the measured one and the other alike
+{{loads}}
 .options {{options}}
 .control
 set num_threads=1

@@ -70,6 +70,11 @@ The locked specification is `signoff/settle_time.limits.toml`, a copy of the sha
 - Offsets: dt = t(CLK 50%) - t(D 50%), thresholds from the shipped Liberty's header; dt > 0 means
   the data came first. Each run clocks the new value in, then the old one, then moves D to the new
   value near the deciding edge, so every run reaches that edge through the same switching history.
+- Loads: every output of the cell carries the same load, Q_N as well as Q, in the method's decks
+  and in the clock-to-Q tables, because signoff's direct runs load both outputs so. With Q_N
+  left unloaded, Q's rise at 96.6 ps and 23.4 fF came out 280.2 ps against signoff's 270.5 ps.
+  The kit's tables agree slightly better with Q_N unloaded (median error of cell_rise 0.67%
+  against 2.48%, reports/other_output_load_probe.md).
 - Balance: a coarse session moves the data ramp's start (ngspice keeps 6 significant digits of a
   parameter: a 10 fs quantum) to a 20 fs bracket; a fine session moves the edge by a voltage
   offset added on the linear ramp only (a unit window on the ramp times dV, so dt = dV / slope at

@@ -43,8 +43,9 @@ loaded (kit 286.641 ps); cell_fall is 248.729 ps and 243.281 ps (kit 261.551 ps)
 2. The kit's tables agree better with Q_N unloaded: the median error of cell_rise is 0.67%
    against 2.48%, and of cell_fall 2.20% against 3.36%.
 3. Which load the other output carries is a convention that the Liberty does not state, so the
-   two checks pull the tables in opposite directions. The choice stays open on
-   `plan:review2:other_output_load`.
+   two checks pull the tables in opposite directions. The project now loads every output with
+   the same load (`settle_time.cells.loads`), as signoff's direct runs do, and accepts the
+   larger median against the kit.
 
 ## Not measured
 
