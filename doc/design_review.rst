@@ -26,8 +26,9 @@ plan that is not built yet.
      - medium
      - Fresh runs five a decade, three fitted and two held out at midpoints in ln(delta).
      - ``tests/test_fit.py::test_grid_has_three_fitted_and_two_held_a_decade`` and
-       ``::test_characterise_on_the_bending_law``, ``heldout_tau_rise``, ``heldout_tau_fall``
-       (method bench), ``plan:calculator``
+       ``::test_characterise_on_the_bending_law``, ``heldout_tau_rise``, ``heldout_tau_fall``,
+       ``calc_rise``, ``calc_fall`` (method bench: the calculator at held-out offsets, none a
+       node of its curves), ``tests/test_calc.py::test_heldout_points_are_off_every_node``
    * - DR2
      - A latch's tcq0 came from the GATE-opening arc (151 ps against 176 ps), so Tw is off by
        e^(tens of ps / tau).
@@ -56,10 +57,13 @@ plan that is not built yet.
      - At a D slew of 0.52 ns the setup moves from 112 to 272 ps, so the calculator would give
        the wrong final value.
      - high
-     - tau, Tw and dt_b characterised at stated slews and load and carried in the Liberty. Chain
-       slews and the calculator's range check are not built.
-     - ``tests/test_liberty.py::test_metastability_attributes``, ``plan:chain_slews``,
-       ``plan:calculator``
+     - tau, Tw and dt_b characterised at stated slews and load and carried in the Liberty. The
+       calculator refuses a slew or load outside its tables and searches afresh at any other
+       than the characterised ones, and prints Q's final value. Chain slews are not built.
+     - ``tests/test_liberty.py::test_metastability_attributes``,
+       ``tests/test_calc.py::test_data_slew_range_ends_and_just_past`` and
+       ``::test_delta_zero_keeps_and_one_step_above_is_under_the_least_offset``,
+       ``plan:chain_slews``
    * - DR6
      - report_checks prints 2 digits in ns, so each stage's Ts is off by up to 5 ps, a factor
        1.6 per stage in MTBF.
@@ -122,10 +126,12 @@ plan that is not built yet.
      - Between characterised slews dt_b cannot be interpolated to a femtosecond, so near
        balance the delay or the final value is wrong.
      - high
-     - Near balance the calculator answers only at characterised slews and loads, else it runs
-       a fresh balance search. Not built.
-     - ``plan:review2:calculator_slew``, run ``reports/dtb_vs_slew_probe.md``
-       (``probes/dtb_vs_slew.py``)
+     - At other slews and loads the calculator runs a fresh balance search, cached, refined as
+       far as the asked offset needs, and takes Tw from its runs.
+     - ``tests/test_calc.py::test_unseen_conditions_use_the_fresh_dt_b_and_tw`` and
+       ``::test_a_coarse_bracket_is_refined_as_far_as_the_offset_needs``, ``calc_rise``,
+       ``calc_fall`` (unseen clock slew, data slew and load), run
+       ``reports/dtb_vs_slew_probe.md`` (``probes/dtb_vs_slew.py``)
    * - DR16
      - At 100 MHz the slave's runs would need offsets 24 decades below the floor, and one tau
        puts the MTBF 7e9 too high.
@@ -145,9 +151,10 @@ plan that is not built yet.
      - The calculator used one tau where the slave rows hold two, 7.8% off at a 1 ns high time
        against the 5% row.
      - medium
-     - One stage law (``settle_time.law``), carrying the high time, for MTBF and the
-       calculator.
-     - ``plan:calculator``
+     - One stage law (``settle_time.law``), carrying the high time, for MTBF. The calculator
+       answers only while the latch settles before the clock's fall, and raises after it.
+     - ``tests/test_calc.py::test_clock_high_time_just_past_the_law``,
+       ``plan:review2:slave_tau``
    * - DR19
      - The slave fits and added benches put CI at 64 to 105 minutes on 2 cores.
      - low

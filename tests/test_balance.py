@@ -159,3 +159,37 @@ def test_storage_node_not_written_raises(tmp_path):
     run = fake_session(tmp_path, s, [1.2, 5e-8], [1e-12, -1e-12])
     with pytest.raises(balance.BalanceError, match="wrote no v\\(xdut.net5\\)"):
         balance.parse_session(run, s, 2, 0)
+
+
+class Stop(Exception):
+    pass
+
+
+def coarse_stop(monkeypatch, s):
+    """tstop of the coarse session's deck, caught before ngspice runs."""
+    seen = {}
+
+    def run(deck, folder):
+        seen["deck"] = deck
+        raise Stop
+
+    from settle_time import netlist
+    monkeypatch.setattr(netlist, "ports_in",
+                        lambda path, name: ["CLK", "D", "RESET_B", "Q", "Q_N", "VDD", "VSS"])
+    monkeypatch.setattr(balance.spice, "run", run)
+    with pytest.raises(Stop):
+        balance.search(s, Path("unused"))
+    line = next(l for l in seen["deck"].splitlines() if l.strip().startswith("tran "))
+    return float(line.split()[2])
+
+
+def test_coarse_session_reaches_the_keep_runs_data_edge(monkeypatch):
+    slow = balance.Setup(cell=cells.cell("sg13g2_dfrbp_1"), corner=TT, edge="rise",
+                         clock_slew=1e-9, data_slew=18.6e-12, load=5e-15,
+                         header="h.sp", netlist="n.sp")
+    keep_edge_end = slow.coarse_for(slow.dt_keep) + slow.rd
+    assert keep_edge_end > slow.t2 + 3e-9
+    assert coarse_stop(monkeypatch, slow) > keep_edge_end
+    # at the default's slews the session stops 3 ns after the deciding edge, as before
+    fast = setup()
+    assert coarse_stop(monkeypatch, fast) == pytest.approx(balance.end_time(fast.t2 + 3e-9))

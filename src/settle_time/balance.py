@@ -388,7 +388,10 @@ def search(s: Setup, folder: Path, resolution: float = 1e-21, tstop_coarse: floa
     if warm is None:
         c_new, c_keep = s.coarse_for(s.dt_new), s.coarse_for(s.dt_keep)
         n = steps_for(abs(c_keep - c_new), COARSE_RES)
-        deck = s.deck(tstop=s.t2 + tstop_coarse, mode=1, fixed=[(c_new, 0.0), (c_keep, 0.0)],
+        # The keep run's data edge comes 0.5 ns and one and a half ramps after the clock's, so
+        # with slow ramps (a 1 ns clock slew) it fell after the fixed 3 ns and D never crossed.
+        coarse_stop = max(s.t2 + tstop_coarse, c_keep + s.rd + 0.5e-9)
+        deck = s.deck(tstop=coarse_stop, mode=1, fixed=[(c_new, 0.0), (c_keep, 0.0)],
                       n_bisect=n, x_new=c_new, x_keep=c_keep, tmax=tmax)
         run = spice.run(deck, folder / "coarse")
         out.coarse = parse_session(run, s, 2, n)

@@ -3,8 +3,9 @@
 signoff runs it once a corner with SIGNOFF_HEADER (models, temperature, vdd), SIGNOFF_NETLIST
 (the cells), SIGNOFF_DIR (its run folder), SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP set.
 It runs the whole method for both data edges, with the master latch's divergence and the
-convergence search at half the maximum timestep, and prints `name = value` lines; it exits
-non-zero when any simulation fails.
+convergence search at half the maximum timestep, then the calculator's held-out points
+(settle_time.calcbench), and prints `name = value` lines; it exits non-zero when any
+simulation fails.
 """
 from __future__ import annotations
 
@@ -13,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import balance, cells as cl, cli, config, kit, method
+from . import balance, calcbench, cells as cl, cli, config, kit, method
 
 
 def env(name: str) -> str:
@@ -38,10 +39,26 @@ def main(argv=None) -> int:
     setups = {e: balance.Setup(cell=cell, corner=corner, edge=e, clock_slew=cfg.clock_slew,
                                data_slew=cfg.data_slew, load=cfg.load, header=header,
                                netlist=netlist, **th) for e in ("rise", "fall")}
+    hdr = kit.liberty_header(name)
+    i1 = [x * hdr.time_unit_s for x in hdr.index(cli.TEMPLATE, 1)]
+    i2 = [x * hdr.cap_unit_f for x in hdr.index(cli.TEMPLATE, 2)]
+
+    def edge(e: str, s: balance.Setup):
+        r = method.characterise_edge(s, folder / "method" / e, True)
+        return r, calcbench.edge_bench(s, r, tabs, folder / "calc" / e, th)
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futs = {e: pool.submit(method.characterise_edge, s, folder / "method" / e, True)
-                for e, s in setups.items()}
-        res = {e: f.result() for e, f in futs.items()}
+        tabs = calcbench.tables(cell, corner, i1, i2, header, netlist, folder / "calc" / "nldm",
+                                pool, cfg.data_slew, th)
+        futs = {e: pool.submit(edge, e, s) for e, s in setups.items()}
+        both = {e: f.result() for e, f in futs.items()}
+    res = {e: r for e, (r, _) in both.items()}
+    for e, (_, pts) in both.items():
+        for p in pts:
+            print(f"# calc {e} {p.name} {p.conditions}: delta {p.delta:.4g} s, {p.region}, "
+                  f"calculator {p.calc * 1e12:.4f} ps, run {p.sim * 1e12:.4f} ps")
+        for k, v in calcbench.figures(e, pts).items():
+            print(f"{k} = {v}")
     for e, r in res.items():
         print(f"tau_{e}_ps = {r.tau * 1e12:.6g}")
         print(f"tw_{e}_ps = {r.tw * 1e12:.6g}")

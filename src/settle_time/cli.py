@@ -18,8 +18,8 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from . import (__version__, balance, cells as cl, config, divergence, fit, kit, law, liberty,
-               method, mtbf, netlist, nldm, pincap, spice, units)
+from . import (__version__, balance, calc, cells as cl, config, divergence, fit, kit, law,
+               liberty, method, mtbf, netlist, nldm, pincap, spice, units)
 
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 
@@ -67,10 +67,17 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
         with lock:
             bar.update(n)
 
-    edges = {}
+    def plan(n):
+        with lock:
+            bar.grow(n)
+
+    plan(2 + 1 + 2)         # the method's two edges, the pin capacitances, two pushout sessions
+
+    edges, setups = {}, {}
     for edge in ("rise", "fall"):
-        s = balance.Setup(cell=cell, corner=corner, edge=edge, clock_slew=cfg.clock_slew,
-                          data_slew=cfg.data_slew, load=cfg.load, header=header, netlist=net, **th)
+        s = setups[edge] = balance.Setup(cell=cell, corner=corner, edge=edge,
+                                         clock_slew=cfg.clock_slew, data_slew=cfg.data_slew,
+                                         load=cfg.load, header=header, netlist=net, **th)
         edges[edge] = pool.submit(method.characterise_edge, s,
                                   folder / "method" / conditions(cfg) / edge)
     tu = hdr.time_unit_s
@@ -78,9 +85,11 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
     i2 = [x * hdr.cap_unit_f for x in hdr.index(TEMPLATE, 2)]
     tables = nldm.refined_tables(cell, corner, i1, i2, header, net,
                                  folder / "nldm" / f"data{cfg.data_slew * 1e12:g}ps", pool,
-                                 progress=tick, data_slew=cfg.data_slew, thresholds=th)
+                                 progress=tick, plan=plan, data_slew=cfg.data_slew,
+                                 thresholds=th)
     caps = pincap.caps(pincap.measure(cell, corner, folder / "pincap", netlist=Path(net),
                                       header=Path(header)))
+    tick(1)
     res = {e: f.result() for e, f in edges.items()}
     tick(2)
     ok = all(fit.heldout_ok(r.heldout_err_pct) for r in res.values())
@@ -94,9 +103,24 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
     run = (f"settle-time run {label} (settle_time {__version__}); "
            f"runs in {folder.as_posix()}")
     lib_path = out_root / corner.name / f"{cell.name}.lib"
+    calc_edges = None
+    if ok:
+        # the calculator's pushout curve: fresh runs from the knee out, one session an edge
+        futs = {e: pool.submit(calc.measure_pushout, setups[e],
+                               folder / "method" / conditions(cfg) / e, r.dt_b, r.knee, r.tstop,
+                               r.coarse_start) for e, r in res.items()}
+        curves = {e: f.result() for e, f in futs.items()}
+        tick(2)
+        calc_edges = {e: calc.edge_from(r, curves[e]) for e, r in res.items()}
+    else:
+        plan(-2)
     if write_lib:
         liberty.write_liberty(lib_path, cell, corner, tables.values, tables.index_1,
                               tables.index_2, caps, meta, run)
+        if calc_edges:
+            calc.write_model(calc.model_path(lib_path), cell, corner,
+                             calc.Conditions(cfg.clock_slew, cfg.data_slew, cfg.load), calc_edges,
+                             lib_path.name, run)
     summary = {"cell": cell.name, "corner": corner.name, "run": run,
                "liberty": lib_path.as_posix() if write_lib else None,
                "metastability_written": ok,
@@ -104,7 +128,9 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
                         "runs": tables.runs,
                         "centre_error_pct": {f"{o}.{k}": v * 100 for (o, k), v in
                                              tables.centre_error.items()}},
-               "edges": {e: r.to_json() for e, r in res.items()}}
+               "edges": {e: r.to_json() for e, r in res.items()},
+               "calculator": ({e: {"far_ps": c.far * 1e12, "nodes": len(c.pushout)}
+                               for e, c in calc_edges.items()} if calc_edges else None)}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1))
     return summary
 
@@ -126,31 +152,48 @@ def print_summary(s: dict) -> None:
 
 
 class Lines:
-    """Progress for a log: a line every EVERY updates, where a bar would write one per update."""
+    """Progress for a log: a line every EVERY jobs, where a bar would write one per job."""
     EVERY = 50
 
     def __init__(self, stream=sys.stderr):
-        self.count = 0
+        self.n = 0
+        self.total = 0
         self.stream = stream
 
     def update(self, n: int = 1) -> None:
-        before = self.count // self.EVERY
-        self.count += n
-        if self.count // self.EVERY > before:
-            print(f"ngspice runs: {self.count} done", file=self.stream, flush=True)
+        before = self.n // self.EVERY
+        self.n += n
+        if self.n // self.EVERY > before:
+            self.line()
+
+    def grow(self, n: int) -> None:
+        self.total += n
+
+    def line(self) -> None:
+        print(f"ngspice jobs: {self.n} of {self.total} done", file=self.stream, flush=True)
 
     def __enter__(self):
         return self
 
     def __exit__(self, kind, *exc):
         if kind is None:
-            print(f"ngspice runs: {self.count} done", file=self.stream, flush=True)
+            self.line()
+
+
+class Bar(tqdm):
+    """tqdm whose total grows as jobs are planned."""
+
+    def grow(self, n: int) -> None:
+        self.total = (self.total or 0) + n
+        self.refresh()
 
 
 def progress():
-    """A bar on a terminal, a few lines otherwise (CI's log)."""
+    """A bar on a terminal, a few lines otherwise (CI's log). A job is one clock-to-Q point,
+    one edge's metastability method, one pushout session or one cell's pin capacitances; the
+    total grows as the tables are refined and as each cell and corner starts."""
     if sys.stderr.isatty():
-        return tqdm(desc="ngspice runs", unit="run", file=sys.stderr)
+        return Bar(desc="ngspice jobs", unit="job", total=0, file=sys.stderr)
     return Lines()
 
 
@@ -301,6 +344,51 @@ def cmd_mtbf(args) -> int:
     return 0
 
 
+def cmd_delay(args) -> int:
+    cell = cl.cell(args.cell)
+    corner = kit.corner(args.corner)
+    if args.edge not in EDGES:
+        raise InputError(f"--edge must be rise or fall, not {args.edge!r}")
+    if (args.dt is None) == (args.delta is None):
+        raise InputError("give either --dt or --delta")
+    dt = None if args.dt is None else units.parse(args.dt, "s", "--dt")
+    delta = None if args.delta is None else units.parse(args.delta, "s", "--delta")
+    load = None if args.load is None else units.parse(args.load, "f", "--load")
+    if load is not None and not load > 0:
+        raise InputError(f"--load must be positive, not {args.load!r}")
+    cs = None if args.clock_slew is None else units.parse(args.clock_slew, "s", "--clock-slew")
+    ds = None if args.data_slew is None else units.parse(args.data_slew, "s", "--data-slew")
+    for name, v in (("--clock-slew", cs), ("--data-slew", ds)):
+        if v is not None and not v > 0:
+            raise InputError(f"{name} must be positive")
+    high = None if args.high is None else units.parse(args.high, "s", "--high")
+    if high is not None and not high > 0:
+        raise InputError(f"--high must be positive, not {args.high!r}")
+    lib = Path(args.lib_dir) / corner.name / f"{cell.name}.lib"
+    model = calc.read_model(calc.model_path(lib), cell.name)
+    searcher = calc.Searcher(model, Path(args.cache) / cell.name / corner.name,
+                             str(header_file(corner).resolve()),
+                             str(netlist.write(cell.name).resolve()), thresholds(corner))
+    a = calc.delay(model, args.edge, dt, load, cs, ds, high, searcher, delta)
+    c = model.char
+    print(f"cell = {cell.name}")
+    print(f"corner = {corner.name}")
+    print(f"edge = {args.edge}")
+    print(f"region = {a.region}")
+    print(f"tcq_ps = {'none' if a.tcq is None else f'{a.tcq * 1e12:.4f}'}")
+    print(f"q_final = {a.q_final}")
+    print(f"delta_s = {a.delta:.6g}")
+    print(f"dt_b_ps = {a.dt_b * 1e12:.9f}")
+    print(f"tcq0_ps = {a.tcq0 * 1e12:.4f}")
+    print(f"tw_ps = {a.tw * 1e12:.6g}")
+    print(f"balance = {'fresh search' if a.fresh else 'characterised'}")
+    print(f"runs = {a.runs}")
+    if a.tcq is None:
+        print("settle-time delay: delta <= 0, so Q keeps its old value (the hold side is not "
+              "characterised)", file=sys.stderr)
+    return 0
+
+
 class Parser(argparse.ArgumentParser):
     """Usage errors end in one line that names the command and the input, and status 2."""
 
@@ -345,13 +433,32 @@ def main(argv=None) -> int:
                    help="one stage, first to last: tau=..,tw=..,ts=..[,knee=..], or "
                    "tau_rise, tw_rise, tau_fall, tw_fall and ts, or lib=FILE.lib,ts=..")
     m.set_defaults(func=cmd_mtbf)
+    d = sub.add_parser("delay", help="Q's clock-to-Q at a data-to-clock offset (the calculator)",
+                       description="Q's clock-to-Q of a characterised cell at offset dt = "
+                       "t(CLK 50%%) - t(D 50%%), times and loads as in SPICE (12.3ps, 5fF). "
+                       "Conditions default to the characterised ones; at others a fresh balance "
+                       "search runs first (cached in --cache).")
+    d.add_argument("--cell", required=True)
+    d.add_argument("--corner", required=True)
+    d.add_argument("--edge", required=True, help="data edge: rise or fall")
+    d.add_argument("--dt", help="data-to-clock offset, positive when data came first "
+                   "(a negative one as --dt=-3ps)")
+    d.add_argument("--delta", help="offset from the balance point, instead of --dt")
+    d.add_argument("--load", help="load on each output (default: the characterised one)")
+    d.add_argument("--clock-slew", help="clock transition, 20-80%% (default: the characterised one)")
+    d.add_argument("--data-slew", help="data transition, 20-80%% (default: the characterised one)")
+    d.add_argument("--high", metavar="TIME", help="clock high time (default: held high)")
+    d.add_argument("--lib-dir", default="liberty", help="folder of the Liberty files and their "
+                   "calculator models (default: liberty)")
+    d.add_argument("--cache", default="build/calc", help="fresh searches' folder (default: build/calc)")
+    d.set_defaults(func=cmd_delay)
     args = ap.parse_args(argv)
     if args.cmd is None:
         ap.error(f"a command is needed: {', '.join(sub.choices)} (settle-time --help)")
     try:
         return args.func(args)
     except (InputError, mtbf.MtbfError, law.LawError, units.UnitError, liberty.LibertyError,
-            kit.KitError, config.ConfigError, cl.CellError) as e:
+            kit.KitError, config.ConfigError, cl.CellError, calc.CalcError) as e:
         print(f"settle-time {args.cmd}: {e.args[0] if isinstance(e, KeyError) else e}",
               file=sys.stderr)
         return 2

@@ -44,6 +44,11 @@ class EdgeResult:
     tau_div: float | None = None            # s, from the master latch's divergence
     div_err_pct: float | None = None        # fitted tau against it
     tcq_ref: float | None = None            # s, Q's clock-to-Q in the reference run
+    tstop: float | None = None              # s, of the search's sessions
+    coarse_start: float | None = None       # s, the data ramp's start of the fine session
+    # Q's offset from the law, at the fitted runs from delta_lo to the knee: [[delta, s]], Q's
+    # clock-to-Q less the storage node's resolution time, each less its run with setup met
+    q_offset: list | None = None
 
     def to_json(self) -> dict:
         return asdict(self)
@@ -90,10 +95,14 @@ def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False) ->
     f = fit.characterise(pts, tcq0)
     div = divergence.master(s, folder, br.dt_b, srch.tstop, srch.coarse_start)
     runs = len(srch.coarse) + len(srch.fine) + len(recs) + div.runs + 1
+    ref = recs[-1]
+    q_offset = [[d, (r.tcq - ref.tcq) - (r.tres - ref.tres)] for (d, _, role), r in zip(pts, recs)
+                if role == "fit" and f.delta_lo <= d <= f.knee]
     res = EdgeResult(s.edge, br.dt_b, br.floor, br.monotonic, tcq0, f.tau, f.tw, f.knee,
                      f.delta_lo, f.tau_heldout, f.heldout_err_pct, f.n_fit, f.n_held, runs,
                      tau_div=div.tau, div_err_pct=divergence.error_pct(f.tau, div.tau),
-                     tcq_ref=recs[-1].tcq)
+                     tcq_ref=recs[-1].tcq, tstop=srch.tstop, coarse_start=srch.coarse_start,
+                     q_offset=q_offset)
     if converge:
         half = s.tmax / 2
         # Warm start from dt_b +- 1 fs; where the halved timestep moved dt_b farther, the start

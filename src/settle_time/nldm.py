@@ -153,7 +153,8 @@ def _miss(interp: float, sim: float) -> float:
 
 def refined_tables(cell: Cell, corner: kit.Corner, index_1: list[float], index_2: list[float],
                    header: str, netlist: str, folder: Path, pool: Executor, progress=None,
-                   data_slew: float = 18.6e-12, thresholds: dict | None = None) -> Tables:
+                   data_slew: float = 18.6e-12, thresholds: dict | None = None,
+                   plan=None) -> Tables:
     """Tables on the template's grid, with midpoints added wherever a cell centre, simulated,
     misses bilinear interpolation by more than TARGET_PCT (and TARGET_S). A centre that still
     misses after MAX_ROUNDS raises."""
@@ -163,6 +164,8 @@ def refined_tables(cell: Cell, corner: kit.Corner, index_1: list[float], index_2
     cache: dict[tuple, dict] = {}
 
     def ensure(keys):
+        if plan:
+            plan(len({k for k in keys if k not in cache}))
         todo = {k: pool.submit(measure, Point(cell, corner, k[1], k[2], k[0], header, netlist,
                                               data_slew=data_slew, **th), folder)
                 for k in keys if k not in cache}

@@ -1,0 +1,442 @@
+"""The calculator on a made-up model whose every value differs, and on the committed tt model."""
+import dataclasses
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from settle_time import calc, calcbench, cells, kit, liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+LIB = ROOT / "liberty/tt/sg13g2_dfrbp_1.lib"
+MODEL = ROOT / "liberty/tt/sg13g2_dfrbp_1.calc.json"
+PS, FF = 1e-12, 1e-15
+
+# Tables whose corners all differ, rise unlike fall
+I1 = [10 * PS, 20 * PS, 40 * PS]
+I2 = [1 * FF, 5 * FF, 20 * FF]
+RISE = [[100 * PS, 110 * PS, 140 * PS], [105 * PS, 117 * PS, 150 * PS], [115 * PS, 130 * PS, 170 * PS]]
+FALL = [[80 * PS, 91 * PS, 120 * PS], [84 * PS, 96 * PS, 131 * PS], [93 * PS, 107 * PS, 149 * PS]]
+
+
+def edge(name="rise", **kw):
+    base = dict(edge=name, dt_b=50 * PS, floor=1e-21, tau=60 * PS, tw=10 * PS, knee=1e-13,
+                tcq_ref=110 * PS, offset=[[1e-20, -30 * PS], [1e-16, -20 * PS], [1e-13, -10 * PS]],
+                pushout=[[1e-13, 300 * PS], [1e-12, 100 * PS], [1e-11, 30 * PS], [1e-10, 1 * PS]],
+                far=1e-10, coarse_start=1e-9, tstop=5e-9)
+    if name == "fall":
+        base.update(dt_b=60 * PS, tau=50 * PS, tw=20 * PS,
+                    offset=[[1e-20, -200 * PS], [1e-16, -70 * PS], [1e-13, -30 * PS]])
+    base.update(kw)
+    return calc.Edge(**base)
+
+
+def model(**kw):
+    m = calc.Model(cells.cell("sg13g2_dfrbp_1"), kit.corner("tt"),
+                   calc.Conditions(10 * PS, 10 * PS, 5 * FF),
+                   {"rise": edge("rise"), "fall": edge("fall")}, calc.Tables(I1, I2, RISE, FALL))
+    return dataclasses.replace(m, **kw)
+
+
+# -- interpolation -----------------------------------------------------------------------
+
+def test_table_off_grid_in_both_axes_and_in_the_last_interval():
+    t = calc.Tables(I1, I2, RISE, FALL)
+    # 15 ps, 3 fF: halfway in both axes of the first cell
+    assert t.tcq0("rise", 15 * PS, 3 * FF) == pytest.approx((100 + 110 + 105 + 117) / 4 * PS)
+    # 30 ps, 12.5 fF: the last interval of both axes, halfway
+    assert t.tcq0("fall", 30 * PS, 12.5 * FF) == pytest.approx((96 + 131 + 107 + 149) / 4 * PS)
+    # a quarter of the way in slew, three quarters in load, last cell, rise
+    v = 0.75 * (0.25 * 117 + 0.75 * 150) + 0.25 * (0.25 * 130 + 0.75 * 170)
+    assert t.tcq0("rise", 25 * PS, 16.25 * FF) == pytest.approx(v * PS)
+
+
+@pytest.mark.parametrize("slew,load,says", [(9.99 * PS, 5 * FF, "clock slew"),
+                                            (40.01 * PS, 5 * FF, "clock slew"),
+                                            (20 * PS, 0.99 * FF, "load"),
+                                            (20 * PS, 20.01 * FF, "load")])
+def test_table_just_past_its_ends_raises(slew, load, says):
+    t = calc.Tables(I1, I2, RISE, FALL)
+    with pytest.raises(calc.CalcError, match=says):
+        t.tcq0("rise", slew, load)
+
+
+def test_table_at_its_ends():
+    t = calc.Tables(I1, I2, RISE, FALL)
+    assert t.tcq0("rise", 10 * PS, 1 * FF) == pytest.approx(100 * PS)
+    assert t.tcq0("fall", 40 * PS, 20 * FF) == pytest.approx(149 * PS)
+
+
+def test_curve_in_ln_delta_off_nodes_and_in_the_last_interval():
+    nodes = [[1e-13, 300 * PS], [1e-12, 100 * PS], [1e-11, 30 * PS], [1e-10, 1 * PS]]
+    # a third of a decade above 1e-12
+    assert calc.curve(nodes, 10 ** (-12 + 1 / 3)) == pytest.approx((100 - 70 / 3) * PS)
+    # the last interval, 0.9 of the decade
+    assert calc.curve(nodes, 10 ** -10.1) == pytest.approx((30 - 29 * 0.9) * PS)
+    assert calc.curve(nodes, 1e-10) == pytest.approx(1 * PS)
+    for d in (0.999e-13, 1.001e-10):
+        with pytest.raises(calc.CalcError, match="outside the curve"):
+            calc.curve(nodes, d)
+
+
+# -- the three regions, by hand --------------------------------------------------------------
+
+def test_law_region_by_hand_rise_and_fall():
+    m = model()
+    # rise, delta 1e-18: offset halfway in ln between 1e-20 and 1e-16 is -25 ps
+    a = calc.delay(m, "rise", 50 * PS + 1e-18)
+    assert a.region == "law" and a.q_final == 1
+    assert a.tcq == pytest.approx(110 * PS + 60 * PS * math.log(10 * PS / 1e-18) - 25 * PS, rel=1e-9)
+    assert a.tcq == pytest.approx(1052.0857 * PS, abs=1e-4 * PS)
+    # fall, delta 1e-18: offset -200 + 0.5 * 130 = -135 ps, tcq0 from cell_fall (91 ps)
+    b = calc.delay(m, "fall", 60 * PS + 1e-18)
+    assert b.region == "law" and b.q_final == 0
+    assert b.tcq == pytest.approx(91 * PS + 50 * PS * math.log(20 * PS / 1e-18) - 135 * PS, rel=1e-9)
+    assert b.tcq == pytest.approx(796.5621 * PS, abs=1e-4 * PS)
+
+
+def test_pushout_region_by_hand():
+    a = calc.delay(model(), "rise", 50 * PS + 10 ** -11.5)
+    assert a.region == "pushout"
+    assert a.tcq == pytest.approx(110 * PS + 65 * PS)
+    b = calc.delay(model(), "fall", 60 * PS + 10 ** -11.5)
+    assert b.tcq == pytest.approx(91 * PS + 65 * PS)
+
+
+def test_nldm_region_is_the_table():
+    m = model()
+    for dt in (50 * PS + 1.0001e-10, 50 * PS + 1e-9):
+        a = calc.delay(m, "rise", dt)
+        assert a.region == "nldm" and a.tcq == pytest.approx(110 * PS)
+    a = calc.delay(m, "rise", 50 * PS + 1e-9, load=12.5 * FF, clock_slew=30 * PS,
+                   searcher=FakeSearcher(50 * PS, 10 * PS))
+    assert a.tcq == pytest.approx(m.tables.tcq0("rise", 30 * PS, 12.5 * FF))
+
+
+def test_region_switches():
+    # dt_b 0, so that delta is dt exactly
+    m = model(edges={"rise": edge(dt_b=0.0), "fall": edge("fall")})
+    assert calc.delay(m, "rise", 1e-13).region == "law"
+    assert calc.delay(m, "rise", math.nextafter(1e-13, 1.0)).region == "pushout"
+    assert calc.delay(m, "rise", math.nextafter(1e-10, 0.0)).region == "pushout"
+    assert calc.delay(m, "rise", 1e-10).region == "nldm"
+
+
+# -- limits ------------------------------------------------------------------------------
+
+def test_delta_zero_keeps_and_one_step_above_is_under_the_least_offset():
+    m = model()
+    a = calc.delay(m, "rise", 50 * PS)
+    assert a.region == "keep" and a.tcq is None and a.q_final == 0
+    assert calc.delay(m, "fall", 60 * PS).q_final == 1
+    with pytest.raises(calc.CalcError, match="under the law's least fitted offset"):
+        calc.delay(m, "rise", math.nextafter(50 * PS, 1.0))
+
+
+def test_least_offset_and_just_below():
+    # an offset added to dt_b lands on the doubles near it: take the least offset from there
+    at = 50 * PS + 1e-20
+    least = at - 50 * PS
+    e = edge(offset=[[least, -30 * PS], [1e-16, -20 * PS], [1e-13, -10 * PS]])
+    m = model(edges={"rise": e, "fall": edge("fall")})
+    a = calc.delay(m, "rise", at)
+    assert a.region == "law" and a.delta == least
+    with pytest.raises(calc.CalcError, match="least fitted offset"):
+        calc.delay(m, "rise", math.nextafter(at, 0.0))
+
+
+def test_data_slew_range_ends_and_just_past():
+    m = model()
+    s = FakeSearcher(52 * PS, 10 * PS)
+    assert calc.delay(m, "rise", 52 * PS + 1e-9, data_slew=40 * PS, searcher=s).region == "nldm"
+    assert calc.delay(m, "rise", 50 * PS + 1e-9, data_slew=10 * PS).region == "nldm"
+    for ds in (9.99 * PS, 40.01 * PS):
+        with pytest.raises(calc.CalcError, match="data slew"):
+            calc.delay(m, "rise", 52 * PS + 1e-9, data_slew=ds, searcher=s)
+
+
+def test_clock_high_time_just_past_the_law():
+    m = model()
+    dt = 50 * PS + 1e-18
+    settle = 60 * PS * math.log(10 * PS / 1e-18)
+    a = calc.delay(m, "rise", dt, high=110 * PS + settle + 1 * PS)
+    assert a.region == "law"
+    with pytest.raises(calc.CalcError, match="slave segment"):
+        calc.delay(m, "rise", dt, high=110 * PS + settle - 1 * PS)
+
+
+@pytest.mark.parametrize("kw,says", [(dict(load=-1 * FF), "load must be positive"),
+                                     (dict(load=math.nan), "load is not a number"),
+                                     (dict(dt=math.inf), "dt is not a number")])
+def test_garbled_numbers_raise(kw, says):
+    args = dict(dt=50 * PS + 1e-9)
+    args.update(kw)
+    with pytest.raises(calc.CalcError, match=says):
+        calc.delay(model(), "rise", **args)
+
+
+def test_unknown_edge_raises():
+    with pytest.raises(calc.CalcError, match="rise or fall"):
+        calc.delay(model(), "both", 50 * PS + 1e-9)
+
+
+# -- unseen conditions -----------------------------------------------------------------------
+
+class FakeSearcher:
+    """Stands in for ngspice: a fixed dt_b and Tw, a bracket that narrows to what is asked."""
+
+    def __init__(self, dt_b, tw, width=1e-17):
+        self.dt_b, self.tw, self.width = dt_b, tw, width
+        self.asked = []
+
+    def __call__(self, edge, c, resolution):
+        self.asked.append(resolution)
+        w = min(self.width, resolution)
+        return calc.Balance(self.dt_b, w, self.tw, True, 3, 1e-9, 5e-9)
+
+
+def test_unseen_conditions_need_a_searcher():
+    with pytest.raises(calc.CalcError, match="fresh balance search"):
+        calc.delay(model(), "rise", 50 * PS + 1e-15, load=12 * FF)
+
+
+def test_unseen_conditions_use_the_fresh_dt_b_and_tw():
+    m = model()
+    s = FakeSearcher(53 * PS, 20 * PS)
+    a = calc.delay(m, "rise", 53 * PS + 1e-15, load=12 * FF, searcher=s)
+    assert a.fresh and a.dt_b == 53 * PS and a.tw == 20 * PS
+    # u = delta * 10 / 20 = 5e-16: offset between 1e-16 and 1e-13 in ln
+    q = -20 * PS + 10 * PS * math.log(5e-16 / 1e-16) / math.log(1e-13 / 1e-16)
+    tcq0 = m.tables.tcq0("rise", 10 * PS, 12 * FF)
+    assert a.tcq == pytest.approx(tcq0 + 60 * PS * math.log(20 * PS / 1e-15) + q, rel=1e-9)
+    # the pushout curve scales with Tw the same way
+    b = calc.delay(m, "rise", 53 * PS + 2 * 10 ** -11.5, load=12 * FF, searcher=s)
+    assert b.region == "pushout" and b.tcq == pytest.approx(tcq0 + 65 * PS)
+
+
+def test_a_coarse_bracket_is_refined_as_far_as_the_offset_needs():
+    m = model()
+    s = FakeSearcher(53 * PS, 10 * PS, width=1e-17)
+    delta = 1e-18
+    calc.delay(m, "rise", 53 * PS + delta, load=12 * FF, searcher=s)
+    tcq0 = m.tables.tcq0("rise", 10 * PS, 12 * FF)
+    tcq = tcq0 + 60 * PS * math.log(10 * PS / delta)
+    need = 2 * delta * math.expm1(calc.bound(tcq0) / (2 * 60 * PS))
+    assert s.asked[0] == calc.SEARCH_RES
+    assert s.asked[1] == pytest.approx(need)
+
+
+def test_tolerable_dtb_error_by_hand():
+    # bound of 300 ps is 15 ps; tau 60 ps: e = delta (e^(7.5/60) - 1)
+    assert calc.tolerable_dtb_error(300 * PS, 60 * PS, 1e-15) == pytest.approx(1e-15 * 0.1331484531)
+    assert calc.bound(30 * PS) == 2 * PS and calc.bound(300 * PS) == pytest.approx(15 * PS)
+
+
+def test_searcher_tw_by_hand():
+    m = model()
+    srch = calc.Searcher(m, Path("unused"), "h", "n", {})
+    br = calc.balance.Bracket(1e-12 + 1e-21, 1e-12, True, 1e-21)
+    dt_b = br.dt_b
+    tau, tw = 60 * PS, 15 * PS
+    recs = [{"dt": dt_b + d, "outcome": "new", "tres": 200 * PS + tau * math.log(tw / d)}
+            for d in (1e-17, 1e-16, 1e-15)]
+    recs += [{"dt": dt_b + 1e-12, "outcome": "new", "tres": 250 * PS},     # past the knee
+             {"dt": dt_b - 1e-16, "outcome": "keep", "tres": None}]
+    state = {"records": recs, "ref_tres": 200 * PS}
+    assert srch.tw("rise", state, br) == pytest.approx(tw, rel=1e-9)
+    with pytest.raises(calc.CalcError, match="Tw needs 3"):
+        srch.tw("rise", {"records": recs[:2], "ref_tres": 200 * PS}, br)
+
+
+# -- the far region's start ----------------------------------------------------------------
+
+def test_far_start_takes_the_tail_under_the_allowance():
+    tcq0 = 200 * PS                      # bound 10 ps, tables' target 6 ps: allowance 4 ps
+    nodes = [[1e-13, 300 * PS], [1e-12, 4.1 * PS], [1e-11, 3.9 * PS], [1e-10, 1 * PS]]
+    assert calc.far_start(nodes, tcq0) == 1e-11
+    # a bump past the first node under the allowance keeps the far region out
+    nodes = [[1e-13, 300 * PS], [1e-12, 3.9 * PS], [1e-11, 4.1 * PS], [1e-10, 1 * PS]]
+    assert calc.far_start(nodes, tcq0) == 1e-10
+    with pytest.raises(calc.CalcError, match="does not fall"):
+        calc.far_start([[1e-13, 300 * PS], [1e-10, 4.1 * PS]], tcq0)
+
+
+def test_edge_refuses_garbled_data():
+    with pytest.raises(calc.CalcError, match="tau must be a positive"):
+        edge(tau=-1.0)
+    with pytest.raises(calc.CalcError, match="pushout curve needs"):
+        edge(pushout=[[1e-12, 1.0], [1e-13, 2.0]])
+    with pytest.raises(calc.CalcError, match="offset curve needs"):
+        edge(offset=[[1e-20, 1.0]])
+
+
+# -- the committed model ---------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def committed():
+    return calc.read_model(MODEL, "sg13g2_dfrbp_1")
+
+
+def test_committed_model_agrees_with_its_liberty(committed):
+    m = liberty.read_metastability(LIB)
+    for e in ("rise", "fall"):
+        x = committed.edges[e]
+        assert x.tau == pytest.approx(m[f"tau_{e}"], rel=1e-7)
+        assert x.tw == pytest.approx(m[f"tw_{e}"], rel=1e-7)
+        assert x.dt_b == pytest.approx(m[f"dt_b_{e}"], rel=1e-15)
+        assert x.knee == pytest.approx(m[f"knee_{e}"], rel=1e-7)
+
+
+def test_committed_model_by_hand(committed):
+    """One figure of each region from the committed numbers, and rise unlike fall."""
+    c = committed
+    for e, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        x = c.edges[e]
+        tcq0 = c.tables.tcq0(e, c.char.clock_slew, c.char.load)
+        d = x.offset[1][0]
+        law = tcq0 + x.tau * math.log(x.tw / d) + x.offset[1][1]
+        assert calc.delay(c, e, x.dt_b + d).tcq == pytest.approx(law, rel=1e-6)
+        d2 = x.pushout[2][0]
+        push = tcq0 + x.pushout[2][1]
+        assert calc.delay(c, e, x.dt_b + d2 * (1 + 1e-12)).tcq == pytest.approx(push, rel=1e-6)
+        assert calc.delay(c, e, x.dt_b + 1e-9).tcq == pytest.approx(tcq0, rel=1e-12)
+    r = calc.delay(c, "rise", c.edges["rise"].dt_b + 1e-9).tcq
+    f = calc.delay(c, "fall", c.edges["fall"].dt_b + 1e-9).tcq
+    assert r / f > 1.05, "rise and fall swapped or equal"
+
+
+def test_heldout_points_are_off_every_node(committed):
+    for e in committed.edges.values():
+        nodes = [d for d, _ in e.offset] + [d for d, _ in e.pushout]
+        lattice = lambda d: abs(calcbench.fit.PER_DECADE * math.log10(d) - round(calcbench.fit.PER_DECADE * math.log10(d)))
+        for name, d in calcbench.points(e) + calcbench.unseen_points(e):
+            assert lattice(d) == pytest.approx(0.5, abs=0.01), name
+            assert min(abs(math.log10(d / n)) for n in nodes) >= 0.09, name
+        regions = {name: calc.delay(committed, e.edge, e.dt_b + d).region
+                   for name, d in calcbench.points(e)}
+        for name, region in regions.items():
+            assert name.startswith(region), (name, region)
+
+
+def test_bench_figures_pick_the_worst_in_either_order():
+    a = calcbench.Point("law_mid", "x", 1e-16, "law", 1000 * PS, 990 * PS)
+    b = calcbench.Point("law_low", "x", 1e-19, "law", 1100 * PS, 1130 * PS)
+    p = calcbench.Point("pushout_mid", "x", 1e-11, "pushout", 200 * PS, 201 * PS)
+    n = calcbench.Point("nldm_first", "x", 1e-10, "nldm", 180 * PS, 180.5 * PS)
+    u = calcbench.Point("unseen_law", "y", 1e-15, "law", 800 * PS, 801 * PS)
+    for order in ([a, b, p, n, u], [u, n, p, b, a]):
+        f = calcbench.figures("rise", order)
+        assert float(f["calc_err_rise_law_ps"]) == pytest.approx(-30)
+        assert float(f["calc_err_rise_of_bound_pct"]) == pytest.approx(30 / 56.5 * 100, rel=1e-5)
+        assert float(f["calc_err_rise_unseen_ps"]) == pytest.approx(-1)
+    with pytest.raises(calcbench.CalcBenchError, match="pushout region"):
+        calcbench.figures("rise", [a, n, u])
+    with pytest.raises(calcbench.CalcBenchError, match="no held-out points"):
+        calcbench.figures("rise", [])
+
+
+# -- the model file --------------------------------------------------------------------------
+
+def test_missing_model_raises_naming_it(tmp_path):
+    with pytest.raises(calc.CalcError, match="calculator model missing: .*nokit.calc.json"):
+        calc.read_model(tmp_path / "nokit.calc.json")
+
+
+@pytest.mark.parametrize("change,says", [
+    (lambda d: d.update(format=99), "format 99"),
+    (lambda d: d.pop("edges"), "not a calculator model"),
+    (lambda d: d["edges"]["rise"].pop("tau"), "not a calculator model"),
+    (lambda d: d["edges"]["rise"].update(far=-1.0), "far must be a positive"),
+    (lambda d: d.update(liberty="nokit.lib"), "Liberty file missing"),
+])
+def test_garbled_model_raises(tmp_path, change, says):
+    d = json.loads(MODEL.read_text())
+    change(d)
+    shutil.copy(LIB, tmp_path / LIB.name)
+    p = tmp_path / MODEL.name
+    p.write_text(json.dumps(d))
+    with pytest.raises(calc.CalcError, match=says):
+        calc.read_model(p)
+
+
+def test_model_not_json(tmp_path):
+    p = tmp_path / "x.calc.json"
+    p.write_text("{not json")
+    with pytest.raises(calc.CalcError, match="not JSON"):
+        calc.read_model(p)
+
+
+def test_model_of_another_cell(tmp_path):
+    with pytest.raises(calc.CalcError, match="holds sg13g2_dfrbp_1"):
+        calc.read_model(MODEL, "sg13g2_dfrbpq_2")
+
+
+def test_read_tables_gives_the_written_grid_point():
+    t = calc.read_tables(LIB, "sg13g2_dfrbp_1")
+    text = LIB.read_text()
+    block = text[text.index('pin ("Q")') if 'pin ("Q")' in text else text.index("pin (Q)"):]
+    rise = block[block.index("cell_rise"):]
+    first = re.search(r'values \( \\\s*"([^"]+)"', rise).group(1)
+    assert t.cell_rise[0][0] == pytest.approx(float(first.split(",")[0]) * 1e-9, rel=1e-12)
+    with pytest.raises(calc.CalcError, match="no cell nokit"):
+        calc.read_tables(LIB, "nokit")
+
+
+# -- OpenSTA's report_dcalc on the same Liberty --------------------------------------------------
+
+def test_far_region_agrees_with_report_dcalc(committed, tmp_path):
+    """At three off-grid (clock slew, load) points the far region's tcq equals OpenSTA's delay
+    to the digits it prints (8, in ns). OpenSTA keeps table values in single precision, so the
+    printed digits past that carry its rounding: the two may differ by half a unit of the last
+    printed digit plus 2^-22 of the value (a float's rounding of the table entries and of the
+    interpolation's few steps)."""
+    sta = shutil.which("sta")
+    assert sta, "sta is not on PATH: this check cannot run"
+    v = tmp_path / "top.v"
+    v.write_text("module top (clk, d, rst_n, q, qn);\n  input clk, d, rst_n;\n  output q, qn;\n"
+                 "  sg13g2_dfrbp_1 ff (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(q), .Q_N(qn));\n"
+                 "endmodule\n")
+    t = committed.tables
+    pts = [(0.05e-9, 3e-15), (0.5e-9, 0.1e-12), (2.0e-9, 0.25e-12)]
+    for slew, load in pts:
+        assert slew not in t.index_1 and load not in t.index_2
+        env = dict(LIBERTY_FILE=str(LIB), VERILOG_FILE=str(v), TOP="top", INSTANCE="ff",
+                   CLOCK_PORT="clk", OUT_PORT="q", CLOCK_PIN="CLK", OUT_PIN="Q",
+                   CLOCK_SLEW=repr(slew / 1e-9), LOAD=repr(load / 1e-12))
+        proc = subprocess.run([sta, "-no_splash", "-exit", str(ROOT / "sta/dcalc.tcl")],
+                              env={**os.environ, **env}, capture_output=True, text=True, timeout=120)
+        out = proc.stdout + proc.stderr
+        assert proc.returncode == 0, out
+        rise, fall = out.split("CLK ^ -> Q v")
+        for part, e in ((rise, "rise"), (fall, "fall")):
+            printed = re.search(r"^Delay = (\S+)", part, re.M).group(1)
+            digits = len(printed.split(".")[1])
+            ours = calc.delay(committed, e, committed.edges[e].dt_b + 1e-9, load=load,
+                              clock_slew=slew, searcher=NoSearch(committed.edges[e])).tcq
+            allowed = 0.5 * 10 ** -digits + 2.0 ** -22 * abs(float(printed))
+            assert abs(ours / 1e-9 - float(printed)) <= allowed, (slew, load, e, printed)
+
+
+class NoSearch:
+    """Stands in for the fresh search with the characterised balance point; the points lie a
+    nanosecond past it, in the far region."""
+
+    def __init__(self, e):
+        self.e = e
+
+    def __call__(self, edge, c, resolution):
+        return calc.Balance(self.e.dt_b, 1e-15, self.e.tw, True)
+
+
+def test_delta_instead_of_dt():
+    m = model(edges={"rise": edge(dt_b=0.0), "fall": edge("fall")})
+    assert calc.delay(m, "rise", delta=1e-18).tcq == calc.delay(m, "rise", 1e-18).tcq
+    assert calc.delay(m, "rise", delta=0.0).region == "keep"
+    for kw in ({}, {"dt": 1e-18, "delta": 1e-18}):
+        with pytest.raises(calc.CalcError, match="either dt or delta"):
+            calc.delay(m, "rise", **kw)

@@ -9,8 +9,9 @@ Built so far: sg13g2_dfrbp_1, its metastability method at tt, ss and ff (run by 
 bench) and its Liberty at tt (clock-to-Q delay and slew tables of Q and Q_N, with load points
 added where bilinear interpolation needed them, pin capacitances, tau, Tw, the law's knee and the
 balance point as define()'d attributes), the master latch's tau from the divergence of its
-storage nodes as a check on the fit, and the MTBF of a synchroniser chain from those laws
-(`settle-time mtbf`).
+storage nodes as a check on the fit, the clock-to-Q calculator for any data-to-clock offset
+(`settle-time delay`, its model at tt, held to its bound at every corner by the sign-off
+bench), and the MTBF of a synchroniser chain from those laws (`settle-time mtbf`).
 Everything else of the plan stands on `signoff/pending`, each row with its reason.
 
 ## The two commands
@@ -19,7 +20,8 @@ Both do all set-up on a fresh clone (a venv in `.venv` with the package and what
 they need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and ngspice on the PATH.
 
     make run     # characterise the embedded default (examples/default.toml: sg13g2_dfrbp_1 at tt),
-                 # write liberty/tt/sg13g2_dfrbp_1.lib and print tau and Tw per data edge
+                 # write liberty/tt/sg13g2_dfrbp_1.lib and its calculator model, and print
+                 # tau and Tw per data edge
     make test    # the project's own tests
 
 `make run` is `settle-time run [CONFIG] [--out DIR] [--jobs N]`; an interrupted run resumes from
@@ -39,7 +41,8 @@ loads adds folders beside the finished ones. `build/` holds:
 | `build/netlists` | each cell's netlist, written from the kit's CDL |
 | `build/headers` | each corner's deck header (models, temperature, VDD) |
 | `build/runs/CELL/CORNER` | run folders (deck, log, waveforms) and each edge's `result.json` |
-| `build/liberty` | the Liberty that CI rebuilds, compared with the committed one |
+| `build/liberty` | the Liberty and calculator model that CI rebuilds, compared with the committed ones |
+| `build/calc` | the calculator's fresh balance searches, by cell, corner, edge and conditions |
 | `build/signoff` | signoff's own folders and report |
 
 `settle-time run` prints, per cell, corner and data edge:
@@ -109,6 +112,64 @@ The locked specification is `signoff/settle_time.limits.toml`, a copy of the sha
   every deck sets `num_threads=1`; without it one clock-to-Q run took 52.8 s against 4.6 s on two
   cores that other runs shared.
 
+## The clock-to-Q calculator
+
+`settle-time delay` gives Q's clock-to-Q of a characterised cell for any data-to-clock offset,
+load, clock and data slew. It reads the Liberty file and the calculator model that
+`settle-time run` writes beside it (`liberty/CORNER/CELL.calc.json`):
+
+    settle-time delay --cell sg13g2_dfrbp_1 --corner tt --edge rise --dt 93.743277766ps \
+                      --load 5fF --high 2.5ns
+
+    cell = sg13g2_dfrbp_1
+    corner = tt
+    edge = rise
+    region = law
+    tcq_ps = 768.2434
+    q_final = 1
+    delta_s = 1e-15
+    dt_b_ps = 93.742277766
+    tcq0_ps = 188.2417
+    tw_ps = 12.6627
+    balance = characterised
+    runs = 0
+
+`--delta 1fs` asks at an offset from the balance point instead of `--dt` (a negative offset is
+written `--dt=-3ps`). The answer comes from one of three regions of delta = dt - dt_b:
+
+| region | delta | tcq |
+|---|---|---|
+| `law` | from the law's least fitted offset to the knee | tcq0 + tau ln(Tw / delta) + Q's offset from the law |
+| `pushout` | from the knee to the far region | tcq0 + the measured pushout curve, linear in ln(delta) |
+| `nldm` | where the pushout is small enough for the table alone | tcq0 |
+| `keep` | delta <= 0 | none: Q keeps its old value (`q_final`) |
+
+tcq0 is the Liberty's cell_rise or cell_fall at the asked clock slew and load, interpolated as
+OpenSTA does (`tests/test_calc.py` holds it to OpenSTA's report_dcalc at three off-grid points).
+The law is fitted to the slave's storage node, and Q's 50% crossing comes earlier than the law
+puts it: by about 34 ps with data rising, and with data falling by 37 ps at the knee up to
+228 ps at 1e-20 s, because Q drifts across 50% while the latch is still undecided (the
+committed tt model, written by `settle-time run` on the embedded default on 2026-12-21). That
+offset is measured at the fit's runs and added. The pushout curve comes from 12 to 17 fresh
+runs an edge, from the
+knee up to 398 ps. The far region starts where the pushout stays under the bound less the
+tables' own error target (3% or 1.5 ps), so 100 ps (rise) and 63 ps (fall) at tt.
+
+At a clock slew, data slew or load other than the characterised ones, dt_b moves (0.38 ps per
+ps of data slew at tt), so the calculator first runs a fresh balance search there. It is cached
+in `build/calc` and takes 30 to 40 runs, about a minute at tt on one core. Tw is taken from that
+search's own runs, with the characterised tau. The search is refined only as far as the asked
+offset needs: a dt_b error e moves the law's tcq by tau ln(1 + e / delta), and e may take half
+the bound. The command refuses a delta under the law's least fitted offset, a slew or load
+outside the tables, and a settling time that runs past the clock's fall when `--high` is given
+(the slave segment is not built, `plan:review2:slave_tau`).
+
+The bound is 5% of tcq or 2 ps, whichever is larger. The sign-off bench builds the calculator
+at every corner and runs ngspice at 11 held-out offsets an edge, none fitted and none a node of
+a curve: in each region, in the last interval before each change of region, and at an unseen
+clock slew, data slew and load together (30 ps, 27 ps, 12 fF). Its worst error per edge, as a
+share of the bound, is a [[spec]] row (`calc_rise`, `calc_fall`, at most 100%).
+
 ## MTBF
 
 `settle-time mtbf` gives the MTBF of a chain of stages from each stage's law and the settling
@@ -170,10 +231,12 @@ which overstates the MTBF where settling runs past the clock's falling edge.
 ## Layout
 
     src/settle_time/        kit, netlist, spice (runner), balance, fit, method, divergence, nldm,
-                            pincap, liberty, table, law, mtbf, units, config, cli, bench
+                            pincap, liberty, table, law, mtbf, calc, units, config, cli, bench,
+                            calcbench
     src/settle_time/decks/  ngspice deck templates ({{placeholders}})
     examples/default.toml   the embedded default configuration
     liberty/CORNER/CELL.lib committed Liberty (generated by `settle-time run`; do not edit)
+    liberty/CORNER/CELL.calc.json  the calculator's model beside it (generated the same way)
     signoff/                the sign-off configuration, the locked limits and the pending list
     sta/                    Tcl for OpenSTA
     tests/                  pytest; tests/cases holds committed cases (with their generator),
