@@ -15,6 +15,7 @@ from settle_time import calc, calcbench, cells, kit, liberty
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "liberty/tt/sg13g2_dfrbp_1.lib"
 MODEL = ROOT / "liberty/tt/sg13g2_dfrbp_1.calc.json"
+CORNERS = ("tt", "ss", "ff")
 PS, FF = 1e-12, 1e-15
 
 # Tables whose corners all differ, rise unlike fall
@@ -282,8 +283,16 @@ def committed():
     return calc.read_model(MODEL, "sg13g2_dfrbp_1")
 
 
-def test_committed_model_agrees_with_its_liberty(committed):
-    m = liberty.read_metastability(LIB)
+@pytest.fixture(scope="module", params=CORNERS)
+def each(request):
+    return request.param, calc.read_model(ROOT / f"liberty/{request.param}/sg13g2_dfrbp_1.calc.json",
+                                          "sg13g2_dfrbp_1")
+
+
+def test_committed_model_agrees_with_its_liberty(each):
+    corner, committed = each
+    assert committed.corner.name == corner
+    m = liberty.read_metastability(ROOT / f"liberty/{corner}/sg13g2_dfrbp_1.lib")
     for e in ("rise", "fall"):
         x = committed.edges[e]
         assert x.tau == pytest.approx(m[f"tau_{e}"], rel=1e-7)
@@ -292,9 +301,9 @@ def test_committed_model_agrees_with_its_liberty(committed):
         assert x.knee == pytest.approx(m[f"knee_{e}"], rel=1e-7)
 
 
-def test_committed_model_by_hand(committed):
+def test_committed_model_by_hand(each):
     """One figure of each region from the committed numbers, and rise unlike fall."""
-    c = committed
+    c = each[1]
     for e, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
         x = c.edges[e]
         tcq0 = c.tables.tcq0(e, c.char.clock_slew, c.char.load)
@@ -310,17 +319,26 @@ def test_committed_model_by_hand(committed):
     assert r / f > 1.05, "rise and fall swapped or equal"
 
 
-def test_heldout_points_are_off_every_node(committed):
+def test_heldout_points_are_off_every_node(each):
+    committed = each[1]
     for e in committed.edges.values():
         nodes = [d for d, _ in e.offset] + [d for d, _ in e.pushout]
         lattice = lambda d: abs(calcbench.fit.PER_DECADE * math.log10(d) - round(calcbench.fit.PER_DECADE * math.log10(d)))
-        for name, d in calcbench.points(e) + calcbench.unseen_points(e):
+        for name, d in calcbench.points(e, 1e-9) + calcbench.unseen_points(e):
             assert lattice(d) == pytest.approx(0.5, abs=0.01), name
             assert min(abs(math.log10(d / n)) for n in nodes) >= 0.09, name
         regions = {name: calc.delay(committed, e.edge, e.dt_b + d).region
-                   for name, d in calcbench.points(e)}
+                   for name, d in calcbench.points(e, 1e-9)}
         for name, region in regions.items():
             assert name.startswith(region), (name, region)
+
+
+def test_heldout_points_stop_short_of_the_deck(committed):
+    e = committed.edges["rise"]
+    assert dict(calcbench.points(e, 1e-8))["nldm_deep"] == pytest.approx(e.far * 10 * calcbench.HALF)
+    top = e.far * 5
+    deep = dict(calcbench.points(e, top))["nldm_deep"]
+    assert e.far * calcbench.HALF < deep < top
 
 
 def test_bench_figures_pick_the_worst_in_either_order():
@@ -389,7 +407,7 @@ def test_read_tables_gives_the_written_grid_point():
 
 # -- OpenSTA's report_dcalc on the same Liberty --------------------------------------------------
 
-def test_far_region_agrees_with_report_dcalc(committed, tmp_path):
+def test_far_region_agrees_with_report_dcalc(each, tmp_path):
     """At three off-grid (clock slew, load) points the far region's tcq equals OpenSTA's delay
     to the digits it prints (8, in ns). OpenSTA keeps table values in single precision, so the
     printed digits past that carry its rounding: the two may differ by half a unit of the last
@@ -401,11 +419,13 @@ def test_far_region_agrees_with_report_dcalc(committed, tmp_path):
     v.write_text("module top (clk, d, rst_n, q, qn);\n  input clk, d, rst_n;\n  output q, qn;\n"
                  "  sg13g2_dfrbp_1 ff (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(q), .Q_N(qn));\n"
                  "endmodule\n")
+    corner, committed = each
+    lib = ROOT / f"liberty/{corner}/sg13g2_dfrbp_1.lib"
     t = committed.tables
     pts = [(0.05e-9, 3e-15), (0.5e-9, 0.1e-12), (2.0e-9, 0.25e-12)]
     for slew, load in pts:
         assert slew not in t.index_1 and load not in t.index_2
-        env = dict(LIBERTY_FILE=str(LIB), VERILOG_FILE=str(v), TOP="top", INSTANCE="ff",
+        env = dict(LIBERTY_FILE=str(lib), VERILOG_FILE=str(v), TOP="top", INSTANCE="ff",
                    CLOCK_PORT="clk", OUT_PORT="q", CLOCK_PIN="CLK", OUT_PIN="Q",
                    CLOCK_SLEW=repr(slew / 1e-9), LOAD=repr(load / 1e-12))
         proc = subprocess.run([sta, "-no_splash", "-exit", str(ROOT / "sta/dcalc.tcl")],
@@ -440,3 +460,45 @@ def test_delta_instead_of_dt():
     for kw in ({}, {"dt": 1e-18, "delta": 1e-18}):
         with pytest.raises(calc.CalcError, match="either dt or delta"):
             calc.delay(m, "rise", **kw)
+
+
+def test_searcher_caches_and_refines_warm(monkeypatch, tmp_path):
+    """The first ask runs a whole search, a finer one continues it warm from the cached bracket
+    on the same coarse start, and an ask the cache already meets runs nothing."""
+    m = model()
+    tau, tw, dt_b = 60 * PS, 15 * PS, 1e-12
+    calls = []
+
+    def rec(k, d, outcome="new"):
+        tres = 200 * PS + tau * math.log(tw / d) if outcome == "new" else None
+        return calc.balance.Record(k, "bisect", 2e-9, 0.0, dt_b + d, outcome, 0.0, None, tres)
+
+    def search(s, folder, resolution, sweep, warm=None, coarse=None, tstop=None, name=None):
+        calls.append(dict(resolution=resolution, warm=warm, coarse=coarse, tstop=tstop))
+        out = calc.balance.Search()
+        width = resolution * 0.9
+        if warm is None:
+            out.coarse = [calc.balance.Record(0, "fixed", 1.9e-9, 0.0, 1e-9, "new", 1.2, 200 * PS, 200 * PS)]
+            out.coarse_start, out.tstop = 2e-9, 5e-9
+        out.fine = [rec(i, d) for i, d in enumerate((1e-17, 1e-16, 1e-15, 1e-14))]
+        out.fine += [rec(9, -1e-16, "keep")]
+        out.bracket = calc.balance.Bracket(dt_b + width / 2, dt_b - width / 2, True, width)
+        return out
+
+    monkeypatch.setattr(calc.balance, "search", search)
+    s = calc.Searcher(m, tmp_path, "h", "n", {})
+    c = calc.Conditions(20 * PS, 20 * PS, 12 * FF)
+    first = s("rise", c, calc.SEARCH_RES)
+    assert len(calls) == 1 and calls[0]["warm"] is None and first.runs == 6
+    assert first.tw == pytest.approx(tw, rel=1e-9) and first.fresh
+    again = s("rise", c, calc.SEARCH_RES)
+    assert len(calls) == 1 and again.runs == 0 and again.dt_b == first.dt_b
+    finer = s("rise", c, 1e-19)
+    assert len(calls) == 2 and calls[1]["resolution"] == 1e-19
+    assert calls[1]["warm"] == (first.dt_b + first.width / 2, first.dt_b - first.width / 2)
+    assert calls[1]["coarse"] == 2e-9 and calls[1]["tstop"] == 5e-9
+    assert finer.width < 1e-19 and finer.runs == 5
+    # another edge or other conditions are searched on their own
+    s("fall", c, calc.SEARCH_RES)
+    s("rise", calc.Conditions(20 * PS, 20 * PS, 13 * FF), calc.SEARCH_RES)
+    assert len(calls) == 4 and calls[2]["warm"] is None and calls[3]["warm"] is None

@@ -14,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import balance, calcbench, cells as cl, cli, config, kit, method
+from . import balance, calcbench, cells as cl, cli, config, kit, liberty, method
 
 
 def env(name: str) -> str:
@@ -59,6 +59,12 @@ def main(argv=None) -> int:
                   f"calculator {p.calc * 1e12:.4f} ps, run {p.sim * 1e12:.4f} ps")
         for k, v in calcbench.figures(e, pts).items():
             print(f"{k} = {v}")
+    # the committed Liberty's law at this corner, against the bench's own
+    committed = liberty.read_metastability(Path("liberty") / name / f"{cell.name}.lib")
+    for e, r in res.items():
+        diff = max(abs(committed[f"tau_{e}"] - r.tau) / r.tau, abs(committed[f"tw_{e}"] - r.tw) / r.tw)
+        print(f"committed_law_{e}_diff_pct = {diff * 100:.6g}")
+        print(f"committed_dt_b_{e}_diff_as = {(committed[f'dt_b_{e}'] - r.dt_b) * 1e18:.6g}")
     for e, r in res.items():
         print(f"tau_{e}_ps = {r.tau * 1e12:.6g}")
         print(f"tw_{e}_ps = {r.tw * 1e12:.6g}")

@@ -33,13 +33,16 @@ def half_lattice(x: float) -> float:
     return 10 ** ((i + 0.5) / fit.PER_DECADE)
 
 
-def points(e: calc.Edge) -> list[tuple[str, float]]:
-    """Held-out offsets at the characterised conditions, by region."""
+def points(e: calc.Edge, top: float) -> list[tuple[str, float]]:
+    """Held-out offsets at the characterised conditions, by region; none past top."""
     lo, knee, far = e.offset[0][0], e.pushout[0][0], e.far
+    deep = far * 10 * HALF
+    if deep > top:
+        deep = half_lattice(top) / HALF ** 2
     out = [("law_low", lo * HALF), ("law_mid", half_lattice(math.sqrt(lo * knee))),
            ("law_last", knee / HALF), ("pushout_first", knee * HALF),
            ("pushout_mid", half_lattice(math.sqrt(knee * far))), ("pushout_last", far / HALF),
-           ("nldm_first", far * HALF), ("nldm_decade", far * 10 * HALF)]
+           ("nldm_first", far * HALF), ("nldm_deep", deep)]
     seen, keep = set(), []
     for name, d in out:
         k = round(math.log10(d) * 1000)
@@ -105,7 +108,8 @@ def edge_bench(s: balance.Setup, r, model_tables: calc.Tables, folder: Path,
     char = calc.Conditions(s.clock_slew, s.data_slew, s.load)
     model = calc.Model(s.cell, s.corner, char, {s.edge: e}, model_tables)
     out = []
-    pts = points(e)
+    # the deck's layout holds offsets up to its run with setup met
+    pts = points(e, 0.9 * (s.dt_new - e.dt_b))
     sims = direct(s, folder, [e.dt_b + d for _, d in pts], e.tstop, e.coarse_start, "heldout")
     for (name, d), sim in zip(pts, sims):
         a = calc.delay(model, s.edge, e.dt_b + d)

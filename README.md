@@ -5,13 +5,13 @@ from ngspice runs of the kit's CDL: the settling-time constant tau and the windo
 Ts = tau ln(Tw / dt) for each data edge, and one Liberty file per cell and corner that OpenSTA
 and Yosys read.
 
-Built so far: sg13g2_dfrbp_1, its metastability method at tt, ss and ff (run by the sign-off
-bench) and its Liberty at tt (clock-to-Q delay and slew tables of Q and Q_N, with load points
+Built so far: sg13g2_dfrbp_1, its metastability method and its Liberty at tt, ss and ff
+(clock-to-Q delay and slew tables of Q and Q_N, with load points
 added where bilinear interpolation needed them, pin capacitances, tau, Tw, the law's knee and the
 balance point as define()'d attributes), the master latch's tau from the divergence of its
 storage nodes as a check on the fit, the clock-to-Q calculator for any data-to-clock offset
-(`settle-time delay`, its model at tt, held to its bound at every corner by the sign-off
-bench), and the MTBF of a synchroniser chain from those laws (`settle-time mtbf`).
+(`settle-time delay`, its model beside each Liberty, held to its bound at every corner by the
+sign-off bench), and the MTBF of a synchroniser chain from those laws (`settle-time mtbf`).
 Everything else of the plan stands on `signoff/pending`, each row with its reason.
 
 ## The two commands
@@ -28,9 +28,18 @@ they need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and ngspice on t
 its run folders in `build/runs` (a run whose deck is unchanged and that finished is not run
 again). `SETTLE_TIME_JOBS` or `--jobs` sets how many ngspice runs go at once (default: the cores this
 process may use); each run takes one thread. Progress goes to stderr, as a bar on a terminal and
-as a line every 50 runs otherwise. On two cores, `settle-time run` on the embedded default took
+as a line every 50 jobs otherwise, with the total so far (`ngspice jobs: 150 of 281 done`). A job
+is one clock-to-Q point, one edge's metastability method, one pushout session or a cell's pin
+capacitances. The total grows as the tables are refined and as each cell and corner starts. On
+two cores, `settle-time run` on the embedded default took
 448 s with no run folders to reuse, and `make test` 69 s including the venv (the characterise
 and tests stages of the CI run at commit 5c39658).
+
+The committed ss and ff files came from `settle-time run examples/all_corners.toml`, which
+characterises the same cell at tt, ss and ff. The run that wrote them took 6 min 21 s on four
+cores, with the tt runs reused (2026-12-21). CI rebuilds only the tt sample. signoff judges the
+ss and ff files as committed, and the sign-off bench compares their tau and Tw with its own at
+each corner.
 
 Run folders are named by what their decks take from the configuration
 (`method/clock18.6ps_data18.6ps_load5fF/rise`, `nldm/data18.6ps`), so a run at other slews or
