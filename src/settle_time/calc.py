@@ -8,7 +8,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import balance, fit, kit, method, nldm, table
+from . import balance, fit, kit, liberty, method, nldm, table
 from .cells import Cell
 
 BOUND_PCT = 5.0           # the calculator's bound: 5% of tcq ...
@@ -122,15 +122,11 @@ class Tables:
 
 def read_tables(path, cell: str, pin: str = "Q", related: str = "CLK") -> Tables:
     """cell_rise and cell_fall of the clock arc to `pin` from a Liberty file, in seconds and farads."""
-    from liberty.parser import parse_liberty
-
     path = Path(path)
-    if not path.is_file():
-        raise CalcError(f"Liberty file missing: {path}")
     try:
-        lib = parse_liberty(path.read_text())
-    except Exception as e:
-        raise CalcError(f"{path}: not readable as Liberty ({e})") from None
+        lib = liberty.parse(path)
+    except liberty.LibertyError as e:
+        raise CalcError(str(e)) from None
     attrs = {a.name: a.value for a in lib.attributes}
     tu = kit.time_unit_s(attrs.get("time_unit", ""))
     cu = kit.cap_unit_f(attrs.get("capacitive_load_unit"))

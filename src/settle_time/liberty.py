@@ -282,18 +282,24 @@ def _check_conditions(hdr: kit.LibertyHeader, corner: kit.Corner) -> None:
                                f"has {want:g}")
 
 
-def read_metastability(path) -> dict:
-    """The metastability attributes of the one cell in a Liberty file written here, as
-    {name in META: value in s or F}. A missing file, cell or attribute raises naming it."""
+def parse(path):
+    """A Liberty file as liberty-parser's tree; a missing or unreadable file raises naming it."""
     from liberty.parser import parse_liberty
 
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"Liberty file missing: {path}")
     try:
-        lib = parse_liberty(path.read_text())
+        return parse_liberty(path.read_text())
     except Exception as e:
         raise LibertyError(f"{path}: not readable as Liberty ({e})") from None
+
+
+def read_metastability(path) -> dict:
+    """The metastability attributes of the one cell in a Liberty file written here, as
+    {name in META: value in s or F}. A missing file, cell or attribute raises naming it."""
+    path = Path(path)
+    lib = parse(path)
     found = lib.get_groups("cell")
     if len(found) != 1:
         raise LibertyError(f"{path}: {len(found)} cells; expected one")
