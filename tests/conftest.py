@@ -9,3 +9,17 @@ def pytest_configure(config):
     if not os.environ.get("PDK_ROOT"):
         raise pytest.UsageError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
     os.environ["PDK"] = "ihp-sg13g2"
+
+
+# pytest.approx also passes anything within 1e-12 absolute, a picosecond or a picofarad in SI
+# units, which would let most of these comparisons through. Here it is relative only, unless a
+# test gives abs.
+_approx = pytest.approx
+
+
+def _relative(expected, rel=None, abs=None, nan_ok=False):
+    return _approx(expected, rel=1e-6 if rel is None else rel, abs=0 if abs is None else abs,
+                   nan_ok=nan_ok)
+
+
+pytest.approx = _relative

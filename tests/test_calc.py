@@ -242,16 +242,16 @@ def test_searcher_tw_by_hand():
     m = model()
     srch = calc.Searcher(m, Path("unused"), "h", "n", {})
     br = calc.balance.Bracket(1e-12 + 1e-21, 1e-12, True, 1e-21)
-    dt_b = br.dt_b
     tau, tw = 60 * PS, 15 * PS
-    recs = [{"dt": dt_b + d, "outcome": "new", "tres": 200 * PS + tau * math.log(tw / d)}
-            for d in (1e-17, 1e-16, 1e-15)]
-    recs += [{"dt": dt_b + 1e-12, "outcome": "new", "tres": 250 * PS},     # past the knee
-             {"dt": dt_b - 1e-16, "outcome": "keep", "tres": None}]
-    state = {"records": recs, "ref_tres": 200 * PS}
+    runs = [[br.dt_b + d, 200 * PS + tau * math.log(tw / d)] for d in (1e-17, 1e-16, 1e-15)]
+    state = {"tw_runs": runs, "ref_tres": 200 * PS}
     assert srch.tw("rise", state, br) == pytest.approx(tw, rel=1e-9)
-    with pytest.raises(calc.CalcError, match="Tw needs 3"):
-        srch.tw("rise", {"records": recs[:2], "ref_tres": 200 * PS}, br)
+    with pytest.raises(calc.CalcError, match="2 runs for Tw; 3 are needed"):
+        srch.tw("rise", {"tw_runs": runs[:2], "ref_tres": 200 * PS}, br)
+    # a run within five bracket widths of dt_b, once the bracket is wider
+    wide = calc.balance.Bracket(1e-12 + 2.1e-18, 1e-12 - 2.1e-18, True, 4.2e-18)
+    with pytest.raises(calc.CalcError, match="within 5 bracket widths"):
+        srch.tw("rise", state, wide)
 
 
 # -- the far region's start ----------------------------------------------------------------
@@ -265,6 +265,8 @@ def test_far_start_takes_the_tail_under_the_allowance():
     assert calc.far_start(nodes, tcq0) == 1e-10
     with pytest.raises(calc.CalcError, match="does not fall"):
         calc.far_start([[1e-13, 300 * PS], [1e-10, 4.1 * PS]], tcq0)
+    with pytest.raises(calc.CalcError, match="at the knee already"):
+        calc.far_start([[1e-13, 3 * PS], [1e-10, 1 * PS]], tcq0)
 
 
 def test_edge_refuses_garbled_data():
@@ -463,38 +465,49 @@ def test_delta_instead_of_dt():
 
 
 def test_searcher_caches_and_refines_warm(monkeypatch, tmp_path):
-    """The first ask runs a whole search, a finer one continues it warm from the cached bracket
-    on the same coarse start, and an ask the cache already meets runs nothing."""
+    """The first ask runs a whole search and the runs for Tw, a finer one continues the search
+    warm from the cached bracket on the same coarse start, and an ask the cache already meets
+    runs nothing."""
     m = model()
     tau, tw, dt_b = 60 * PS, 15 * PS, 1e-12
-    calls = []
-
-    def rec(k, d, outcome="new"):
-        tres = 200 * PS + tau * math.log(tw / d) if outcome == "new" else None
-        return calc.balance.Record(k, "bisect", 2e-9, 0.0, dt_b + d, outcome, 0.0, None, tres)
+    calls, sessions = [], []
 
     def search(s, folder, resolution, sweep, warm=None, coarse=None, tstop=None, name=None):
         calls.append(dict(resolution=resolution, warm=warm, coarse=coarse, tstop=tstop))
         out = calc.balance.Search()
         width = resolution * 0.9
         if warm is None:
-            out.coarse = [calc.balance.Record(0, "fixed", 1.9e-9, 0.0, 1e-9, "new", 1.2, 200 * PS, 200 * PS)]
+            out.coarse = [None] * 17
             out.coarse_start, out.tstop = 2e-9, 5e-9
-        out.fine = [rec(i, d) for i, d in enumerate((1e-17, 1e-16, 1e-15, 1e-14))]
-        out.fine += [rec(9, -1e-16, "keep")]
+        out.fine = [None] * 5
         out.bracket = calc.balance.Bracket(dt_b + width / 2, dt_b - width / 2, True, width)
         return out
 
+    def offsets(s, folder, dts, tstop, coarse, name):
+        sessions.append(dict(dts=dts, tstop=tstop, coarse=coarse, name=name))
+        out = []
+        for dt in dts[:-1]:
+            d = dt - dt_b
+            out.append(calc.balance.Record(0, "fixed", coarse, 0.0, dt, "new", 1.2, None,
+                                           200 * PS + tau * math.log(tw / d)))
+        out.append(calc.balance.Record(0, "fixed", coarse, 0.0, dts[-1], "new", 1.2, None, 200 * PS))
+        return out
+
     monkeypatch.setattr(calc.balance, "search", search)
+    monkeypatch.setattr(calc.balance, "offsets_session", offsets)
     s = calc.Searcher(m, tmp_path, "h", "n", {})
     c = calc.Conditions(20 * PS, 20 * PS, 12 * FF)
     first = s("rise", c, calc.SEARCH_RES)
-    assert len(calls) == 1 and calls[0]["warm"] is None and first.runs == 6
-    assert first.tw == pytest.approx(tw, rel=1e-9) and first.fresh
+    assert len(calls) == 1 and calls[0]["warm"] is None and first.runs == 17 + 5 + 4
+    assert len(sessions) == 1 and sessions[0]["coarse"] == 2e-9 and sessions[0]["tstop"] == 5e-9
+    deltas = [dt - dt_b for dt in sessions[0]["dts"][:-1]]
+    # from ten times five bracket widths (0.9e-17 s) to a tenth of the knee
+    assert deltas[0] == pytest.approx(4.5e-16, rel=1e-6) and deltas[-1] == pytest.approx(1e-14, rel=1e-6)
+    assert first.tw == pytest.approx(tw, rel=1e-6) and first.fresh
     again = s("rise", c, calc.SEARCH_RES)
-    assert len(calls) == 1 and again.runs == 0 and again.dt_b == first.dt_b
+    assert len(calls) == 1 and len(sessions) == 1 and again.runs == 0 and again.dt_b == first.dt_b
     finer = s("rise", c, 1e-19)
-    assert len(calls) == 2 and calls[1]["resolution"] == 1e-19
+    assert len(calls) == 2 and calls[1]["resolution"] == 1e-19 and len(sessions) == 1
     assert calls[1]["warm"] == (first.dt_b + first.width / 2, first.dt_b - first.width / 2)
     assert calls[1]["coarse"] == 2e-9 and calls[1]["tstop"] == 5e-9
     assert finer.width < 1e-19 and finer.runs == 5

@@ -14,10 +14,9 @@ from .cells import Cell
 BOUND_PCT = 5.0           # the calculator's bound: 5% of tcq ...
 BOUND_S = 2e-12           # ... or 2 ps, whichever is larger
 PUSH_TOP = 10 ** -9.4     # s: the pushout curve's nodes run from the knee up to here (398 ps)
-SEARCH_RES = 1e-17        # s: a fresh search resolves dt_b at least this far, so that its own
-                          # runs on the law (5e-17 s up to the knee) give Tw
-TW_MIN_POINTS = 3
-TW_DELTA_WIDTHS = 5.0     # a run gives Tw where its delta is at least this many bracket widths
+SEARCH_RES = 1e-17        # s: a fresh search resolves dt_b at least this far
+TW_POINTS = 3             # runs on the law for Tw at fresh conditions
+TW_DELTA_WIDTHS = 5.0     # a run for Tw lies at least this many bracket widths from dt_b
 FORMAT = 1
 
 
@@ -79,12 +78,12 @@ def far_start(pushout, tcq0: float) -> float:
         if abs(p) > allowance:
             break
         far = d
-    if far is None or far == pushout[0][0]:
-        last = pushout[-1]
+    if far is None:
+        d, p = pushout[-1]
         raise CalcError(f"the pushout curve does not fall to the table's allowance of "
-                        f"{allowance * 1e12:.3g} ps (last node {last[1] * 1e12:.3g} ps at "
-                        f"{last[0] * 1e12:.3g} ps)" if far is None else
-                        "the pushout curve is within the table's allowance at the knee already")
+                        f"{allowance * 1e12:.3g} ps (last node {p * 1e12:.3g} ps at {d * 1e12:.3g} ps)")
+    if far == pushout[0][0]:
+        raise CalcError("the pushout curve is within the table's allowance at the knee already")
     return far
 
 
@@ -252,11 +251,7 @@ class Searcher:
             state = json.loads(state_file.read_text())
         else:
             srch = balance.search(s, folder, resolution=resolution, sweep=[])
-            ref = srch.coarse[0]
-            if ref.outcome != "new" or ref.tres is None:
-                raise CalcError(f"{folder}: the search's run with setup met did not resolve")
-            state = {"records": [dataclasses.asdict(r) for r in srch.fine], "ref_tres": ref.tres,
-                     "coarse_start": srch.coarse_start, "tstop": srch.tstop,
+            state = {"coarse_start": srch.coarse_start, "tstop": srch.tstop,
                      "bracket": dataclasses.asdict(srch.bracket), "sessions": 1}
             runs += len(srch.coarse) + len(srch.fine)
         br = balance.Bracket(**state["bracket"])
@@ -265,31 +260,50 @@ class Searcher:
             warm = balance.search(s, folder, resolution=resolution, sweep=[],
                                   warm=(br.dt_new, br.dt_keep), coarse=state["coarse_start"],
                                   tstop=state["tstop"], name=f"warm{n}")
-            state["records"] += [dataclasses.asdict(r) for r in warm.fine]
             state["bracket"] = dataclasses.asdict(warm.bracket)
             state["sessions"] = n + 1
             runs += len(warm.fine)
             br = warm.bracket
         if not br.monotonic:
             raise CalcError(f"{folder}: the outcome is not monotonic in dt at {br.floor:.3g} s")
+        if "tw_runs" not in state:
+            runs += self.tw_runs(s, folder, state, br)
         state_file.write_text(json.dumps(state, indent=1))
         tw = self.tw(edge, state, br)
         return Balance(br.dt_b, br.floor, tw, True, runs, state["coarse_start"], state["tstop"])
 
+    def tw_runs(self, s: balance.Setup, folder: Path, state: dict, br: balance.Bracket) -> int:
+        """Runs on the law for Tw, TW_POINTS of them from ten times the least offset the law
+        may take here up to a tenth of the knee, and one with setup met, in one session."""
+        e = self.model.edges[s.edge]
+        lo = 10 * max(TW_DELTA_WIDTHS * br.floor, e.offset[0][0])
+        hi = e.knee / 10
+        if not lo < hi:
+            raise CalcError(f"{s.edge}: no room on the law for Tw between {lo:.3g} and {hi:.3g} s")
+        ds = [lo * (hi / lo) ** (k / (TW_POINTS - 1)) for k in range(TW_POINTS)]
+        recs = balance.offsets_session(s, folder, [br.dt_b + d for d in ds] + [s.dt_new],
+                                       state["tstop"], coarse=state["coarse_start"], name="tw")
+        ref = recs.pop()
+        for r in recs + [ref]:
+            if r.outcome != "new" or r.tres is None:
+                raise CalcError(f"{folder}/tw: the run at dt {r.dt!r} s did not take the new value")
+        state["tw_runs"] = [[r.dt, r.tres] for r in recs]
+        state["ref_tres"] = ref.tres
+        return len(recs) + 1
+
     def tw(self, edge: str, state: dict, br: balance.Bracket) -> float:
-        """Tw from the search's own runs on the law: ln Tw = mean(Ts / tau + ln delta) over the
-        runs that took the new value with delta from TW_DELTA_WIDTHS bracket widths up to the
-        knee, Ts their storage node's resolution less the run's with setup met."""
+        """ln Tw = mean(Ts / tau + ln delta) over the runs for Tw, Ts their storage node's
+        resolution less that of the run with setup met, delta from the present dt_b."""
         e = self.model.edges[edge]
-        lo = max(TW_DELTA_WIDTHS * br.floor, e.floor * fit.PER_DECADE)
         logs = []
-        for r in state["records"]:
-            d = r["dt"] - br.dt_b
-            if r["outcome"] == "new" and r["tres"] is not None and lo <= d <= e.knee:
-                logs.append((r["tres"] - state["ref_tres"]) / e.tau + math.log(d))
-        if len(logs) < TW_MIN_POINTS:
-            raise CalcError(f"{edge}: the fresh search has {len(logs)} runs on the law; "
-                            f"Tw needs {TW_MIN_POINTS}")
+        for dt, tres in state["tw_runs"]:
+            d = dt - br.dt_b
+            if not d > TW_DELTA_WIDTHS * br.floor:
+                raise CalcError(f"{edge}: a run for Tw lies {d:.3g} s from dt_b, within "
+                                f"{TW_DELTA_WIDTHS:g} bracket widths")
+            logs.append((tres - state["ref_tres"]) / e.tau + math.log(d))
+        if len(logs) < TW_POINTS:
+            raise CalcError(f"{edge}: {len(logs)} runs for Tw; {TW_POINTS} are needed")
         return math.exp(sum(logs) / len(logs))
 
 
