@@ -144,11 +144,15 @@ def print_summary(s: dict) -> None:
         print(f"floor_{e}_as = {r['floor'] * 1e18:.4g}")
         print(f"law_from_{e}_as = {r['delta_lo'] * 1e18:.4g}")
         print(f"heldout_tau_err_{e}_pct = {r['heldout_err_pct']:.3f}")
+        if s["calculator"]:
+            print(f"far_{e}_ps = {s['calculator'][e]['far_ps']:.6g}")
     if not s["metastability_written"]:
         print("NOTE: the held-out tau missed its bound; the metastability attributes were left out "
               "of the Liberty. List the cell and corner on signoff/pending with that error.")
     if s["liberty"]:
         print(f"liberty = {s['liberty']}")
+        if s["calculator"]:
+            print(f"calculator = {calc.model_path(s['liberty']).as_posix()}")
 
 
 class Lines:

@@ -63,7 +63,9 @@ loads adds folders beside the finished ones. `build/` holds:
 | `floor_EDGE_as` | the resolution floor of the balance search, in attoseconds (1 as = 1e-18 s) |
 | `law_from_EDGE_as` | the least offset from dt_b that the fit used |
 | `heldout_tau_err_EDGE_pct` | tau from the held-out points' slope against the fit, in % (at most 5) |
+| `far_EDGE_ps` | the offset from dt_b where the calculator's far region (the table alone) starts |
 | `liberty` | the Liberty file written |
+| `calculator` | the calculator's model written beside it (`settle-time delay` reads it) |
 
 ## Sign-off
 
@@ -165,13 +167,16 @@ knee up to 398 ps. The far region starts where the pushout stays under the bound
 tables' own error target (3% or 1.5 ps), so 100 ps (rise) and 63 ps (fall) at tt.
 
 At a clock slew, data slew or load other than the characterised ones, dt_b moves (0.38 ps per
-ps of data slew at tt), so the calculator first runs a fresh balance search there. It is cached
-in `build/calc` and takes 30 to 40 runs, about a minute at tt on one core. Tw is taken from that
-search's own runs, with the characterised tau. The search is refined only as far as the asked
-offset needs: a dt_b error e moves the law's tcq by tau ln(1 + e / delta), and e may take half
-the bound. The command refuses a delta under the law's least fitted offset, a slew or load
-outside the tables, and a settling time that runs past the clock's fall when `--high` is given
-(the slave segment is not built, `plan:review2:slave_tau`).
+ps of data slew at tt), so the calculator first runs a fresh balance search there, cached in
+`build/calc`. The search to 1e-17 s and three runs on the law that give Tw (with the
+characterised tau) take about 40 runs; at a 1 ns clock slew, the 37 runs of the search alone
+took 2 min 11 s on one core at tt (2026-12-21). The search is refined further only as far as the asked offset
+needs: a dt_b error e moves the law's tcq by tau ln(1 + e / delta), and e may take half the
+bound. The pushout curve and Q's offset are taken at the same settling time, that is at
+delta times the characterised Tw over the fresh one. The command refuses a delta under the
+law's least fitted offset, a slew or load outside the tables, and a settling time that runs
+past the clock's fall when `--high` is given (the slave segment is not built,
+`plan:review2:slave_tau`).
 
 The bound is 5% of tcq or 2 ps, whichever is larger. The sign-off bench builds the calculator
 at every corner and runs ngspice at 11 held-out offsets an edge, none fitted and none a node of
