@@ -182,7 +182,9 @@ The bound is 5% of tcq or 2 ps, whichever is larger. The sign-off bench builds t
 at every corner and runs ngspice at 11 held-out offsets an edge, none fitted and none a node of
 a curve: in each region, in the last interval before each change of region, and at an unseen
 clock slew, data slew and load together (30 ps, 27 ps, 12 fF). Its worst error per edge, as a
-share of the bound, is a [[spec]] row (`calc_rise`, `calc_fall`, at most 100%).
+share of the bound, is a [[spec]] row (`calc_rise`, `calc_fall`, at most 100%). Farther out, a
+probe at tt with a 500 ps data or clock slew or a 100 fF load stayed within 67% of the bound
+(reports/calc_range_probe.md).
 
 ## MTBF
 
