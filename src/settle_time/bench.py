@@ -53,12 +53,13 @@ def main(argv=None) -> int:
         futs = {e: pool.submit(edge, e, s) for e, s in setups.items()}
         both = {e: f.result() for e, f in futs.items()}
     res = {e: r for e, (r, _) in both.items()}
-    for e, (_, pts) in both.items():
+    for e, (_, (pts, calc_runs)) in both.items():
         for p in pts:
             print(f"# calc {e} {p.name} {p.conditions}: delta {p.delta:.4g} s, {p.region}, "
                   f"calculator {p.calc * 1e12:.4f} ps, run {p.sim * 1e12:.4f} ps")
         for k, v in calcbench.figures(e, pts).items():
             print(f"{k} = {v}")
+        print(f"calc_runs_{e} = {calc_runs}")
     # the committed Liberty's law at this corner, against the bench's own
     committed = liberty.read_metastability(Path("liberty") / name / f"{cell.name}.lib")
     for e, r in res.items():

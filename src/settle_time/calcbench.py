@@ -100,9 +100,9 @@ def tables(cell, corner, i1, i2, header, netlist, folder, pool: Executor, data_s
 
 
 def edge_bench(s: balance.Setup, r, model_tables: calc.Tables, folder: Path,
-               thresholds: dict) -> list[Point]:
+               thresholds: dict) -> tuple[list[Point], int]:
     """The calculator of one edge, built from the method's result r (method.EdgeResult), against
-    direct runs."""
+    direct runs; returns the points and the ngspice runs made here."""
     curve = calc.measure_pushout(s, folder, r.dt_b, r.knee, r.tstop, r.coarse_start)
     e = calc.edge_from(r, curve)
     char = calc.Conditions(s.clock_slew, s.data_slew, s.load)
@@ -122,10 +122,12 @@ def edge_bench(s: balance.Setup, r, model_tables: calc.Tables, folder: Path,
     upts = unseen_points(e)
     dts = [bal.dt_b + d * bal.tw / e.tw for _, d in upts]
     sims = direct(su, folder, dts, bal.tstop, bal.coarse_start, "heldout_unseen")
+    runs = len(curve) + 1 + len(pts) + bal.runs + len(upts)
     for (name, _), dt, sim in zip(upts, dts, sims):
         a = calc.delay(model, s.edge, dt, c.load, c.clock_slew, c.data_slew, searcher=searcher)
         out.append(Point(name, c.key(), a.delta, a.region, a.tcq, sim, a.runs))
-    return out
+        runs += a.runs
+    return out, runs
 
 
 def figures(edge: str, pts: list[Point]) -> dict[str, str]:
