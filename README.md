@@ -31,9 +31,9 @@ process may use); each run takes one thread. Progress goes to stderr, as a bar o
 as a line every 50 jobs otherwise, with the total so far (`ngspice jobs: 150 of 281 done`). A job
 is one clock-to-Q point, one edge's metastability method, one pushout session or a cell's pin
 capacitances. The total grows as the tables are refined and as each cell and corner starts. On
-two cores, `settle-time run` on the embedded default took
-448 s with no run folders to reuse, and `make test` 69 s including the venv (the characterise
-and tests stages of the CI run at commit 5c39658).
+two cores, `settle-time run` on the embedded default took 248 s with no run folders to reuse,
+and `make test` 57 s including the venv (the characterise and tests stages of the CI run at
+commit 3361731).
 
 The committed ss and ff files came from `settle-time run examples/all_corners.toml`, which
 characterises the same cell at tt, ss and ff. The run that wrote them took 6 min 21 s on four
@@ -265,21 +265,25 @@ which overstates the MTBF where settling runs past the clock's falling edge.
 (sg13g2_dfrbp_1 at tt, into build/liberty), prints `signoff/pending`, runs `signoff run` whole
 and fails when it fails or when an accuracy row stands on the pending list.
 
-Stage budgets on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone), and the times
-measured by that run at commit 5c39658 on 2026-12-21 (05:07 UTC), with an empty HOME:
+Stage budgets on two cores, and the times measured at commit 3361731 on 2026-12-21 (09:08 UTC)
+by `taskset -c 2,3 bash .ci/run` on a clean clone with an empty HOME, while another CI run
+used cores 0 and 1:
 
 | stage | budget | measured |
 |---|---|---|
-| install (Debian packages only where missing; tools checked) | 2 min | 1 s |
-| tests (`make test`: venv, package, pytest with its ngspice runs) | 4 min | 69 s |
-| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances, method for both edges, Liberty) | 12 min | 448 s |
-| signoff (arcs, logic, reference, the method bench at tt, ss and ff with its divergence and half-step search, faults) | 35 min | 1627 s |
-| whole | 53 min | 36 min |
+| install (Debian packages only where missing; tools checked) | 2 min | 0 s |
+| tests (`make test`: venv, package, pytest with its ngspice runs) | 4 min | 57 s |
+| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances, method for both edges, pushout curves, Liberty and calculator model) | 12 min | 248 s |
+| signoff (arcs, logic, reference at tt, ss and ff, the method bench and the calculator's held-out points at each corner, faults) | 35 min | 1244 s |
+| whole | 53 min | 26 min |
 
-The run before it, at commit c9bed1a (01:44 UTC the same day), took 80 s, 562 s and 2002 s
-(44 minutes in all). This run did more ngspice runs (163 to 172 an edge in the bench, against
-about 165, with the divergence pair and the setup-met reference of each fit), so its shorter
-times do not come from less work.
+The other run, at commit 0401442 on cores 0 and 1 (08:54 UTC), took 65 s, 311 s and 1192 s.
+Earlier runs took longer with less to do: at commit 5c39658 (05:07 UTC, cores 0 and 1) the
+characterise and signoff stages took 448 s and 1627 s, before the pushout curves, the
+calculator's bench and the ss and ff files were added. The cause of that difference was not
+looked into.
 
 signoff runs the bench's corners side by side, two edges each, so the bench's six ngspice
-processes share the two cores; its `minutes` (45) allows for that.
+processes share the two cores; its `minutes` (55) allows for that. The calculator's part of
+the bench took 66 runs (rise) and 61 (fall) at tt, in a run of the bench outside signoff with
+the code of commit 48fdaf7.
