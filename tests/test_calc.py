@@ -85,7 +85,7 @@ def test_curve_in_ln_delta_off_nodes_and_in_the_last_interval():
             calc.curve(nodes, d)
 
 
-# -- the three regions, by hand --------------------------------------------------------------
+# -- the three regions, hand calculations ---------------------------------------------------
 
 def test_law_region_by_hand_rise_and_fall():
     m = model()
