@@ -232,6 +232,26 @@ def test_a_coarse_bracket_is_refined_as_far_as_the_offset_needs():
     assert s.asked[1] == pytest.approx(need)
 
 
+class StuckSearcher(FakeSearcher):
+    """A search that cannot narrow its bracket below a fixed width."""
+
+    def __call__(self, edge, c, resolution):
+        self.asked.append(resolution)
+        return calc.Balance(self.dt_b, self.width, self.tw, True, 3, 1e-9, 5e-9)
+
+
+def test_a_bracket_that_cannot_be_refined_enough_raises():
+    m = model()
+    delta = 1e-18
+    tcq0 = m.tables.tcq0("rise", 10 * PS, 12 * FF)
+    need = 2 * delta * math.expm1(calc.bound(tcq0) / (2 * 60 * PS))
+    just_past = StuckSearcher(53 * PS, 10 * PS, width=need * 1.01)
+    with pytest.raises(calc.CalcError, match="resolves dt_b to"):
+        calc.delay(m, "rise", 53 * PS + delta, load=12 * FF, searcher=just_past)
+    within = StuckSearcher(53 * PS, 10 * PS, width=need * 0.99)
+    assert calc.delay(m, "rise", 53 * PS + delta, load=12 * FF, searcher=within).region == "law"
+
+
 def test_tolerable_dtb_error_by_hand():
     # bound of 300 ps is 15 ps; tau 60 ps: e = delta (e^(7.5/60) - 1)
     assert calc.tolerable_dtb_error(300 * PS, 60 * PS, 1e-15) == pytest.approx(1e-15 * 0.1331484531)

@@ -351,6 +351,9 @@ def delay(model: Model, edge: str, dt: float | None = None, load: float | None =
         if bal.width > need:
             more = searcher(edge, c, max(need, method.RESOLUTION))
             bal = dataclasses.replace(more, runs=bal.runs + more.runs)
+        if bal.width > need:
+            raise CalcError(f"the fresh search resolves dt_b to {bal.width:.3g} s, and this offset "
+                            f"needs {need:.3g} s")
     if delta is None:
         delta = dt - bal.dt_b
     ans = dict(delta=delta, dt_b=bal.dt_b, tcq0=tcq0, tw=bal.tw, fresh=bal.fresh, runs=bal.runs)
