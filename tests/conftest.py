@@ -13,13 +13,15 @@ def pytest_configure(config):
 
 # pytest.approx also passes anything within 1e-12 absolute, a picosecond or a picofarad in SI
 # units, which would let most of these comparisons through. Here it is relative only, unless a
-# test gives abs.
+# test gives abs; a test that gives abs alone is held to abs alone, as in pytest itself (a
+# relative 1e-6 added to abs=1e-13 let a wrong series term through at ln x near -7).
 _approx = pytest.approx
 
 
 def _relative(expected, rel=None, abs=None, nan_ok=False):
-    return _approx(expected, rel=1e-6 if rel is None else rel, abs=0 if abs is None else abs,
-                   nan_ok=nan_ok)
+    if rel is None:
+        rel = 0.0 if abs is not None else 1e-6
+    return _approx(expected, rel=rel, abs=0 if abs is None else abs, nan_ok=nan_ok)
 
 
 pytest.approx = _relative
