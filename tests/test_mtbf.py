@@ -6,7 +6,7 @@ import mpmath
 import pytest
 from hypothesis import given, settings, strategies as st
 
-from settle_time import mtbf
+from settle_time import logdomain, mtbf
 from settle_time.law import StageLaw
 from settle_time.mtbf import Stage
 
@@ -128,15 +128,15 @@ def test_taylor_sum_against_plain_doubles():
     """At x = 0.5 doubles are exact enough: eps = 0.5 / (1 - e^-0.5) - 1 = 0.2707470..."""
     plain = 0.5 / (1 - math.exp(-0.5)) - 1
     assert float(mtbf.taylor_error(math.log(0.5))) == pytest.approx(plain, rel=1e-12)
-    assert math.exp(mtbf.ln_step_error(math.log(0.5))) == pytest.approx(plain, rel=1e-12)
+    assert math.exp(logdomain.ln_step_error(math.log(0.5))) == pytest.approx(plain, rel=1e-12)
 
 
-@pytest.mark.parametrize("x", [mtbf.SERIES_BELOW * (1 - 1e-9), mtbf.SERIES_BELOW * (1 + 1e-9)])
+@pytest.mark.parametrize("x", [logdomain.SERIES_BELOW * (1 - 1e-9), logdomain.SERIES_BELOW * (1 + 1e-9)])
 def test_series_switch_on_both_sides(x):
     with mpmath.workdps(40):
         one_minus = 1 - mpmath.exp(-mpmath.mpf(x))
-    assert mtbf.ln_one_minus_exp(math.log(x)) == pytest.approx(float(mpmath.log(one_minus)), abs=1e-13)
-    assert near(mtbf.ln_step_error(math.log(x)), mtbf.taylor_error(math.log(x)), 1e-12)
+    assert logdomain.ln_one_minus_exp(math.log(x)) == pytest.approx(float(mpmath.log(one_minus)), abs=1e-13)
+    assert near(logdomain.ln_step_error(math.log(x)), mtbf.taylor_error(math.log(x)), 1e-12)
 
 
 # -- invariants over the property range (fixed seed)

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass
 from typing import Sequence
 
-from . import mtbf
+from . import logdomain
 
 AGREE_PCT = 5.0
 HIGH_RTOL = 1e-12
@@ -20,7 +20,7 @@ class SlaveFasterError(LawError):
 
 
 def _time(name: str, value) -> float:
-    return mtbf._positive(name, value, LawError)
+    return logdomain.positive(name, value, LawError)
 
 
 def _ps(t: float) -> str:
@@ -133,33 +133,33 @@ class StageLaw:
 
     def ln_window(self, ts: float, ln_w_next: float) -> float:
         """ln(dt(ts) - dt(ts + W)), W = e^ln_w_next."""
-        terms = [self.ln_dt(start) + mtbf.ln_one_minus_exp(ln_len - math.log(tau))
+        terms = [self.ln_dt(start) + logdomain.ln_one_minus_exp(ln_len - math.log(tau))
                  for start, ln_len, tau in self._pieces(ts, ln_w_next)]
-        return terms[0] if len(terms) == 1 else mtbf.logsumexp(terms)
+        return terms[0] if len(terms) == 1 else logdomain.logsumexp(terms)
 
     def ln_linear(self, ts: float, ln_w_next: float) -> float:
         """ln of the truncated step, dt(start) length / tau summed over the pieces."""
         # the same order of sums as ln_window, so that rounding keeps exact <= linear
         terms = [self.ln_dt(start) + (ln_len - math.log(tau))
                  for start, ln_len, tau in self._pieces(ts, ln_w_next)]
-        return terms[0] if len(terms) == 1 else mtbf.logsumexp(terms)
+        return terms[0] if len(terms) == 1 else logdomain.logsumexp(terms)
 
     def ln_step_error(self, ts: float, ln_w_next: float) -> float:
         """ln eps of the truncated step, eps = linear / exact - 1."""
         pieces = self._pieces(ts, ln_w_next)
         if len(pieces) == 1:
             _, ln_len, tau = pieces[0]
-            return mtbf.ln_step_error(ln_len - math.log(tau))
+            return logdomain.ln_step_error(ln_len - math.log(tau))
 
         # remainders summed over the pieces, over the whole exact window
         exact = []
         remainder = []
         for start, ln_len, tau in pieces:
             ln_x = ln_len - math.log(tau)
-            ln_piece = self.ln_dt(start) + mtbf.ln_one_minus_exp(ln_x)
+            ln_piece = self.ln_dt(start) + logdomain.ln_one_minus_exp(ln_x)
             exact.append(ln_piece)
-            remainder.append(ln_piece + mtbf.ln_step_error(ln_x))
-        return mtbf.logsumexp(remainder) - mtbf.logsumexp(exact)
+            remainder.append(ln_piece + logdomain.ln_step_error(ln_x))
+        return logdomain.logsumexp(remainder) - logdomain.logsumexp(exact)
 
 
 # law from the slave fits at two characterisation high times

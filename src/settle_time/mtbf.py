@@ -15,14 +15,10 @@ from typing import Mapping, Sequence
 import mpmath
 
 from . import law
+from .logdomain import exp_or_inf, ln_expm1, ln_log1p, logsumexp, positive
 
-LN2 = math.log(2.0)
 LN10 = math.log(10.0)
 YEAR_S = 365.25 * 86400.0       # Julian year
-
-# Below this x the window and the error are taken from their series: in doubles
-# x / (-expm1(-x)) - 1 is already 5e-4 off at Ts/tau = 28 and reads 0 at 40.
-SERIES_BELOW = 1e-3
 
 
 class MtbfError(ValueError):
@@ -33,16 +29,8 @@ class TruncationDomainError(MtbfError):
     pass
 
 
-def _positive(name: str, value, error: type[Exception] = MtbfError) -> float:
-    if isinstance(value, bool):
-        raise error(f"{name} must be a number, not {value!r}")
-    try:
-        v = float(value)
-    except (TypeError, ValueError):
-        raise error(f"{name} must be a number, not {value!r}") from None
-    if not (math.isfinite(v) and v > 0):
-        raise error(f"{name} must be positive and finite, not {value!r}")
-    return v
+def _positive(name: str, value) -> float:
+    return positive(name, value, MtbfError)
 
 
 @dataclass(frozen=True)
@@ -81,57 +69,6 @@ class Stage:
         if self.knee is None:
             raise MtbfError("the stage has no knee")
         return self.law.settling(self.knee)
-
-
-def _exp(ln: float) -> float:
-    return math.exp(ln) if ln < 709.0 else math.inf
-
-
-def ln_one_minus_exp(ln_x: float) -> float:
-    """ln(1 - e^-x) from ln x, without forming x where it would underflow."""
-    x = _exp(ln_x)
-    if x < SERIES_BELOW:
-        # 1 - e^-x = x (1 - x/2 + x^2/6 - x^3/24 + x^4/120)
-        return ln_x + math.log1p(x * (-1 / 2 + x * (1 / 6 + x * (-1 / 24 + x / 120))))
-    return math.log(-math.expm1(-x))
-
-
-def ln_step_error(ln_x: float) -> float:
-    """ln eps of one linear step, eps = x / (1 - e^-x) - 1 (eq. 17), x = W_(k+1) / tau_k."""
-    x = _exp(ln_x)
-    if x < SERIES_BELOW:
-        # eps = x/2 + x^2/12 - x^4/720 + x^6/30240
-        return ln_x - LN2 + math.log1p(x / 6 - x ** 3 / 360 + x ** 5 / 15120)
-    if math.isinf(x):
-        return ln_x
-    return math.log(x / -math.expm1(-x) - 1)
-
-
-def _ln_log1p(ln_e: float) -> float:
-    """ln log1p(e) from ln e."""
-    e = _exp(ln_e)
-    if e < SERIES_BELOW:
-        return ln_e + math.log1p(e * (-1 / 2 + e * (1 / 3 - e / 4)))
-    if math.isinf(e):
-        return math.log(ln_e)
-    return math.log(math.log1p(e))
-
-
-def _ln_expm1(ln_y: float) -> float:
-    """ln(e^y - 1) from ln y."""
-    y = _exp(ln_y)
-    if y < SERIES_BELOW:
-        return ln_y + math.log1p(y * (1 / 2 + y * (1 / 6 + y / 24)))
-    if y > 700.0:
-        return y + math.log1p(-math.exp(-y))
-    return math.log(math.expm1(y))
-
-
-def logsumexp(values: Sequence[float]) -> float:
-    top = max(values)
-    if top == -math.inf:
-        return -math.inf
-    return top + math.log(math.fsum(math.exp(v - top) for v in values))
 
 
 @dataclass(frozen=True)
@@ -173,11 +110,11 @@ def windows(stages: Sequence[Stage]) -> Windows:
         ln_step = linear[k + 1] - math.log(s.law.local_tau(s.ts))
         if ln_step >= 0 and not domain:
             domain = (f"stage {k + 1}: the linear step W{k + 2}/tau{k + 1} = "
-                      f"{_exp(ln_step):.6g} is not below 1, so the truncated "
+                      f"{exp_or_inf(ln_step):.6g} is not below 1, so the truncated "
                       f"product (eq. 15) is outside its domain")
 
     # total error as expm1(sum log1p eps_k), each term kept as a logarithm
-    error = _ln_expm1(logsumexp([_ln_log1p(e) for e in steps])) if steps else -math.inf
+    error = ln_expm1(logsumexp([ln_log1p(e) for e in steps])) if steps else -math.inf
     return Windows(tuple(exact), tuple(linear), tuple(steps), error, domain)
 
 
@@ -207,7 +144,7 @@ class Mtbf:
     @property
     def truncation_error(self) -> float:
         """MTBF_exact / MTBF_truncated - 1 (eq. 16 over the chain); 0 for one stage."""
-        return _exp(self.ln_error)
+        return exp_or_inf(self.ln_error)
 
 
 def mtbf(tc: float, td: float, chains: Mapping[str, Sequence[Stage]]) -> Mtbf:
