@@ -12,9 +12,7 @@ import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-import numpy as np
-
-from . import kit, spice
+from . import exact, kit, spice
 from .cells import Cell
 
 RAIL_BAND = 0.10          # outcome must lie within 10% of a rail
@@ -371,7 +369,7 @@ def first_tau(recs: list[Record], br: Bracket) -> float:
     slopes = []
     for (d1, t1), (d2, t2) in zip(pts, pts[1:]):
         if d2 > d1 * 1.5:
-            slopes.append((t1 - t2) / math.log(d2 / d1))
+            slopes.append((t1 - t2) / exact.ln(d2 / d1))
     if not slopes:
         raise BalanceError("no two new runs to estimate tau from")
     return max(slopes)

@@ -70,6 +70,8 @@ def main(argv=None) -> int:
         print(f"tau_{e}_ps = {r.tau * 1e12:.6g}")
         print(f"tw_{e}_ps = {r.tw * 1e12:.6g}")
         print(f"dt_b_{e}_ps = {r.dt_b * 1e12:.9g}")
+        # printed only: CI's rebuild runs no half-step search, and committed files must match it
+        print(f"dt_b_half_shift_{e}_as = {(r.dt_b_half - r.dt_b) * 1e18:.6g}")
         print(f"tcq0_{e}_ps = {r.tcq0 * 1e12:.6g}")
         print(f"floor_{e}_as = {r.floor * 1e18:.6g}")
         print(f"law_from_{e}_as = {r.delta_lo * 1e18:.6g}")

@@ -93,13 +93,7 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
     res = {e: f.result() for e, f in edges.items()}
     tick(2)
     ok = all(fit.heldout_ok(r.heldout_err_pct) for r in res.values())
-    meta = None
-    if ok:
-        meta = {"tau_rise": res["rise"].tau, "tau_fall": res["fall"].tau,
-                "tw_rise": res["rise"].tw, "tw_fall": res["fall"].tw,
-                "knee_rise": res["rise"].knee, "knee_fall": res["fall"].knee,
-                "dt_b_rise": res["rise"].dt_b, "dt_b_fall": res["fall"].dt_b,
-                "clock_slew": cfg.clock_slew, "data_slew": cfg.data_slew, "load": cfg.load}
+    meta = liberty.metastability(res, cfg.clock_slew, cfg.data_slew, cfg.load) if ok else None
     run = (f"settle-time run {label} (settle_time {__version__}); "
            f"runs in {folder.as_posix()}")
     lib_path = out_root / corner.name / f"{cell.name}.lib"
@@ -129,6 +123,9 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
                         "centre_error_pct": {f"{o}.{k}": v * 100 for (o, k), v in
                                              tables.centre_error.items()}},
                "edges": {e: r.to_json() for e, r in res.items()},
+               "tables": {o: {k: [list(row) for row in v] for k, v in kinds.items()}
+                          for o, kinds in tables.values.items()},
+               "caps": caps,
                "calculator": ({e: {"far_ps": c.far * 1e12, "nodes": len(c.pushout)}
                                for e, c in calc_edges.items()} if calc_edges else None)}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1))

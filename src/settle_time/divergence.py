@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import balance, spice
+from . import balance, exact, spice
 
 # The deviation is fitted while it lies between these (V): above the solver's voltage
 # tolerance (reltol 1e-3 of a 0.6 V node) and below where the latch leaves its linear region.
@@ -64,7 +64,7 @@ def rate(t, deviation, low: float = LOW, high: float = HIGH) -> tuple[float, flo
         raise DivergenceError(f"{n} samples between {low:g} and {high:g} V; "
                               f"at least {MIN_SAMPLES} needed")
     x, y = t[lo:hi], np.log(a[lo:hi])
-    slope, icpt = np.polyfit(x, y, 1)
+    icpt, slope = exact.line(x.tolist(), y.tolist())
     if not slope > 0:
         raise DivergenceError("the deviation does not grow")
     rms = float(np.sqrt(np.mean((y - (icpt + slope * x)) ** 2)))

@@ -14,7 +14,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-import numpy as np
+from . import exact
 
 PER_DECADE = 5
 FIT_SLOTS = (0, 2, 4)          # of the five grid points a decade, these are fitted
@@ -45,24 +45,23 @@ def grid(delta_lo: float, delta_hi: float) -> list[GridPoint]:
     pts = []
     for i in range(i0, i1 + 1):
         slot = i % PER_DECADE
-        pts.append(GridPoint(i, 10.0 ** (i / PER_DECADE), "fit" if slot in FIT_SLOTS else "held"))
+        pts.append(GridPoint(i, exact.pow10(i / PER_DECADE), "fit" if slot in FIT_SLOTS else "held"))
     return pts
 
 
-def law(delta, tau: float, tw: float, tcq0: float):
-    """tcq from the law: tcq0 + tau ln(Tw / delta)."""
-    return tcq0 + tau * np.log(tw / np.asarray(delta, dtype=float))
+def law(delta, tau: float, tw: float, tcq0: float) -> list[float]:
+    """tcq from the law: tcq0 + tau ln(Tw / delta), at each delta."""
+    return [tcq0 + tau * exact.ln(tw / d) for d in delta]
 
 
 def line(delta, tcq) -> tuple[float, float]:
-    """Least squares tcq = a + b ln(delta); returns (a, b)."""
-    x = np.log(np.asarray(delta, dtype=float))
-    y = np.asarray(tcq, dtype=float)
-    if x.size < 2 or np.ptp(x) == 0:
-        raise FitError("a line needs two points at different offsets")
-    A = np.vstack([np.ones_like(x), x]).T
-    (a, b), *_ = np.linalg.lstsq(A, y, rcond=None)
-    return float(a), float(b)
+    """Least squares tcq = a + b ln(delta); returns (a, b). Its figures go into committed
+    files, so it takes no kernel that the CPU picks (exact.line)."""
+    try:
+        x = [exact.ln(d) for d in delta]
+        return exact.line(x, tcq)
+    except ValueError as e:
+        raise FitError(f"no line through the points: {e}") from None
 
 
 def fit_law(delta, tcq, tcq0: float) -> tuple[float, float]:
@@ -71,7 +70,7 @@ def fit_law(delta, tcq, tcq0: float) -> tuple[float, float]:
     tau = -b
     if not tau > 0:
         raise FitError(f"tcq does not fall with delta (slope {b:.4g} s per e-fold)")
-    return tau, math.exp((a - tcq0) / tau)
+    return tau, exact.exp((a - tcq0) / tau)
 
 
 def law_range(delta, tcq) -> tuple[float, float]:
@@ -80,25 +79,36 @@ def law_range(delta, tcq) -> tuple[float, float]:
     reference slope, the median of the steeper half. Above it is the knee where tcq bends
     toward tcq0; below it, where there is one, tcq stops growing as delta shrinks (seen at ff,
     data falling, below about 1e-17 s). Returns the least and greatest delta of that run."""
-    d = np.asarray(delta, dtype=float)
-    t = np.asarray(tcq, dtype=float)
-    if d.size < MIN_FIT_POINTS + 1:
-        raise FitError(f"{d.size} points: the law's range needs at least {MIN_FIT_POINTS + 1}")
-    if np.any(np.diff(d) <= 0):
-        raise FitError("law range: offsets must rise strictly")
-    s = -np.diff(t) / np.diff(np.log(d))
-    ref = float(np.median(np.sort(s)[s.size // 2:]))
+    d = [float(x) for x in delta]
+    t = [float(x) for x in tcq]
+    if len(d) != len(t):
+        raise FitError(f"law range: {len(d)} offsets and {len(t)} delays")
+    if len(d) < MIN_FIT_POINTS + 1:
+        raise FitError(f"{len(d)} points: the law's range needs at least {MIN_FIT_POINTS + 1}")
+    if any(not b > a for a, b in zip(d, d[1:])) or not d[0] > 0:
+        raise FitError("law range: offsets must be positive and rise strictly")
+    ln_d = [exact.ln(x) for x in d]
+    s = [-(t[i + 1] - t[i]) / (ln_d[i + 1] - ln_d[i]) for i in range(len(d) - 1)]
+    ref = median(sorted(s)[len(s) // 2:])
     if not ref > 0:
         raise FitError("law range: tcq does not fall with delta")
-    ok = s >= KNEE_RATIO * ref
-    peak = int(np.argmax(s))
+    ok = [v >= KNEE_RATIO * ref for v in s]
+    peak = max(range(len(s)), key=s.__getitem__)
     lo = peak
     while lo > 0 and ok[lo - 1]:
         lo -= 1
     hi = peak
-    while hi < s.size - 1 and ok[hi + 1]:
+    while hi < len(s) - 1 and ok[hi + 1]:
         hi += 1
-    return float(d[lo]), float(d[hi + 1])
+    return d[lo], d[hi + 1]
+
+
+def median(values: list[float]) -> float:
+    v = sorted(values)
+    if not v:
+        raise FitError("the median of no values")
+    mid = len(v) // 2
+    return v[mid] if len(v) % 2 else (v[mid - 1] + v[mid]) / 2
 
 
 def knee(delta, tcq) -> float:

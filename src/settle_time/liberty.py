@@ -110,6 +110,16 @@ def _table(pin: str, arc: str, table, n1: int, n2: int, scale: float) -> list[li
     return out
 
 
+def metastability(results: dict, clock_slew: float, data_slew: float, load: float) -> dict:
+    """write_liberty's meta from the method's results per data edge (method.EdgeResult)."""
+    if set(results) != {"rise", "fall"}:
+        raise LibertyError(f"metastability needs both data edges, not {sorted(results)}")
+    meta = {"clock_slew": clock_slew, "data_slew": data_slew, "load": load}
+    for e, r in results.items():
+        meta.update({f"tau_{e}": r.tau, f"tw_{e}": r.tw, f"knee_{e}": r.knee, f"dt_b_{e}": r.dt_b})
+    return meta
+
+
 def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: list[float],
                   index_2: list[float], caps: dict, meta: dict | None, run: str) -> Path:
     """Write the Liberty file of `cell` at `corner` to `path`.
@@ -216,7 +226,10 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
         w("       point where the law was fitted, and the balance point dt_b = t(CLK) - t(D) at 50%")
         w("       (time in time_unit, load in capacitive_load_unit). The settling time is taken")
         w("       where the slave's storage node has resolved, 75% of the swing toward the new")
-        w("       value, less that time with setup met. */")
+        w("       value, less that time with setup met. dt_b holds on the time grid of these")
+        w("       runs: offsets from it are good to the balance search's floor, while its own")
+        w("       value moves by femtoseconds with the solver's timestep, so it places the law")
+        w("       for these decks and is no absolute setup time. */")
         for k, (attr, kind) in META.items():
             scale = tu if kind == "time" else cu
             w(f"    {attr} : {num(meta[k] / scale)};")

@@ -86,23 +86,31 @@ def fit_points(s: balance.Setup, folder: Path, br: balance.Bracket, tstop: float
     return out, recs + [ref]
 
 
+def edge_result(edge: str, br: balance.Bracket, tcq0: float, pts: list,
+                recs: list[balance.Record], div_tau: float, runs: int, tstop: float,
+                coarse_start: float) -> EdgeResult:
+    """The fit and Q's offset from the law, from the fresh runs (fit_points' points and records,
+    the run with setup met last). What a committed file carries is computed here, with
+    settle_time.exact, so that a recorded case rebuilds it to the bit on any host."""
+    f = fit.characterise(pts, tcq0)
+    ref = recs[-1]
+    q_offset = [[d, (r.tcq - ref.tcq) - (r.tres - ref.tres)] for (d, _, role), r in zip(pts, recs)
+                if role == "fit" and f.delta_lo <= d <= f.knee]
+    return EdgeResult(edge, br.dt_b, br.floor, br.monotonic, tcq0, f.tau, f.tw, f.knee,
+                      f.delta_lo, f.tau_heldout, f.heldout_err_pct, f.n_fit, f.n_held, runs,
+                      tau_div=div_tau, div_err_pct=divergence.error_pct(f.tau, div_tau),
+                      tcq_ref=ref.tcq, tstop=tstop, coarse_start=coarse_start, q_offset=q_offset)
+
+
 def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False) -> EdgeResult:
     folder.mkdir(parents=True, exist_ok=True)
     tcq0 = tcq0_of(s, folder)
     srch = balance.search(s, folder, resolution=RESOLUTION)
     br = srch.bracket
     pts, recs = fit_points(s, folder, br, srch.tstop, br.floor, srch.coarse_start, tcq0)
-    f = fit.characterise(pts, tcq0)
     div = divergence.master(s, folder, br.dt_b, srch.tstop, srch.coarse_start)
     runs = len(srch.coarse) + len(srch.fine) + len(recs) + div.runs + 1
-    ref = recs[-1]
-    q_offset = [[d, (r.tcq - ref.tcq) - (r.tres - ref.tres)] for (d, _, role), r in zip(pts, recs)
-                if role == "fit" and f.delta_lo <= d <= f.knee]
-    res = EdgeResult(s.edge, br.dt_b, br.floor, br.monotonic, tcq0, f.tau, f.tw, f.knee,
-                     f.delta_lo, f.tau_heldout, f.heldout_err_pct, f.n_fit, f.n_held, runs,
-                     tau_div=div.tau, div_err_pct=divergence.error_pct(f.tau, div.tau),
-                     tcq_ref=recs[-1].tcq, tstop=srch.tstop, coarse_start=srch.coarse_start,
-                     q_offset=q_offset)
+    res = edge_result(s.edge, br, tcq0, pts, recs, div.tau, runs, srch.tstop, srch.coarse_start)
     if converge:
         half = s.tmax / 2
         # Warm start from dt_b +- 1 fs; where the halved timestep moved dt_b farther, the start
@@ -122,14 +130,15 @@ def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False) ->
             raise MethodError(f"{folder}/warm: outcome not monotonic at half the timestep")
         hp, hrecs = fit_points(s, folder, bw, srch.tstop, br.floor, srch.coarse_start, tcq0,
                                roles=("fit",), tmax=half, name="fit_half")
-        tau_h, _ = fit.fit_in_range([(d, t) for d, t, _ in hp], f.delta_lo, f.knee, tcq0)
+        tau_h, _ = fit.fit_in_range([(d, t) for d, t, _ in hp], res.delta_lo, res.knee, tcq0)
         res.tau_half = tau_h
-        res.tau_shift_pct = fit.shift_pct(f.tau, tau_h)
+        res.tau_shift_pct = fit.shift_pct(res.tau, tau_h)
         res.dt_b_half = bw.dt_b
         res.warm_width = width
         res.runs += len(warm.fine) + len(hrecs)
     (folder / "result.json").write_text(json.dumps(
         {"result": res.to_json(), "search": srch.to_json(),
          "points": [list(p) for p in pts], "divergence": div.to_json(),
-         "q_tcq": [[r.dt - br.dt_b, r.tcq] for r in recs[:-1]]}, indent=1))
+         "q_tcq": [[r.dt - br.dt_b, r.tcq] for r in recs[:-1]],
+         "fit_runs": [asdict(r) for r in recs]}, indent=1))
     return res

@@ -31,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, netlist as nl, spice
+from . import exact, kit, netlist as nl, spice
 from .cells import Cell
 
 TEMPLATE = "TIMING_DELAY_7x7ds1"  # the kit template whose smallest input transition sets the ramp
@@ -158,7 +158,8 @@ def integrate(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
     inside = (t > a) & (t < b)
     tt = np.concatenate(([a], t[inside], [b]))
     yy = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
-    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+    # correctly rounded, whatever order the additions take
+    return exact.fsum((0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)).tolist())
 
 
 def parse(run: spice.Run, cell: Cell, corner: kit.Corner, pin: str,
