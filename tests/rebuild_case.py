@@ -1,0 +1,68 @@
+"""Write a corner's Liberty and calculator model from a recorded case, as settle-time run writes
+them, with no ngspice run:
+
+    python tests/rebuild_case.py tests/cases/dfrbp_1_tt_model.json OUT
+
+Prints one JSON line: the SHA-256 of each file written, the numpy CPU features that are on, and
+the bits of a few least-squares solutions by numpy's LAPACK (to show that a kernel setting took
+effect)."""
+import hashlib
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from settle_time import balance, calc, cells, kit, liberty, method
+
+
+def rebuild(case_path, out) -> list[Path]:
+    case = json.loads(Path(case_path).read_text())
+    cell = cells.cell(case["cell"])
+    corner = kit.corner(case["corner"])
+    results, edges = {}, {}
+    for e, r in case["edges"].items():
+        recs = [balance.Record(**x) for x in r["fit_runs"]]
+        points = [tuple(p) for p in r["points"]]
+        results[e] = method.edge_result(e, balance.Bracket(**r["bracket"]), r["tcq0"], points, recs,
+                                        r["tau_div"], r["runs"], r["tstop"], r["coarse_start"])
+        edges[e] = calc.edge_from(results[e], r["pushout"])
+    cond = case["conditions"]
+    meta = liberty.metastability(results, cond["clock_slew"], cond["data_slew"], cond["load"])
+    lib = Path(out) / case["corner"] / f"{cell.name}.lib"
+    liberty.write_liberty(lib, cell, corner, case["tables"], case["index_1"], case["index_2"],
+                          case["caps"], meta, case["run"])
+    model = calc.model_path(lib)
+    calc.write_model(model, cell, corner, calc.Conditions(**cond), edges, lib.name, case["run"])
+    return [lib, model]
+
+
+def numpy_features() -> list[str]:
+    try:
+        from numpy._core import _multiarray_umath as umath
+    except ImportError:
+        from numpy.core import _multiarray_umath as umath
+    return sorted(k for k, on in umath.__cpu_features__.items() if on)
+
+
+def lapack_bits() -> str:
+    rng = np.random.default_rng(20261221)
+    h = hashlib.sha256()
+    for _ in range(20):
+        a = rng.standard_normal((25, 2))
+        y = rng.standard_normal(25)
+        h.update(np.linalg.lstsq(a, y, rcond=None)[0].tobytes())
+    return h.hexdigest()
+
+
+def main(argv) -> int:
+    if len(argv) != 2:
+        raise SystemExit("usage: python tests/rebuild_case.py CASE OUT")
+    files = rebuild(argv[0], argv[1])
+    print(json.dumps({"files": {p.name: hashlib.sha256(p.read_bytes()).hexdigest() for p in files},
+                      "numpy_features": numpy_features(), "lapack": lapack_bits()}))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
