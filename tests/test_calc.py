@@ -535,3 +535,64 @@ def test_searcher_caches_and_refines_warm(monkeypatch, tmp_path):
     s("fall", c, calc.SEARCH_RES)
     s("rise", calc.Conditions(20 * PS, 20 * PS, 13 * FF), calc.SEARCH_RES)
     assert len(calls) == 4 and calls[2]["warm"] is None and calls[3]["warm"] is None
+
+
+# -- boundaries that the review's mutants found untested ----------------------------------
+
+def test_a_load_of_exactly_zero_is_refused_as_such():
+    m = model()
+    with pytest.raises(calc.CalcError, match="load must be positive, not 0 fF"):
+        calc.delay(m, "rise", delta=1e-15, load=0.0)
+
+
+def test_pushout_nodes_start_past_the_knee():
+    """The knee's own run is the first node; the next is the first lattice point at least 5%
+    above it. With the knee 2% under the lattice point 1e-12 s that point is skipped and the
+    curve goes on at 10^-11.8 s; with the knee 2% above it, 1e-12 s lies below the knee and is
+    no node either."""
+    below = 1e-12 / 1.02
+    nodes = calc.pushout_nodes(below, top=1e-11)
+    assert nodes[0] == below
+    assert nodes[1] == pytest.approx(10 ** -11.8, rel=1e-12)
+    assert nodes[-1] == pytest.approx(1e-11, rel=1e-12)
+    above = 1e-12 * 1.02
+    nodes = calc.pushout_nodes(above, top=1e-11)
+    assert nodes[0] == above and nodes[1] == pytest.approx(10 ** -11.8, rel=1e-12)
+    for knee in (below, above, 3.3e-13):
+        nodes = calc.pushout_nodes(knee)
+        assert all(b > a for a, b in zip(nodes, nodes[1:]))
+        assert nodes[1] >= 1.05 * knee
+
+
+def test_searcher_leaves_a_bracket_already_at_the_resolution(monkeypatch, tmp_path):
+    """A cached bracket exactly as wide as the resolution asked for is resolved: no warm
+    session runs. One double wider, and one does."""
+    m = model()
+    dt_b, width = 1e-12, 1e-17
+    calls = []
+    state = {"coarse_start": 2e-9, "tstop": 5e-9, "sessions": 1,
+             "bracket": dataclasses.asdict(calc.balance.Bracket(dt_b + width / 2, dt_b - width / 2,
+                                                                 True, width)),
+             "tw_runs": [[dt_b + d, 200 * PS + 60 * PS * math.log(15 * PS / d)]
+                         for d in (1e-15, 1e-14, 1e-13)],
+             "ref_tres": 200 * PS}
+
+    def search(s, folder, resolution, sweep, warm=None, coarse=None, tstop=None, name=None):
+        calls.append(resolution)
+        out = calc.balance.Search()
+        out.fine = [None] * 3
+        out.bracket = calc.balance.Bracket(dt_b + resolution / 4, dt_b - resolution / 4, True,
+                                           resolution / 2)
+        return out
+
+    monkeypatch.setattr(calc.balance, "search", search)
+    c = calc.Conditions(20 * PS, 20 * PS, 12 * FF)
+    folder = tmp_path / "rise" / c.key()
+    folder.mkdir(parents=True)
+    (folder / "search.json").write_text(json.dumps(state))
+    s = calc.Searcher(m, tmp_path, "h", "n", {})
+    got = s("rise", c, width)
+    assert calls == [] and got.runs == 0 and got.width == width
+    finer = math.nextafter(width, 0.0)
+    got = s("rise", c, finer)
+    assert calls == [finer] and got.runs == 3

@@ -95,3 +95,32 @@ def test_error_against_the_fit_both_orders():
     assert dv.error_pct(65.77e-12, 59.43e-12) == pytest.approx(10.6680, abs=1e-4)
     with pytest.raises(dv.DivergenceError):
         dv.error_pct(0.0, 65e-12)
+
+
+def test_master_reports_its_interval_from_the_clock_edge(monkeypatch, tmp_path):
+    """With the two runs standing in for ngspice, half their difference grows as
+    1 nV e^((t - t_clk) / 65 ps) from the deciding clock edge, so it passes 1 mV at
+    65 ps ln(1e6) = 898.0 ps and 100 mV at 65 ps ln(1e8) = 1197.3 ps after the edge: the
+    interval reported, to one 1 ps sample."""
+    from settle_time import balance, cells, kit
+
+    s = balance.Setup(cell=cells.cell("sg13g2_dfrbp_1"), corner=kit.corner("tt"), edge="rise",
+                      clock_slew=18.6e-12, data_slew=18.6e-12, load=5e-15, header="h", netlist="n")
+    t = np.arange(0.0, s.t_clk + 2e-9, 1e-12)
+    after = np.clip(t - s.t_clk, 0.0, None)
+    grow_ = np.minimum(1e-9 * np.exp(after / TAU), 0.6)
+    runs = [{"time": t, "v(xdut.net6)": 0.6 + sign * grow_, "v(xdut.net4)": np.full_like(t, 0.6)}
+            for sign in (1, -1)]
+
+    def offsets(probe, folder, dts, tstop, coarse, name):
+        assert probe.nodes == ("net6", "net4") and dts == [1e-10 + dv.DELTA, 1e-10 - dv.DELTA]
+        return [balance.Record(0, "fixed", coarse, 0.0, dts[0], "new", 1.2, 2e-10),
+                balance.Record(1, "fixed", coarse, 0.0, dts[1], "keep", 0.0, None)]
+
+    monkeypatch.setattr(dv.balance, "offsets_session", offsets)
+    monkeypatch.setattr(dv.spice, "read_wrdata", lambda path: runs)
+    got = dv.master(s, tmp_path, 1e-10, 5e-9, 2e-9)
+    assert got.tau == pytest.approx(TAU, rel=1e-6)
+    assert got.t_from == pytest.approx(898.0e-12, abs=1.1e-12)
+    assert got.t_to == pytest.approx(1197.3e-12, abs=1.1e-12)
+    assert got.runs == 2

@@ -70,6 +70,12 @@ def test_range_stops_where_tcq_stops_growing():
 def test_too_few_points_raise():
     with pytest.raises(fit.FitError, match="at least"):
         fit.knee([1e-20, 1e-19, 1e-18], [3e-10, 2e-10, 1e-10])
+    # one short of the least, and the message names the least: four intervals, five points
+    d = [1e-20, 1e-19, 1e-18, 1e-17]
+    with pytest.raises(fit.FitError, match="^4 points: the law's range needs at least 5$"):
+        fit.law_range(d, fit.law(d, TAU, TW, TCQ0))
+    d.append(1e-16)
+    assert fit.law_range(d, fit.law(d, TAU, TW, TCQ0)) == (1e-20, 1e-16)
     pts = law_points(lo=3e-12)
     with pytest.raises(fit.FitError):
         fit.characterise(pts, TCQ0)

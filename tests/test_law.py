@@ -217,3 +217,18 @@ def test_two_phase_stage_hand_calculation():
     assert abs(swapped - want) > 1e-12 * want
     with pytest.raises(SlaveFasterError):
         StageLaw(93 * PS, 8.5 * PS, 100 * PS, 65 * PS, 8.5 * PS, 1 * NS)
+
+
+def test_settling_at_the_meeting_point_is_the_same_from_either_segment():
+    """At delta = dt(T_f) exactly, settling() may take either segment, because both give T_f
+    there. With tau_m = 1 s, Tw_m = Tw_sf = 1 s, tau_s = 2 s and the fall at T_n = 3 s, T_f = 3 s
+    and ln dt(T_f) = -3 exactly; the master gives 1 (0 + 3) = 3 and the slave
+    3 + 2 (0 - 3 + 3) = 3. A double either side, each segment's own formula holds."""
+    g = StageLaw(1.0, 1.0, tcq0=1.0, tau_s=2.0, tw_sf=1.0, high=4.0)
+    assert g.t_f == 3.0 and g.ln_dt(g.t_f) == -3.0
+    at = math.exp(-3.0)
+    assert math.log(at) == -3.0
+    assert g.settling(at) == 3.0
+    above, below = math.nextafter(at, 1.0), math.nextafter(at, 0.0)
+    assert g.settling(above) == 1.0 * (0.0 - math.log(above))
+    assert g.settling(below) == 3.0 + 2.0 * (0.0 - 3.0 - math.log(below))

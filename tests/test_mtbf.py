@@ -274,6 +274,11 @@ def test_settling_time_just_under_the_knee_fails():
     with pytest.raises(mtbf.MtbfError, match="stage 2: .* below the knee"):
         mtbf.windows([Stage.single(65 * PS, 8.5 * PS, 1e-9, knee),
                       Stage.single(65 * PS, 8.5 * PS, at * (1 - 1e-9), knee)])
+    # the message gives the knee's settling time and its window: 65 ps ln(8.5 ps / 63 fs)
+    # = 318.805 ps, and 63 fs
+    with pytest.raises(mtbf.MtbfError, match=r"knee of its law \(318\.805 ps, where the "
+                                             r"window is 63 fs\)"):
+        mtbf.windows([Stage.single(65 * PS, 8.5 * PS, at * (1 - 1e-9), knee)])
 
 
 @pytest.mark.parametrize("x, inside", [(1 - 1e-9, True), (1 + 1e-9, False)])

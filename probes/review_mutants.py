@@ -1,0 +1,79 @@
+"""The eight operator mutants that survived the review's mutation score, each applied to a copy of
+the tree and run against the whole test suite:
+
+    PDK_ROOT=... .venv/bin/python probes/review_mutants.py [--jobs N] [-- PYTEST ARGS]
+
+Prints one line a mutant, killed or survived, and exits 1 when one survives. The keys are the
+review's (module and line at commit 62fc9d5); each mutation is found by its text, which must
+occur exactly once."""
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# key, file now, text, mutated text
+MUTANTS = [
+    ("mtbf:95", "src/settle_time/logdomain.py",
+     "x * (-1 / 24 + x / 120)", "x / (-1 / 24 + x / 120)"),
+    ("calc:333", "src/settle_time/calc.py", "if c.load <= 0:", "if c.load < 0:"),
+    ("calc:433", "src/settle_time/calc.py", "fit.grid(knee * 1.05, top)", "fit.grid(knee / 1.05, top)"),
+    ("divergence:110", "src/settle_time/divergence.py", "t0 - s.t_clk, t1 - s.t_clk",
+     "t0 + s.t_clk, t1 - s.t_clk"),
+    ("law:104", "src/settle_time/law.py", "ln_delta > self.ln_dt(self.t_f)",
+     "ln_delta >= self.ln_dt(self.t_f)"),
+    ("calc:258", "src/settle_time/calc.py", "if br.floor > resolution:", "if br.floor >= resolution:"),
+    ("fit:86", "src/settle_time/fit.py", "range needs at least {MIN_FIT_POINTS + 1}",
+     "range needs at least {MIN_FIT_POINTS - 1}"),
+    ("mtbf:160", "src/settle_time/mtbf.py", "{s.knee * 1e15:.6g} fs", "{s.knee / 1e15:.6g} fs"),
+]
+
+
+def tree_files() -> list[str]:
+    out = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT,
+                         capture_output=True, text=True, check=True).stdout
+    return [f for f in out.splitlines() if (ROOT / f).is_file()]
+
+
+def run_one(mutant, files, pytest_args) -> tuple[str, bool, str]:
+    key, rel, text, mutated = mutant
+    with tempfile.TemporaryDirectory(prefix="mutant_") as tmp:
+        for f in files:
+            dest = Path(tmp) / f
+            dest.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / f, dest)
+        target = Path(tmp) / rel
+        source = target.read_text()
+        if source.count(text) != 1:
+            raise SystemExit(f"{key}: {text!r} occurs {source.count(text)} times in {rel}")
+        target.write_text(source.replace(text, mutated))
+        env = dict(os.environ, PYTHONPATH=str(Path(tmp) / "src"))
+        run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider",
+                              *pytest_args], cwd=tmp, env=env, capture_output=True, text=True,
+                             timeout=1800)
+        last = run.stdout.strip().splitlines()[-1] if run.stdout.strip() else run.stderr[-300:]
+        if run.returncode not in (0, 1):
+            raise SystemExit(f"{key}: pytest could not run ({run.returncode}): {last}")
+        return key, run.returncode == 1, last
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("pytest_args", nargs="*")
+    args = ap.parse_args()
+    files = tree_files()
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda m: run_one(m, files, args.pytest_args), MUTANTS))
+    for key, killed, last in results:
+        print(f"{key}: {'killed' if killed else 'survived'} ({last})")
+    return 0 if all(k for _, k, _ in results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
