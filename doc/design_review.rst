@@ -2,8 +2,8 @@ Design review
 =============
 
 The table holds every case raised in *settle-time: design review of the architecture*: the
-first review (DR1-DR11), the "Second review" (DR12-DR15, its cases 1 to 4) and the "Review of
-the changed plan" (DR16-DR20). Each row gives the failing case, its severity, the fix or the
+first review (DR1-DR11), the "Second review" (DR12-DR15, its cases 1 to 4), the "Review of
+the changed plan" (DR16-DR20) and the "Review after the slave probe" (DR21-DR29). Each row gives the failing case, its severity, the fix or the
 reason there is none yet, and what covers it. Severity is high where the case would put an MTBF
 or a delay off by a factor, medium where it would put a figure off by a few percent or leave it
 unchecked or unproduced, and low where it costs only run time. The last column names pytest
@@ -166,3 +166,68 @@ plan that is not built yet.
      - medium
      - Local tau from the right-hand segment, windows split at T_f, tau_s >= tau_m checked.
      - ``tests/test_law.py`` (boundary at T_f and T_f +- W/2, both orders of the two taus)
+   * - DR21
+     - With one tau_s the slave's window referred to the fall grows from 10.21 to 13.70 ps
+       between H = 6 and 12 tau_m (tt, data rising), so no window carries between high times.
+     - high
+     - The stage law is measured at the configured high time itself. Not built.
+     - run ``reports/slave_segment_probe.md``, ``plan:review2:slave_tau``
+   * - DR22
+     - A time shift of the data edge resolves no deeper than about 3e-22 s at any solver
+       tolerance, so the default clock's 4.8 ns of settling is out of reach.
+     - high
+     - Re-balancing current pulses into a holding latch's storage node, each balanced and
+       calibrated against the previous knob. Not built.
+     - ``plan:review3:past_floor``
+   * - DR23
+     - The master's local slope creeps from 63.8 to 65.0 ps and the slave's falls from 96 to
+       81 ps, so a constant-tau law misses the deep window by a factor of 1.6.
+     - high
+     - The law becomes a measured curve with a local tau. The fit's constant tau stays as the
+       Liberty's headline figure. Not built.
+     - ``plan:review3:past_floor``, ``plan:review2:slave_tau``
+   * - DR24
+     - On another host the rebuilt model's tau differed in the 16th digit, because
+       ``np.linalg.lstsq`` picks its kernel by the CPU, and [[rebuilt]] failed.
+     - medium
+     - Every figure computed for a committed file goes through ``settle_time.exact`` (mpmath
+       logarithms and exponentials, ``math.fsum``, closed-form least squares). glibc's own
+       ``log``, ``exp`` and ``pow`` differ between their FMA and plain variants too.
+     - ``tests/test_host_bits.py::test_liberty_and_model_have_the_same_bytes_under_every_kernel``,
+       ``tests/test_exact.py``, run ``reports/host_bits.md`` (``probes/host_bits.py``), the
+       [[rebuilt]] entries of the tt Liberty and model
+   * - DR25
+     - The stage law at three corners needs about 1,400 runs beside CI's 38 minutes on two
+       cores.
+     - low
+     - The stage law is built and half-step-checked in CI for the tt sample only, and the ss
+       and ff laws are re-run at their committed knob values. Not built.
+     - ``plan:review3:past_floor``, ``plan:review2:slave_tau``
+   * - DR26
+     - A half-step figure written into the Liberty can never equal CI's rebuild, which runs no
+       half-step search.
+     - medium
+     - Half-step figures are printed by the sign-off bench only, dt_b's shift among them.
+     - method bench lines ``dt_b_half_shift_rise_as`` and ``dt_b_half_shift_fall_as``,
+       ``tau_shift_rise``, ``tau_shift_fall``, the [[rebuilt]] entries of the tt Liberty and
+       model
+   * - DR27
+     - With CLK falling at H the flip point moves later, about 0.7 ps at ss with a 1 GHz clock,
+       so the calculator would give the wrong final value near balance.
+     - high
+     - The stage law's offsets and the Liberty's dt_b are taken at the configured H, with H
+       among the stated conditions. Not built.
+     - ``plan:review2:slave_tau``
+   * - DR28
+     - With the curve linear between nodes the local tau jumps, and a two-stage MTBF drops by
+       2.1% for 2 fs more settling.
+     - medium
+     - A monotone cubic in T for ln dt, so that the local tau is continuous. Not built.
+     - ``plan:review2:slave_tau``
+   * - DR29
+     - dllrq_1's curve carried to Tc - tcq0 outlives its reopening, and the search cannot
+       bracket.
+     - medium
+     - A latch's curve ends at its closed time less tcq0, and a run still undecided at the
+       reopening counts as past the stage's depth. Latches are not characterised yet.
+     - ``plan:cell:sg13g2_dlhq_1``, ``plan:cell:sg13g2_dllrq_1``
