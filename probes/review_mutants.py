@@ -3,7 +3,8 @@ the tree and run against the whole test suite:
 
     PDK_ROOT=... .venv/bin/python probes/review_mutants.py [--jobs N] [-- PYTEST ARGS]
 
-Prints one line a mutant, killed or survived, and exits 1 when one survives. The keys are the
+Prints one line a mutant, killed (with the first test that failed) or survived, and exits 1
+when one survives. The keys are the
 review's (module and line at commit 62fc9d5); each mutation is found by its text, which must
 occur exactly once."""
 import argparse
@@ -56,10 +57,12 @@ def run_one(mutant, files, pytest_args) -> tuple[str, bool, str]:
         run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider",
                               *pytest_args], cwd=tmp, env=env, capture_output=True, text=True,
                              timeout=1800)
-        last = run.stdout.strip().splitlines()[-1] if run.stdout.strip() else run.stderr[-300:]
+        lines = run.stdout.strip().splitlines()
+        last = lines[-1] if lines else run.stderr[-300:]
         if run.returncode not in (0, 1):
             raise SystemExit(f"{key}: pytest could not run ({run.returncode}): {last}")
-        return key, run.returncode == 1, last
+        failed = [x.split(" - ")[0].removeprefix("FAILED ") for x in lines if x.startswith("FAILED ")]
+        return key, run.returncode == 1, failed[0] if failed else last
 
 
 def main() -> int:
