@@ -1,8 +1,4 @@
-"""The Liberty and the calculator model come out as the same bytes whichever kernels the CPU
-picks (design review DR24). A recorded case (tests/cases/dfrbp_1_tt_model.json) is rebuilt in
-subprocesses under four settings: the default, OpenBLAS held to its Prescott kernel, numpy with
-the SIMD targets it dispatches to turned off, and glibc with its FMA and AVX2 variants off.
-Each setting must be shown to take effect, or the comparison proves nothing."""
+"""The tt Liberty and model rebuilt from a recorded case under other CPU kernels (DR24)."""
 import json
 import os
 import subprocess
@@ -49,6 +45,9 @@ def loader_features(extra: dict) -> list[str]:
 
 
 def test_liberty_and_model_have_the_same_bytes_under_every_kernel(tmp_path):
+    """Default, OpenBLAS held to Prescott, numpy without its dispatched SIMD targets and glibc
+    without its FMA and AVX2 variants must write the same bytes. Each setting must be seen to
+    take effect, or the comparison proves nothing."""
     if not CASE.is_file():
         raise FileNotFoundError(f"committed case missing: {CASE}")
     simd = dispatched_features()

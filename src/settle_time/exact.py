@@ -7,8 +7,8 @@ import math
 import mpmath
 
 # mpmath works on integers alone, so no kernel picked by the CPU enters. glibc's log, exp and
-# pow are picked at load time by the CPU's features and differ in their last bit between
-# variants, as do numpy's BLAS, LAPACK and SIMD loops.
+# pow are picked at load time by the CPU's features and their variants differ in the last bit,
+# as numpy's BLAS and LAPACK kernels do.
 PREC = 53
 
 
