@@ -31,13 +31,15 @@ process may use); each run takes one thread. Progress goes to stderr, as a bar o
 as a line every 50 jobs otherwise, with the total so far (`ngspice jobs: 150 of 281 done`). A job
 is one clock-to-Q point, one edge's metastability method, one pushout session or a cell's pin
 capacitances. The total grows as the tables are refined and as each cell and corner starts. On
-two cores, `settle-time run` on the embedded default took 248 s with no run folders to reuse,
-and `make test` 57 s including the venv (the characterise and tests stages of the CI run at
-commit 3361731).
+two cores, `settle-time run` on the embedded default took 448 s with no run folders to reuse,
+and `make test` 74 s including the venv (the characterise and tests stages of the CI run at
+commit d02c679).
 
 The committed ss and ff files came from `settle-time run examples/all_corners.toml`, which
-characterises the same cell at tt, ss and ff. The run that wrote them took 6 min 21 s on four
-cores, with the tt runs reused (2026-12-21). CI rebuilds only the tt sample. signoff judges the
+characterises the same cell at tt, ss and ff. The run that wrote them, with the code of commit
+4894b1b, took 12 min 38 s at `--jobs 6` on an eight-core host, starting from empty run folders
+(2026-12-21, 13:40 UTC). The tt files came from `settle-time run` on the embedded default right
+after it, reusing its tt runs. CI rebuilds only the tt sample. signoff judges the
 ss and ff files as committed, and the sign-off bench compares their tau and Tw with its own at
 each corner.
 
@@ -132,7 +134,9 @@ to the balance search's floor (under 1e-21 s), and the law, the calculator and t
 in those offsets, measured in the same sessions. The value of dt_b itself is not good to that
 digit. It moves by femtoseconds with the solver's timestep, which the sign-off bench prints as
 `dt_b_half_shift_EDGE_as`, and a testbench with other sources and solver settings finds its
-own. So dt_b's 17 digits place the law for these decks and the calculator's model, and a setup
+own. In the bench of the CI run at commit d02c679, halving the maximum timestep moved dt_b by
+-8.06 fs (data rising) and -1.49 fs (falling) at tt, -31.3 fs and +1.13 fs at ss, and -7.80 fs
+and -0.68 fs at ff. So dt_b's 17 digits place the law for these decks and the calculator's model, and a setup
 time or a comparison with another simulator should not be read from them.
 
 ### The same bits on every host
@@ -289,22 +293,19 @@ which overstates the MTBF where settling runs past the clock's falling edge.
 (sg13g2_dfrbp_1 at tt, into build/liberty), prints `signoff/pending`, runs `signoff run` whole
 and fails when it fails or when an accuracy row stands on the pending list.
 
-Stage budgets on two cores, and the times measured at commit 3361731 on 2026-12-21 (09:08 UTC)
-by `taskset -c 2,3 bash .ci/run` on a clean clone with an empty HOME, while another CI run
-used cores 0 and 1:
+Stage budgets on two cores, and the times measured at commit d02c679 on 2026-12-21 (14:00 UTC)
+by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME:
 
 | stage | budget | measured |
 |---|---|---|
 | install (Debian packages only where missing; tools checked) | 2 min | 0 s |
-| tests (`make test`: venv, package, pytest with its ngspice runs) | 4 min | 57 s |
-| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances, method for both edges, pushout curves, Liberty and calculator model) | 12 min | 248 s |
-| signoff (arcs, logic, reference at tt, ss and ff, the method bench and the calculator's held-out points at each corner, faults) | 35 min | 1244 s |
-| whole | 53 min | 26 min |
+| tests (`make test`: venv, package, pytest with its ngspice runs) | 4 min | 74 s |
+| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances, method for both edges, pushout curves, Liberty and calculator model) | 12 min | 448 s |
+| signoff (arcs, logic, reference at tt, ss and ff, the method bench and the calculator's held-out points at each corner, faults) | 35 min | 1637 s |
+| whole | 53 min | 36 min |
 
-The other run, at commit 0401442 on cores 0 and 1 (08:54 UTC), took 65 s, 311 s and 1192 s.
-Earlier runs took longer with less to do: at commit 5c39658 (05:07 UTC, cores 0 and 1) the
-characterise and signoff stages took 448 s and 1627 s, before the pushout curves, the
-calculator's bench and the ss and ff files were added. The cause of that difference was not
+Earlier runs on two cores took 248 s to 579 s to characterise and 1192 s to 1678 s to sign off
+(runs at commits 5c39658 to 62fc9d5, some with less to do). The cause of that spread was not
 looked into.
 
 signoff runs the bench's corners side by side, two edges each, so the bench's six ngspice
