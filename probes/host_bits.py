@@ -17,6 +17,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "tests"))
+
+from rebuild_case import dispatched_features as dispatched  # noqa: E402
 
 N = 300_000
 
@@ -46,11 +49,6 @@ def results() -> dict:
                             for v in np.linalg.lstsq(a, y, rcond=None)[0]],
     }
     return out
-
-
-def dispatched() -> list[str]:
-    from numpy._core import _multiarray_umath as umath
-    return [f for f in umath.__cpu_dispatch__ if umath.__cpu_features__.get(f)]
 
 
 def main() -> int:

@@ -4,7 +4,7 @@ the tree and run against the whole test suite:
     PDK_ROOT=... .venv/bin/python probes/review_mutants.py [--jobs N] [-- PYTEST ARGS]
 
 Prints one line a mutant, killed (with the first test that failed) or survived, and exits 1
-when one survives. The keys are the
+when one survives that is not listed as equivalent. The keys are the
 review's (module and line at commit 62fc9d5); each mutation is found by its text, which must
 occur exactly once."""
 import argparse
@@ -27,12 +27,18 @@ MUTANTS = [
     ("divergence:110", "src/settle_time/divergence.py", "t0 - s.t_clk, t1 - s.t_clk",
      "t0 + s.t_clk, t1 - s.t_clk"),
     ("law:104", "src/settle_time/law.py", "ln_delta > self.ln_dt(self.t_f)",
-     "ln_delta >= self.ln_dt(self.t_f)"),
+     "ln_delta >= self.ln_dt(self.t_f)"),  # equivalent, see EQUIVALENT
     ("calc:258", "src/settle_time/calc.py", "if br.floor > resolution:", "if br.floor >= resolution:"),
     ("fit:86", "src/settle_time/fit.py", "range needs at least {MIN_FIT_POINTS + 1}",
      "range needs at least {MIN_FIT_POINTS - 1}"),
     ("mtbf:160", "src/settle_time/mtbf.py", "{s.knee * 1e15:.6g} fs", "{s.knee / 1e15:.6g} fs"),
 ]
+
+# Mutants that no test can kill, with the reason the two sides agree.
+EQUIVALENT = {
+    "law:104": "both segments give T_f at dt(T_f), the law being continuous there "
+               "(tests/test_law.py::test_settling_at_the_meeting_point_is_the_same_from_either_segment)",
+}
 
 
 def tree_files() -> list[str]:
@@ -73,9 +79,16 @@ def main() -> int:
     files = tree_files()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda m: run_one(m, files, args.pytest_args), MUTANTS))
+    missed = []
     for key, killed, last in results:
-        print(f"{key}: {'killed' if killed else 'survived'} ({last})")
-    return 0 if all(k for _, k, _ in results) else 1
+        if killed:
+            print(f"{key}: killed ({last})")
+        elif key in EQUIVALENT:
+            print(f"{key}: survived, equivalent: {EQUIVALENT[key]}")
+        else:
+            print(f"{key}: survived ({last})")
+            missed.append(key)
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

@@ -37,12 +37,22 @@ def rebuild(case_path, out) -> list[Path]:
     return [lib, model]
 
 
-def numpy_features() -> list[str]:
+def _umath():
     try:
         from numpy._core import _multiarray_umath as umath
     except ImportError:
         from numpy.core import _multiarray_umath as umath
-    return sorted(k for k, on in umath.__cpu_features__.items() if on)
+    return umath
+
+
+def numpy_features() -> list[str]:
+    return sorted(k for k, on in _umath().__cpu_features__.items() if on)
+
+
+def dispatched_features() -> list[str]:
+    """The SIMD targets above numpy's baseline that it uses on this host."""
+    umath = _umath()
+    return [f for f in umath.__cpu_dispatch__ if umath.__cpu_features__.get(f)]
 
 
 def lapack_bits() -> str:

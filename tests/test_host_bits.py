@@ -7,20 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from rebuild_case import dispatched_features
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "dfrbp_1_tt_model.json"
 SCRIPT = ROOT / "tests" / "rebuild_case.py"
 LOADER = Path("/lib64/ld-linux-x86-64.so.2")
 GLIBC_OFF = "glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4,-AVX"
-
-
-def dispatched_features() -> list[str]:
-    """The SIMD targets above numpy's baseline that it uses on this host."""
-    try:
-        from numpy._core import _multiarray_umath as umath
-    except ImportError:
-        from numpy.core import _multiarray_umath as umath
-    return [f for f in umath.__cpu_dispatch__ if umath.__cpu_features__.get(f)]
 
 
 def rebuild(out: Path, extra: dict, case: Path = CASE) -> dict:

@@ -63,15 +63,17 @@ def rate(t, deviation, low: float = LOW, high: float = HIGH) -> tuple[float, flo
     if n < MIN_SAMPLES:
         raise DivergenceError(f"{n} samples between {low:g} and {high:g} V; "
                               f"at least {MIN_SAMPLES} needed")
-    x, y = t[lo:hi], np.log(a[lo:hi])
-    icpt, slope = exact.line(x.tolist(), y.tolist())
+    x = t[lo:hi].tolist()
+    y = [exact.ln(v) for v in a[lo:hi].tolist()]
+    icpt, slope = exact.line(x, y)
     if not slope > 0:
         raise DivergenceError("the deviation does not grow")
-    rms = float(np.sqrt(np.mean((y - (icpt + slope * x)) ** 2)))
+    residuals = [w - (icpt + slope * u) for u, w in zip(x, y)]
+    rms = math.sqrt(exact.mean(r * r for r in residuals))
     if rms > STRAIGHT:
         raise DivergenceError(f"ln|deviation| is not straight between {low:g} and {high:g} V "
                               f"(rms residual {rms:.3g})")
-    return 1.0 / float(slope), float(x[0]), float(x[-1]), n, rms
+    return 1.0 / slope, x[0], x[-1], n, rms
 
 
 def differential(blocks: list[dict], nodes: tuple[str, str], deck="?") -> tuple[np.ndarray, ...]:

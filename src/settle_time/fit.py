@@ -12,6 +12,7 @@ it; held-out points are never fitted and never set the range.
 from __future__ import annotations
 
 import math
+import statistics
 from dataclasses import dataclass, field
 
 from . import exact
@@ -89,7 +90,7 @@ def law_range(delta, tcq) -> tuple[float, float]:
         raise FitError("law range: offsets must be positive and rise strictly")
     ln_d = [exact.ln(x) for x in d]
     s = [-(t[i + 1] - t[i]) / (ln_d[i + 1] - ln_d[i]) for i in range(len(d) - 1)]
-    ref = median(sorted(s)[len(s) // 2:])
+    ref = statistics.median(sorted(s)[len(s) // 2:])
     if not ref > 0:
         raise FitError("law range: tcq does not fall with delta")
     ok = [v >= KNEE_RATIO * ref for v in s]
@@ -102,13 +103,6 @@ def law_range(delta, tcq) -> tuple[float, float]:
         hi += 1
     return d[lo], d[hi + 1]
 
-
-def median(values: list[float]) -> float:
-    v = sorted(values)
-    if not v:
-        raise FitError("the median of no values")
-    mid = len(v) // 2
-    return v[mid] if len(v) % 2 else (v[mid - 1] + v[mid]) / 2
 
 
 def knee(delta, tcq) -> float:

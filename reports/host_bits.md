@@ -54,8 +54,9 @@ Inputs whose result differs from the default's:
 `settle_time.exact` computes logarithms and exponentials in mpmath at 53 bits, which works on
 integers alone, sums with `math.fsum`, and the least-squares line in closed form about the
 means over those sums. The fit, the first tau that sets a session's tstop and the pin
-capacitance's integral use it. The divergence fit uses the same line, though no committed file
-carries its tau.
+capacitance's integral use it. So does the divergence fit, for its logarithms, line and
+residual, because the recorded rise case (`tests/cases/dfrbp_1_tt_rise.json`) carries its tau.
+The generator of the made-up law case takes its logarithms from it too.
 
 `tests/test_host_bits.py` rebuilds the tt Liberty and calculator model from a recorded case
 under the default and the three settings above, and requires the same bytes from all four. It
