@@ -22,6 +22,7 @@ class Cell:
     master: tuple = ()             # the master latch's two storage nodes
     slave: tuple = ()              # the slave latch's two storage nodes
     storage: str = ""              # the slave node that Q buffers, same polarity as Q
+    clear: str = ""                # active-low asynchronous clear pin, if any
 
 
 CELLS = {
@@ -30,7 +31,15 @@ CELLS = {
         ties={"RESET_B": 1},
         group={"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"},
         inputs=("CLK", "D", "RESET_B"),
-        master=("net6", "net4"), slave=("net5", "net2"), storage="net5",
+        master=("net6", "net4"), slave=("net5", "net2"), storage="net5", clear="RESET_B",
+    ),
+    # the same core as dfrbp_1; Q is buffered from net5 by two inverters, and there is no Q_N
+    "sg13g2_dfrbpq_2": Cell(
+        name="sg13g2_dfrbpq_2", kind="ff", clock="CLK", data="D", q="Q", qn=None,
+        ties={"RESET_B": 1},
+        group={"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"},
+        inputs=("CLK", "D", "RESET_B"),
+        master=("net6", "net4"), slave=("net5", "net2"), storage="net5", clear="RESET_B",
     ),
 }
 
