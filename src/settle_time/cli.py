@@ -18,8 +18,8 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from . import (__version__, balance, calc, cells as cl, config, divergence, fit, kit, law,
-               liberty, method, mtbf, netlist, nldm, pincap, spice, units)
+from . import (__version__, balance, calc, cells as cl, config, constraint, divergence, fit, kit,
+               law, liberty, method, mtbf, netlist, nldm, pincap, spice, units)
 
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 
@@ -71,7 +71,8 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
         with lock:
             bar.grow(n)
 
-    plan(2 + 1 + 2)         # the method's two edges, the pin capacitances, two pushout sessions
+    # the method's two edges, the pin capacitances, two pushout sessions, the check tables
+    plan(2 + 1 + 2 + len(constraint.CHECKS))
 
     edges, setups = {}, {}
     for edge in ("rise", "fall"):
@@ -81,6 +82,10 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
         edges[edge] = pool.submit(method.characterise_edge, s,
                                   folder / "method" / conditions(cfg) / edge)
     tu = hdr.time_unit_s
+    checks = constraint.submit(cell, corner,
+                               [x * tu for x in hdr.index(liberty.CONSTRAINT_TEMPLATE, 1)],
+                               [x * tu for x in hdr.index(liberty.CONSTRAINT_TEMPLATE, 2)],
+                               header, net, folder / "constraint", pool, th)
     i1 = [x * tu for x in hdr.index(TEMPLATE, 1)]
     i2 = [x * hdr.cap_unit_f for x in hdr.index(TEMPLATE, 2)]
     tables = nldm.refined_tables(cell, corner, i1, i2, header, net,
@@ -92,6 +97,8 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
     tick(1)
     res = {e: f.result() for e, f in edges.items()}
     tick(2)
+    checks = {name: f.result() for name, f in checks.items()}
+    tick(len(checks))
     ok = all(fit.heldout_ok(r.heldout_err_pct) for r in res.values())
     meta = liberty.metastability(res, cfg.clock_slew, cfg.data_slew, cfg.load) if ok else None
     run = (f"settle-time run {label} (settle_time {__version__}); "
@@ -110,7 +117,7 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
         plan(-2)
     if write_lib:
         liberty.write_liberty(lib_path, cell, corner, tables.values, tables.index_1,
-                              tables.index_2, caps, meta, run)
+                              tables.index_2, caps, meta, run, constraints=checks)
         if calc_edges:
             calc.write_model(calc.model_path(lib_path), cell, corner,
                              calc.Conditions(cfg.clock_slew, cfg.data_slew, cfg.load), calc_edges,
@@ -126,6 +133,8 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
                "tables": {o: {k: [list(row) for row in v] for k, v in kinds.items()}
                           for o, kinds in tables.values.items()},
                "caps": caps,
+               "constraints": {n: {k: v for k, v in t.to_json().items() if k != "points"}
+                               for n, t in checks.items()},
                "calculator": ({e: {"far_ps": c.far * 1e12, "nodes": len(c.pushout)}
                                for e, c in calc_edges.items()} if calc_edges else None)}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1))
@@ -143,6 +152,8 @@ def print_summary(s: dict) -> None:
         print(f"heldout_tau_err_{e}_pct = {r['heldout_err_pct']:.3f}")
         if s["calculator"]:
             print(f"far_{e}_ps = {s['calculator'][e]['far_ps']:.6g}")
+    for name, t in s["constraints"].items():
+        print(f"constraint_runs_{name} = {t['runs']}")
     if not s["metastability_written"]:
         print("NOTE: the held-out tau missed its bound; the metastability attributes were left out "
               "of the Liberty. List the cell and corner on signoff/pending with that error.")
@@ -409,7 +420,8 @@ def jobs(text: str) -> int:
 
 # A failed simulation or measurement: one line naming the deck or the figure, status 1.
 FAILED = (spice.SpiceError, balance.BalanceError, method.MethodError, fit.FitError,
-          nldm.NldmError, netlist.NetlistError, divergence.DivergenceError, pincap.PincapError)
+          nldm.NldmError, netlist.NetlistError, divergence.DivergenceError, pincap.PincapError,
+          constraint.ConstraintError)
 
 
 def main(argv=None) -> int:

@@ -14,7 +14,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from . import kit
+from . import constraint, kit
 from .cells import Cell
 
 GENERATOR = "settle_time.liberty"
@@ -121,7 +121,8 @@ def metastability(results: dict, clock_slew: float, data_slew: float, load: floa
 
 
 def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: list[float],
-                  index_2: list[float], caps: dict, meta: dict | None, run: str) -> Path:
+                  index_2: list[float], caps: dict, meta: dict | None, run: str,
+                  constraints: dict | None = None, clear: dict | None = None) -> Path:
     """Write the Liberty file of `cell` at `corner` to `path`.
 
     tables: {output pin: {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}},
@@ -131,6 +132,9 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
     meta: None, or {"tau_rise", "tau_fall", "tw_rise", "tw_fall", "knee_rise", "knee_fall",
       "clock_slew", "data_slew"} in seconds and {"load"} in farads.
     run: which run made the numbers; written in the leading comment.
+    constraints: None, or {check name: constraint.Table} for every check of constraint.CHECKS.
+    clear: None, or {"index_1": clear pin transitions (s), "index_2": loads (F), "values":
+      {cell.q: {"cell_fall", "fall_transition"}, cell.qn: {"cell_rise", "rise_transition"}}}.
     """
     if cell.kind != "ff":
         raise LibertyError(f"cell {cell.name}: no Liberty writer for kind {cell.kind!r}")
@@ -180,6 +184,9 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
             if not (math.isfinite(v) and (v > 0 or k in BALANCE)):
                 raise LibertyError(f"meta {k} = {v!r} is not a positive number")
 
+    checks = _constraint_groups(cell, constraints, tu) if constraints is not None else None
+    clear_arcs = _clear_arcs(cell, clear, tu, cu) if clear is not None else None
+
     L: list[str] = []
     w = L.append
     w("/*")
@@ -213,13 +220,40 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
     w(f"    index_1 ({_list(t['index_1'])});")
     w(f"    index_2 ({_list(t['index_2'])});")
     w("  }")
+    if checks is not None:
+        for name in (CONSTRAINT_TEMPLATE, WIDTH_TEMPLATE):
+            ct = hdr.templates.get(name)
+            if ct is None:
+                raise LibertyError(f"shipped Liberty {hdr.name} has no template {name}")
+            w(f"  lu_table_template ({name}) {{")
+            w(f"    variable_1 : {_bare(ct['variable_1'])};")
+            if "variable_2" in ct:
+                w(f"    variable_2 : {_bare(ct['variable_2'])};")
+            w(f"    index_1 ({_list(ct['index_1'])});")
+            if "index_2" in ct:
+                w(f"    index_2 ({_list(ct['index_2'])});")
+            w("  }")
     if meta is not None:
         for attr in [a for a, _ in META.values()] + list(BALANCE.values()):
             w(f"  define ({attr}, cell, float);")
     w(f"  cell ({cell.name}) {{")
     w(f"    area : {num(kit.cell_area(cell.name))};")
-    w("    /* Not in this file yet: setup, hold, recovery, removal and min_pulse_width checks,")
-    w("       and the RESET_B clear/preset arcs to Q and Q_N. */")
+    missing = []
+    if checks is None:
+        missing.append("the setup, hold, recovery, removal and min_pulse_width checks")
+    if clear_arcs is None and cell.clear:
+        missing.append(f"the {cell.clear} clear and preset arcs")
+    if missing:
+        w(f"    /* Not in this file: {' and '.join(missing)}. */")
+    if checks is not None:
+        w("    /* Checks: the least offset (50% to 50%) at which Q's delay is at most "
+          f"{constraint.PUSHOUT:.0%} over its")
+        w("       delay with the check met by a wide margin, and Q ends at its rail; removal:")
+        w(f"       at which Q, held cleared through the clock edge, moves by at most "
+          f"{constraint.GLITCH:.0%} of the swing.")
+        w(f"       Each value is searched to {constraint.RESOLUTION * 1e12:g} ps or "
+          f"{constraint.RELATIVE:.1%} of the longer ramp, with {num(constraint.LOAD / cu)} on "
+          "every output. */")
     if meta is not None:
         w("    /* Metastability model: tau and the window tw per data edge at the stated clock")
         w("       and data slews and load on Q, and the knee, the greatest offset from the balance")
@@ -251,6 +285,8 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
         w(f"      capacitance : {num(0.5 * (c['rise'] + c['fall']) / cu)};")
         w(f"      rise_capacitance : {num(c['rise'] / cu)};")
         w(f"      fall_capacitance : {num(c['fall'] / cu)};")
+        for group in (checks or {}).get(pin, []):
+            L.extend(group)
         w("    }")
     for pin in outputs:
         w(f"    pin ({pin}) {{")
@@ -273,6 +309,8 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
             w("          );")
             w("        }")
         w("      }")
+        if clear_arcs is not None:
+            L.extend(clear_arcs[pin])
         w("    }")
     w("  }")
     w("}")
@@ -280,6 +318,97 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
     return path
+
+
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+WIDTH_TEMPLATE = "mpw_CONSTRAINT_4x4"
+# the checks of each timing group, in the order they are written
+GROUPS = (("setup_rising", ("setup_rise", "setup_fall")),
+          ("hold_rising", ("hold_rise", "hold_fall")),
+          ("recovery_rising", ("recovery",)),
+          ("removal_rising", ("removal",)),
+          ("min_pulse_width", ("width_clock_high", "width_clock_low")),
+          ("min_pulse_width", ("width_clear_low",)))
+
+
+def _values(rows, pad: str) -> list[str]:
+    lines = [f"{pad}  {_list(r)}" for r in rows]
+    out = [f"{pad}values ( \\"]
+    for j, line in enumerate(lines):
+        out.append(line + (", \\" if j < len(lines) - 1 else " \\"))
+    out.append(f"{pad});")
+    return out
+
+
+def _constraint_groups(cell: Cell, constraints: dict, tu: float) -> dict[str, list[list[str]]]:
+    """The timing groups of each constrained pin, as lines; every check must be there once."""
+    if set(constraints) != set(constraint.CHECKS):
+        raise LibertyError(f"cell {cell.name}: constraints must be exactly "
+                           f"{sorted(constraint.CHECKS)}, not {sorted(constraints)}")
+    out: dict[str, list[list[str]]] = {}
+    for timing_type, names in GROUPS:
+        first = constraints[names[0]]
+        pin = first.pin
+        related = cell.clock if timing_type != "min_pulse_width" else pin
+        lines = ["      timing () {", f"        related_pin : \"{related}\";",
+                 f"        timing_type : {timing_type};"]
+        for name in names:
+            t = constraints[name]
+            check = constraint.CHECKS[name]
+            if (t.check, t.timing_type, t.table, t.pin) != (name, check.timing_type, check.table,
+                                                              constraint.pin_of(cell, check)):
+                raise LibertyError(f"cell {cell.name}: table {t.check} is not {name}")
+            template = CONSTRAINT_TEMPLATE if check.related else WIDTH_TEMPLATE
+            i1 = _check_index(f"{name} index_1", t.index_1)
+            if check.related:
+                i2 = _check_index(f"{name} index_2", t.index_2)
+                rows = _table(pin, name, t.values, len(i1), len(i2), tu)
+            else:
+                if t.index_2 is not None:
+                    raise LibertyError(f"cell {cell.name}: {name} has an index_2")
+                rows = [[r[0] for r in _table(pin, name, t.values, len(i1), 1, tu)]]
+            lines.append(f"        {t.table} ({template}) {{")
+            lines.append(f"          index_1 ({_list([x / tu for x in i1])});")
+            if check.related:
+                lines.append(f"          index_2 ({_list([x / tu for x in i2])});")
+            lines.extend(_values(rows, "          "))
+            lines.append("        }")
+        lines.append("      }")
+        out.setdefault(pin, []).append(lines)
+    return out
+
+
+def _clear_arcs(cell: Cell, clear: dict, tu: float, cu: float) -> dict[str, list[str]]:
+    """The clear arc of Q and the preset arc of Q_N from the clear pin, as lines per output."""
+    if not cell.clear:
+        raise LibertyError(f"cell {cell.name} has no clear pin")
+    i1 = _check_index("clear index_1", clear["index_1"])
+    i2 = _check_index("clear index_2", clear["index_2"])
+    outputs = [p for p in (cell.q, cell.qn) if p]
+    if set(clear["values"]) != set(outputs):
+        raise LibertyError(f"cell {cell.name}: clear tables are for {sorted(clear['values'])}, "
+                           f"the outputs are {outputs}")
+    out = {}
+    for pin in outputs:
+        kinds = (("cell_fall", "fall_transition") if pin == cell.q
+                 else ("cell_rise", "rise_transition"))
+        arcs = clear["values"][pin]
+        if set(arcs) != set(kinds):
+            raise LibertyError(f"cell {cell.name} pin {pin}: clear tables must be exactly "
+                               f"{list(kinds)}, not {sorted(arcs)}")
+        lines = ["      timing () {", f"        related_pin : \"{cell.clear}\";",
+                 f"        timing_sense : {'positive_unate' if pin == cell.q else 'negative_unate'};",
+                 f"        timing_type : {'clear' if pin == cell.q else 'preset'};"]
+        for kind in kinds:
+            rows = _table(pin, f"clear {kind}", arcs[kind], len(i1), len(i2), tu)
+            lines.append(f"        {kind} ({TEMPLATE}) {{")
+            lines.append(f"          index_1 ({_list([x / tu for x in i1])});")
+            lines.append(f"          index_2 ({_list([x / cu for x in i2])});")
+            lines.extend(_values(rows, "          "))
+            lines.append("        }")
+        lines.append("      }")
+        out[pin] = lines
+    return out
 
 
 def _check_conditions(hdr: kit.LibertyHeader, corner: kit.Corner) -> None:

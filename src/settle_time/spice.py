@@ -195,3 +195,66 @@ def executor(workers: int | None = None) -> Executor:
 def num(x) -> str:
     """A number as a deck takes it, at full double precision."""
     return repr(float(x))
+
+
+class Session:
+    """One interactive ngspice process (pipe mode) on one deck: the circuit and its models are
+    loaded once, and each `command` sends lines and returns what ngspice printed for them. Every
+    reply is checked as a run's log is; a reply cut short by ngspice's exit raises."""
+
+    def __init__(self, deck_text: str, folder: Path, expected: tuple[str, ...] = ()):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.folder = folder
+        self.deck = folder / "deck.sp"
+        self.expected = expected
+        for old in folder.glob("*.txt"):
+            old.unlink()
+        self.deck.write_text(deck_text)
+        shutil.copyfile(kit.spiceinit_path(), folder / ".spiceinit")
+        ngspice = shutil.which("ngspice")
+        if ngspice is None:
+            raise SpiceError("ngspice is not on PATH")
+        self.log = open(folder / "run.log", "w")
+        self.count = 0
+        self.proc = subprocess.Popen([ngspice, "-p", self.deck.name], cwd=folder,
+                                     env=kit.spice_env(), stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.command()
+
+    def command(self, *lines: str) -> str:
+        self.count += 1
+        tag = f"@@settle_time_{self.count}"
+        self.proc.stdin.write("".join(f"{x}\n" for x in lines) + f"echo {tag}\n")
+        self.proc.stdin.flush()
+        out = []
+        for line in self.proc.stdout:
+            if line.strip() == tag:
+                break
+            out.append(line)
+        else:
+            self.log.write("".join(out))
+            self.log.close()
+            raise SpiceError(f"ngspice session {self.deck} ended before answering: "
+                             f"{'; '.join(lines)}")
+        text = "".join(out)
+        self.log.write(text)
+        self.log.flush()
+        check_log(text, self.deck, self.expected)
+        return text
+
+    def close(self) -> None:
+        if self.proc.poll() is None:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.close()
+            self.proc.wait()
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
+        self.close()

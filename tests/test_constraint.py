@@ -1,0 +1,220 @@
+"""The constraint search (settle_time.constraint) on made-up checks, stimuli and waveforms."""
+import json
+
+import numpy as np
+import pytest
+
+from settle_time import constraint as ct
+
+RES = ct.RESOLUTION
+
+
+def check_at(edge):
+    """A made-up check that holds above `edge`, with a margin that saturates like a real one."""
+    def f(x):
+        return float(np.clip((x - edge) / 5e-12, -0.5, 0.3))
+    return f
+
+
+def test_boundary_within_resolution():
+    x, runs = ct.boundary(check_at(37.123e-12), 0.0, 20e-12, -1e-9, 1e-9, 0.3)
+    assert 37.123e-12 < x <= 37.123e-12 + RES
+    assert len(runs) <= 12
+
+
+def test_boundary_from_above_and_below():
+    for guess in (-300e-12, 400e-12):
+        x, _ = ct.boundary(check_at(-12.5e-12), guess, 1e-12, -1e-9, 1e-9, 0.3)
+        assert -12.5e-12 < x <= -12.5e-12 + RES
+
+
+def test_boundary_just_past_resolution():
+    # a bracket 1.2 resolutions wide takes one more run; one of 0.9 is already closed
+    f = check_at(10.05e-12)
+    x, runs = ct.boundary(f, 10.0e-12, 0.12e-12, -1e-9, 1e-9, 0.3)
+    assert 10.05e-12 < x <= 10.05e-12 + RES
+    before = len(runs)
+    x2, runs2 = ct.boundary(f, 10.0e-12, 0.12e-12, -1e-9, 1e-9, 0.3, resolution=0.15e-12)
+    assert len(runs2) < before
+    assert x2 - 10.05e-12 <= 0.15e-12
+
+
+def test_boundary_cannot_bracket():
+    # the check holds over the whole searched range
+    with pytest.raises(ct.NotBracketed):
+        ct.boundary(check_at(-2e-9), 0.0, 20e-12, -1e-9, 1e-9, 0.3)
+
+
+def test_boundary_reference_must_hold():
+    with pytest.raises(ct.ConstraintError, match="reference"):
+        ct.boundary(check_at(0.0), 0.0, 1e-12, -1e-9, 1e-9, -0.1)
+
+
+def test_boundary_run_limit():
+    with pytest.raises(ct.ConstraintError, match="within 3 runs"):
+        ct.boundary(check_at(500e-12), 0.0, 1e-12, -1e-9, 1e-9, 0.3, max_runs=3)
+
+
+def test_boundary_flat_margin_converges():
+    # a step margin (no slope to follow) still closes by the clamp
+    def f(x):
+        return 0.2 if x > 3.3e-12 else -0.5
+    x, runs = ct.boundary(f, 0.0, 1e-12, -1e-9, 1e-9, 0.2)
+    assert 3.3e-12 < x <= 3.3e-12 + RES
+    assert len(runs) <= ct.MAX_RUNS
+
+
+def test_guess_from_neighbours():
+    v = {(0, 0): 10.0, (0, 1): 14.0, (1, 0): 30.0}
+    assert ct.guess_at({}, 0, 0) is None
+    assert ct.guess_at(v, 0, 2) == 18.0          # along the row
+    assert ct.guess_at(v, 1, 1) == 34.0          # left plus the row above's step
+    assert ct.guess_at({(0, 0): 10.0}, 1, 0) == 10.0
+    assert ct.guess_at({(0, 0): 10.0, (1, 0): 30.0}, 2, 0) == 50.0
+
+
+def crossing(points, level, direction):
+    t = np.array([p[0] for p in points])
+    v = np.array([p[1] for p in points])
+    from settle_time import spice
+    return spice.crossings(t, v, level, direction)
+
+
+def test_pulse_crossings_wide_and_narrow():
+    for width, ramp in ((100e-12, 30e-12), (20e-12, 50e-12), (30e-12, 30e-12)):
+        w = ct.Wave(1.2, 0)
+        w.pulse(1e-9, width, ramp)
+        up = crossing(w.points, 0.6, "rise")
+        down = crossing(w.points, 0.6, "fall")
+        assert up[0] == pytest.approx(1e-9, abs=2e-15)
+        assert down[0] - up[0] == pytest.approx(width, abs=2e-15)
+    w = ct.Wave(1.2, 1)
+    w.pulse(1e-9, 40e-12, 60e-12)
+    assert min(v for _, v in w.points) == pytest.approx(1.2 * (1 - (0.5 + 40 / 120)))
+
+
+def test_edges_must_not_overlap():
+    w = ct.Wave(1.2, 0)
+    w.edge(1e-9, 100e-12, 1)
+    with pytest.raises(ct.ConstraintError, match="overlap"):
+        w.edge(1.05e-9, 100e-12, 0)
+    with pytest.raises(ct.ConstraintError, match="level"):
+        ct.Wave(1.2, 0).edge(1e-9, 10e-12, 0)
+
+
+@pytest.mark.parametrize("name", sorted(ct.CHECKS))
+def test_stimulus_places_the_offset(name):
+    check = ct.CHECKS[name]
+    ramp = 31e-12
+    for x in (ct.least_offset(check, ramp, ramp) + 1e-12, 25e-12, ct.reference_offset(check, ramp, ramp)):
+        st = ct.stimulus(check, x, ramp, ramp, 1.2)
+        pin = {"data": st.data, "clear": st.clear, "clock": st.clock}[check.role]
+        direction = "rise" if check.table == "rise_constraint" else "fall"
+        edges = crossing(pin.points, 0.6, direction)
+        clock = crossing(st.clock.points, 0.6, "rise")
+        if check.timing_type in ("setup_rising", "recovery_rising"):
+            assert clock[-1] - edges[-1] == pytest.approx(x, abs=2e-15)
+        elif check.timing_type in ("hold_rising", "removal_rising"):
+            assert edges[-1] - clock[-1] == pytest.approx(x, abs=2e-15)
+        else:
+            other = crossing(pin.points, 0.6, "fall" if direction == "rise" else "rise")
+            assert other[-1] - edges[-1] == pytest.approx(x, abs=2e-15)
+        assert st.tstop > max(p[0] for w in (st.clock, st.data, st.clear) for p in w.points)
+
+
+def ramp_out(t, t50, ramp, up, vdd=1.2):
+    v = np.clip((t - (t50 - ramp / 2)) / ramp, 0, 1) * vdd
+    return v if up else vdd - v
+
+
+def made_stimulus(expect="rise"):
+    return ct.Stimulus(None, None, None, event=1.0e-9, expect=expect, window=0.9e-9, tstop=3e-9)
+
+
+def test_margin_pushout_sign():
+    t = np.linspace(0, 3e-9, 30001)
+    st = made_stimulus("rise")
+    m, d = ct.margin(t, ramp_out(t, 1.2e-9, 40e-12, True), st, 1.2, 0.5, None)
+    assert d == pytest.approx(200e-12, abs=1e-15) and m > 0
+    # 21 ps later than a 200 ps reference: past the 10% criterion; 19 ps: within it
+    m, d = ct.margin(t, ramp_out(t, 1.221e-9, 40e-12, True), st, 1.2, 0.5, 200e-12)
+    assert m < 0
+    m, d = ct.margin(t, ramp_out(t, 1.219e-9, 40e-12, True), st, 1.2, 0.5, 200e-12)
+    assert m > 0
+
+
+def test_margin_falling_output_and_wrong_end():
+    t = np.linspace(0, 3e-9, 30001)
+    st = made_stimulus("fall")
+    m, _ = ct.margin(t, ramp_out(t, 1.2e-9, 40e-12, False), st, 1.2, 0.5, 200e-12)
+    assert m > 0
+    # falls in time but comes back: the check fails
+    v = ramp_out(t, 1.2e-9, 40e-12, False) + ramp_out(t, 2e-9, 40e-12, True)
+    m, _ = ct.margin(t, v, st, 1.2, 0.5, 200e-12)
+    assert m == -0.5
+
+
+def test_margin_removal_glitch():
+    t = np.linspace(0, 3e-9, 30001)
+    st = made_stimulus("low")
+    bump = 0.11 * 1.2 * np.exp(-((t - 1.5e-9) / 50e-12) ** 2)
+    assert ct.margin(t, bump, st, 1.2, 0.5, None)[0] < 0
+    assert ct.margin(t, bump * 0.09 / 0.11, st, 1.2, 0.5, None)[0] > 0
+
+
+def test_margin_bad_runs_fail():
+    t = np.linspace(0, 2e-9, 20001)
+    st = made_stimulus("rise")
+    with pytest.raises(ct.ConstraintError, match="stopped"):
+        ct.margin(t, ramp_out(t, 1.2e-9, 40e-12, True), st, 1.2, 0.5, None)
+    t = np.linspace(0, 3e-9, 30001)
+    with pytest.raises(ct.ConstraintError, match="starting rail"):
+        ct.margin(t, np.full_like(t, 1.2), st, 1.2, 0.5, None)
+
+
+def test_table_record_round_trip(tmp_path):
+    tab = ct.Table("setup_rise", "setup_rising", "rise_constraint", "D", [1e-12, 2e-12],
+                   [1e-12, 2e-12], [[1.0, 2.0], [3.0, 4.0]], 17, [{"i": 0}])
+    back = ct.Table.from_json(json.loads(json.dumps(tab.to_json())))
+    assert back == tab
+
+
+def test_resolution_and_first_step():
+    assert ct.resolution_at(31e-12, 31e-12) == ct.RESOLUTION
+    assert ct.resolution_at(31e-12, 4.179e-9) == pytest.approx(4.179e-12)
+    assert ct.resolution_at(4.179e-9, 31e-12) == pytest.approx(4.179e-12)
+    assert ct.first_step({}, 0, 0, None, 0.0) == ct.FIRST_STEP
+    v = {(0, 0): 10e-12}
+    assert ct.first_step(v, 0, 1, 10.2e-12, 1e-9) == ct.WARM_STEP
+    assert ct.first_step(v, 0, 1, 50e-12, 1e-9) == pytest.approx(20e-12)
+    assert ct.first_step({(0, 1): 90e-12}, 0, 0, 10e-12, 1e-9) == pytest.approx(40e-12)
+    # a guess that is the neighbour's value unchanged steps by a share of the ramps' change
+    assert ct.first_step(v, 1, 0, 10e-12, 830e-12) == pytest.approx(83e-12)
+    assert ct.first_step(v, 1, 0, 10e-12, 1e-12) == ct.WARM_STEP
+
+
+def test_boundary_saturated_margins_bisect():
+    # margins at two levels only, far apart: the bisection fallback bounds the run count
+    def f(x):
+        return 0.1 if x > 613.7e-12 else -0.9
+    x, runs = ct.boundary(f, 0.0, 1e-12, -1e-9, 1e-9, 0.1, resolution=1e-12, max_runs=40)
+    assert 613.7e-12 < x <= 614.7e-12
+    assert len(runs) <= 26
+
+
+def test_pulse_as_wide_as_its_ramp_up_to_float_noise():
+    ramp = 0.0186e-9 / (0.8 - 0.2)
+    for width in (ramp, 3.1e-11, ramp + 1e-15, ramp - 1e-15):
+        w = ct.Wave(1.2, 0)
+        w.pulse(1.3155e-9, width, ramp)
+        assert crossing(w.points, 0.6, "fall")[0] - crossing(w.points, 0.6, "rise")[0] == \
+            pytest.approx(width, abs=3e-15)
+
+
+def test_stimulus_stops_after_the_reference_delay():
+    check = ct.CHECKS["hold_rise"]
+    long = ct.stimulus(check, 40e-12, 31e-12, 31e-12, 1.2)
+    short = ct.stimulus(check, 40e-12, 31e-12, 31e-12, 1.2, delay_ref=200e-12)
+    last = max(p[0] for p in short.data.points)
+    assert short.tstop == pytest.approx(max(short.event, last) + 3 * 200e-12)
+    assert short.tstop < long.tstop and short.event == long.event
