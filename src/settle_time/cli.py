@@ -87,8 +87,10 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
                                  folder / "nldm" / f"data{cfg.data_slew * 1e12:g}ps", pool,
                                  progress=tick, plan=plan, data_slew=cfg.data_slew,
                                  thresholds=th)
-    caps = pincap.caps(pincap.measure(cell, corner, folder / "pincap", netlist=Path(net),
-                                      header=Path(header)))
+    # one pool slot for the pins, one after another: pincap's own pool of three would run
+    # beside the shared one and go past --jobs
+    caps = pincap.caps(pool.submit(pincap.measure, cell, corner, folder / "pincap",
+                                   netlist=Path(net), header=Path(header), workers=1).result())
     tick(1)
     res = {e: f.result() for e, f in edges.items()}
     tick(2)
