@@ -427,6 +427,25 @@ def test_read_tables_gives_the_written_grid_point():
         calc.read_tables(LIB, "nokit")
 
 
+def on_template(text: str, template: str = "TIMING_DELAY_7x7ds1") -> str:
+    """The Liberty with its tables' own grid moved into the template and taken out of them."""
+    own = re.search(r'^ +index_2 \("([^"]+)"\);$', text.split("cell (")[1], re.M).group(1)
+    head, cells = text.split("  cell (", 1)
+    head = re.sub(r'(index_2 \(")[^"]+', lambda m: m.group(1) + own, head)
+    head = head.replace("lu_table_template (TIMING_DELAY_7x7ds1)", f"lu_table_template ({template})")
+    return head + "  cell (" + re.sub(r"^ +index_[12] \(.*\n", "", cells, flags=re.M)
+
+
+def test_read_tables_takes_the_grid_from_the_template(tmp_path):
+    lib = tmp_path / LIB.name
+    lib.write_text(on_template(LIB.read_text()))
+    assert "index_1" not in lib.read_text().split("  cell (")[1]
+    assert calc.read_tables(lib, "sg13g2_dfrbp_1") == calc.read_tables(LIB, "sg13g2_dfrbp_1")
+    lib.write_text(on_template(LIB.read_text(), template="nokit"))
+    with pytest.raises(calc.CalcError, match="cell_rise has no index_1, nor a template"):
+        calc.read_tables(lib, "sg13g2_dfrbp_1")
+
+
 # -- OpenSTA's report_dcalc on the same Liberty --------------------------------------------------
 
 def test_far_region_agrees_with_report_dcalc(each, tmp_path):

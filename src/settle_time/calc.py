@@ -131,6 +131,17 @@ def read_tables(path, cell: str, pin: str = "Q", related: str = "CLK") -> Tables
     cu = kit.cap_unit_f(attrs.get("capacitive_load_unit"))
     if tu is None:
         raise CalcError(f"{path}: unreadable time_unit")
+    templates = {str(t.args[0]).strip('"'): t for t in lib.get_groups("lu_table_template")}
+
+    def index(g, key: str, scale: float, kind: str) -> list[float]:
+        # a table on its template's grid gives no index of its own
+        if g[key] is not None:
+            return _numbers(g[key], scale)
+        name = str(g.args[0]).strip('"') if g.args else ""
+        if name not in templates or templates[name][key] is None:
+            raise CalcError(f"{path}: {cell} {pin} {kind} has no {key}, nor a template {name!r} with one")
+        return _numbers(templates[name][key], scale)
+
     for c in lib.get_groups("cell"):
         if str(c.args[0]).strip('"') != cell:
             continue
@@ -145,8 +156,8 @@ def read_tables(path, cell: str, pin: str = "Q", related: str = "CLK") -> Tables
                     g = t.get_groups(kind)
                     if len(g) != 1:
                         raise CalcError(f"{path}: {cell} {pin} has no single {kind}")
-                    i1 = _numbers(g[0]["index_1"], tu)
-                    i2 = _numbers(g[0]["index_2"], cu)
+                    i1 = index(g[0], "index_1", tu, kind)
+                    i2 = index(g[0], "index_2", cu, kind)
                     rows = [_numbers(r, tu) for r in g[0]["values"]]
                     if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
                         raise CalcError(f"{path}: {cell} {pin} {kind}: table and indices differ in shape")
