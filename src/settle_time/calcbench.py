@@ -130,8 +130,9 @@ def edge_bench(s: balance.Setup, r, model_tables: calc.Tables, folder: Path,
     return out, runs
 
 
-def figures(edge: str, pts: list[Point]) -> dict[str, str]:
-    """The bench's printed lines for one edge."""
+def figures(edge: str, pts: list[Point], unseen: bool = True) -> dict[str, str]:
+    """The bench's printed lines for one edge; without unseen, the points at the characterised
+    conditions alone (the short bench)."""
     if not pts:
         raise CalcBenchError(f"{edge}: no held-out points")
     out = {f"calc_err_{edge}_of_bound_pct": f"{max(p.of_bound for p in pts) * 100:.6g}",
@@ -143,6 +144,8 @@ def figures(edge: str, pts: list[Point]) -> dict[str, str]:
         w = max(sel, key=lambda p: abs(p.error))
         out[f"calc_err_{edge}_{region}_ps"] = f"{w.error * 1e12:.6g}"
         out[f"calc_err_{edge}_{region}_pct"] = f"{w.error / w.sim * 100:.6g}"
+    if not unseen:
+        return out
     un = [p for p in pts if p.name.startswith("unseen")]
     if not un:
         raise CalcBenchError(f"{edge}: no point at the unseen conditions")
