@@ -107,7 +107,10 @@ Where the cell has neither a committed Liberty nor a model at the corner, the be
 comment line and no figures, and the cell stands on `signoff/pending` there. One file without
 the other, an unreadable one, a model whose law, dt_b or conditions differ from its Liberty's,
 and any failed run end the bench with status 1. Its 12 runs of sg13g2_dfrbpq_2 at tt took
-16.7 s on one core (2026-12-21, under the project's own tt header).
+16.7 s on one core (2026-12-21, under the project's own tt header). Run on sg13g2_dfrbp_1 at tt
+under a header written as signoff writes it, it gave the full bench's worst errors of the
+calculator (12.18% and 36.65% of the bound, from the CI run at commit d02c679) and its
+divergence tau within 0.2 fs, because the four offsets hold the full bench's worst points.
 
 ## The method (sg13g2_dfrbp_1)
 
