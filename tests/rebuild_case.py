@@ -13,11 +13,18 @@ from pathlib import Path
 
 import numpy as np
 
-from settle_time import balance, calc, cells, kit, liberty, method
+from settle_time import balance, calc, cells, constraint, kit, liberty, method
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def rebuild(case_path, out) -> list[Path]:
     case = json.loads(Path(case_path).read_text())
+    if "tables_file" in case:
+        tables = json.loads((ROOT / case["tables_file"]).read_text())
+        if (tables["cell"], tables["corner"]) != (case["cell"], case["corner"]):
+            raise SystemExit(f"{case['tables_file']} holds {tables['cell']} at {tables['corner']}")
+        case.update({k: tables[k] for k in ("index_1", "index_2", "tables")})
     cell = cells.cell(case["cell"])
     corner = kit.corner(case["corner"])
     results, edges = {}, {}
@@ -30,8 +37,13 @@ def rebuild(case_path, out) -> list[Path]:
     cond = case["conditions"]
     meta = liberty.metastability(results, cond["clock_slew"], cond["data_slew"], cond["load"])
     lib = Path(out) / case["corner"] / f"{cell.name}.lib"
+    checks = None
+    if "constraints" in case:
+        checks = {n: constraint.Table.from_json({**t, "points": []})
+                  for n, t in case["constraints"].items()}
     liberty.write_liberty(lib, cell, corner, case["tables"], case["index_1"], case["index_2"],
-                          case["caps"], meta, case["run"])
+                          case["caps"], meta, case["run"], constraints=checks,
+                          clear=case.get("clear"))
     model = calc.model_path(lib)
     calc.write_model(model, cell, corner, calc.Conditions(**cond), edges, lib.name, case["run"])
     return [lib, model]

@@ -429,10 +429,12 @@ def test_read_tables_gives_the_written_grid_point():
 
 def on_template(text: str, template: str = "TIMING_DELAY_7x7ds1") -> str:
     """The Liberty with its tables' own grid moved into the template and taken out of them."""
-    own = re.search(r'^ +index_2 \("([^"]+)"\);$', text.split("cell (")[1], re.M).group(1)
+    arc = text.split("cell (")[1].split("cell_rise (TIMING_DELAY_7x7ds1)")[1]
+    own = re.search(r'^ +index_2 \("([^"]+)"\);$', arc, re.M).group(1)
     head, cells = text.split("  cell (", 1)
-    head = re.sub(r'(index_2 \(")[^"]+', lambda m: m.group(1) + own, head)
-    head = head.replace("lu_table_template (TIMING_DELAY_7x7ds1)", f"lu_table_template ({template})")
+    delay = head.split("lu_table_template (TIMING_DELAY_7x7ds1)")
+    delay[1] = re.sub(r'(index_2 \(")[^"]+', lambda m: m.group(1) + own, delay[1], count=1)
+    head = f"lu_table_template ({template})".join(delay)
     return head + "  cell (" + re.sub(r"^ +index_[12] \(.*\n", "", cells, flags=re.M)
 
 

@@ -18,7 +18,7 @@ def one_line(capsys, argv, monkeypatch=None):
 
 def test_bare_command_names_the_commands(capsys):
     status, line = one_line(capsys, [])
-    assert status == 2 and "a command is needed: run, mtbf, delay" in line
+    assert status == 2 and "a command is needed: run, tables, mtbf, delay" in line
 
 
 @pytest.mark.parametrize("value,says", [("-1", "at least 1, not -1"), ("0", "at least 1, not 0"),
@@ -64,3 +64,11 @@ def test_failed_run_ends_in_one_line(capsys, monkeypatch, error):
     monkeypatch.setattr(cli, "characterise", fail)
     status, line = one_line(capsys, ["run", "--jobs", "1"])
     assert status == 1 and line == "settle-time run: ngspice run nokit/deck.sp failed: made up"
+
+
+def test_tables_needs_cell_corner_and_out(capsys):
+    status, line = one_line(capsys, ["tables", "--cell", "sg13g2_dfrbpq_2", "--corner", "tt"])
+    assert status == 2 and "--out" in line
+    status, line = one_line(capsys, ["tables", "--cell", "nokit_cell", "--corner", "tt",
+                                     "--out", "x.json"])
+    assert status == 2 and "nokit_cell" in line

@@ -229,6 +229,40 @@ class InputError(ValueError):
     pass
 
 
+def delay_tables(cell_name: str, corner_name: str, data_slew: float, pool,
+                 run_root: Path = Path("build/runs")) -> dict:
+    """A cell's clock-to-Q tables at a corner, refined as settle-time run refines them, as the
+    record that `settle-time tables` writes."""
+    cell = cl.cell(cell_name)
+    corner = kit.corner(corner_name)
+    hdr = kit.liberty_header(corner.name)
+    header = str(header_file(corner).resolve())
+    net = str(netlist.write(cell.name).resolve())
+    i1 = [x * hdr.time_unit_s for x in hdr.index(TEMPLATE, 1)]
+    i2 = [x * hdr.cap_unit_f for x in hdr.index(TEMPLATE, 2)]
+    folder = run_root / cell.name / corner.name / "nldm" / f"data{data_slew * 1e12:g}ps"
+    t = nldm.refined_tables(cell, corner, i1, i2, header, net, folder, pool,
+                            data_slew=data_slew, thresholds=thresholds(corner))
+    return {"generator": "settle-time tables (settle_time.cli); do not edit",
+            "cell": cell.name, "corner": corner.name, "data_slew": data_slew,
+            "index_1": t.index_1, "index_2": t.index_2, "runs": t.runs,
+            "tables": {o: {k: [[float(x) for x in row] for row in v] for k, v in kinds.items()}
+                       for o, kinds in t.values.items()}}
+
+
+def cmd_tables(args) -> int:
+    cfg = config.load(args.config)
+    pool = spice.executor(args.jobs)
+    record = delay_tables(args.cell, args.corner, cfg.data_slew, pool)
+    pool.shutdown()
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(record, indent=1) + "\n")
+    print(f"tables = {out.as_posix()}")
+    print(f"runs = {record['runs']}")
+    return 0
+
+
 EDGES = ("rise", "fall")
 ONE_EDGE = ("tau", "tw", "knee")
 PER_EDGE = tuple(f"{k}_{e}" for e in EDGES for k in ONE_EDGE)
@@ -436,6 +470,15 @@ def main(argv=None) -> int:
     r.add_argument("--jobs", type=jobs, default=None, help="ngspice runs at once (default: the cores this process may use)")
     r.add_argument("--out", default="liberty", help="folder of the Liberty files (default: liberty)")
     r.set_defaults(func=cmd_run)
+    t = sub.add_parser("tables", help="a cell's clock-to-Q delay and slew tables at a corner, "
+                       "as a JSON record")
+    t.add_argument("config", nargs="?", help="TOML configuration, for the data slew (default: "
+                   "the embedded default)")
+    t.add_argument("--cell", required=True)
+    t.add_argument("--corner", required=True)
+    t.add_argument("--out", required=True, help="the JSON file to write")
+    t.add_argument("--jobs", type=jobs, default=None, help="ngspice runs at once")
+    t.set_defaults(func=cmd_tables)
     m = sub.add_parser("mtbf", help="MTBF of a synchroniser chain, truncated and exact",
                        description="MTBF of a chain of stages, each given by its law and settling "
                        "time; times as in SPICE (5ns, 39.83ps, 1.759n). The data transitions "

@@ -12,6 +12,11 @@ dfrbp_1_tt_model.json what settle-time run measures of sg13g2_dfrbp_1 at tt on t
                      delay tables and the pin capacitances. tests/rebuild_case.py writes the
                      two files from it without ngspice. Its runs go to build/runs, so a finished
                      `make run` is reused.
+dfrbpq_2_tt_tables.json  sg13g2_dfrbpq_2's clock-to-Q tables at tt, as `settle-time tables`
+                     writes them (CI writes them afresh and signoff compares the two).
+dfrbpq_2_tt_model.json   the same as dfrbp_1_tt_model.json for sg13g2_dfrbpq_2, with its check
+                     tables and clear arcs, and its delay tables named in the record above; the
+                     rise_fall_swap fault writes the cell's Liberty from it.
 """
 import json
 import sys
@@ -53,9 +58,11 @@ def recorded_case():
             "points": data["points"], "result": res.to_json()}
 
 
-def model_case():
+def model_case(cell="sg13g2_dfrbp_1", tables_file=None):
+    """With tables_file, the delay tables stay in that record (CI rebuilds it) and the case
+    names it; the checks and the clear arcs are recorded too."""
     cfg = config.load(None)
-    cell, corner = "sg13g2_dfrbp_1", "tt"
+    corner = "tt"
     label = "tests/cases/make_cases.py"
     with spice.executor() as pool, cli.progress() as bar:
         summary = cli.characterise(cfg, cell, corner, pool, bar,
@@ -73,14 +80,31 @@ def model_case():
                     "tstop": r["tstop"], "coarse_start": r["coarse_start"],
                     "pushout": model["edges"][e]["pushout"]}
     nldm = summary["nldm"]
-    return {"note": NOTE, "cell": cell, "corner": corner, "run": summary["run"],
+    case = {"note": NOTE, "cell": cell, "corner": corner, "run": summary["run"],
             "conditions": {"clock_slew": cfg.clock_slew, "data_slew": cfg.data_slew,
                            "load": cfg.load},
             "index_1": nldm["index_1_s"], "index_2": nldm["index_2_f"],
             "tables": summary["tables"], "caps": summary["caps"], "edges": edges}
+    if tables_file:
+        for k in ("index_1", "index_2", "tables"):
+            del case[k]
+        case["tables_file"] = tables_file
+        case["constraints"] = summary["constraints"]
+        case["clear"] = summary["clear"]
+    return case
+
+
+def tables_record(cell):
+    cfg = config.load(None)
+    with spice.executor() as pool:
+        return cli.delay_tables(cell, "tt", cfg.data_slew, pool)
 
 
 if __name__ == "__main__":
     (HERE / "law_tau64.9ps.json").write_text(json.dumps(law_case(), indent=1) + "\n")
     (HERE / "dfrbp_1_tt_rise.json").write_text(json.dumps(recorded_case(), indent=1) + "\n")
     (HERE / "dfrbp_1_tt_model.json").write_text(json.dumps(model_case(), indent=1) + "\n")
+    (HERE / "dfrbpq_2_tt_tables.json").write_text(
+        json.dumps(tables_record("sg13g2_dfrbpq_2"), indent=1) + "\n")
+    (HERE / "dfrbpq_2_tt_model.json").write_text(json.dumps(
+        model_case("sg13g2_dfrbpq_2", "tests/cases/dfrbpq_2_tt_tables.json"), indent=1) + "\n")
