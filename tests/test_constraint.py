@@ -218,3 +218,18 @@ def test_stimulus_stops_after_the_reference_delay():
     last = max(p[0] for p in short.data.points)
     assert short.tstop == pytest.approx(max(short.event, last) + 3 * 200e-12)
     assert short.tstop < long.tstop and short.event == long.event
+
+
+def test_guess_on_a_table_whose_corners_all_differ():
+    """The warm start in the snake order of the search, on a 4 x 4 table f = 3 + 5 i + 2 j +
+    i j / 2: the left-plus-step guess misses by the cross term alone, in the last interval too,
+    and a first column's guess extrapolates down the column."""
+    f = {(i, j): 3 + 5 * i + 2 * j + i * j / 2 for i in range(4) for j in range(4)}
+    assert len({f[(0, 0)], f[(0, 3)], f[(3, 0)], f[(3, 3)]}) == 4
+    for i, j in ((1, 1), (3, 3), (2, 3), (3, 1)):
+        known = {k: v for k, v in f.items() if k != (i, j)}
+        assert ct.guess_at(known, i, j) == pytest.approx(f[(i, j)] - 0.5)
+    column = {(0, 0): f[(0, 0)], (1, 0): f[(1, 0)]}
+    assert ct.guess_at(column, 2, 0) == pytest.approx(f[(2, 0)])
+    row = {(3, 0): f[(3, 0)], (3, 1): f[(3, 1)]}
+    assert ct.guess_at(row, 3, 2) == pytest.approx(f[(3, 2)])

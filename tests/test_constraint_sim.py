@@ -59,3 +59,78 @@ def test_pushout_at_setup_by_a_second_simulation(tmp_path):
     short = delay(tmp_path / "short", header, net, setup - 1e-12)
     assert ref == pytest.approx(table.points[0]["delay_ref"], abs=0.2e-12)
     assert at <= 1.1 * ref < short
+
+
+PLAIN = """* second simulation of one check
+.include {header}
+.include {netlist}
+vsup vdd 0 {{vdd}}
+vgnd vss 0 0
+vclk clk 0 pwl({clk})
+vdat d 0 pwl({data})
+vclr reset_b 0 pwl({clear})
+xdut q q_n clk d reset_b vdd vss sg13g2_dfrbp_1
+cq q 0 1f
+cqn q_n 0 1f
+.options reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=17
+tran 5p {tstop!r} 0 5p
+wrdata q.txt v(q)
+.endc
+.end
+"""
+
+
+def written(check):
+    """The committed tt Liberty's value of a check at the smallest slews, in seconds."""
+    from liberty.parser import parse_liberty
+    lib = parse_liberty((Path(__file__).resolve().parents[1] / "liberty" / "tt" /
+                         "sg13g2_dfrbp_1.lib").read_text())
+    c = ct.CHECKS[check]
+    pin = lib.get_group("cell", CELL.name).get_group("pin", ct.pin_of(CELL, c))
+    for g in pin.get_groups("timing"):
+        if str(g["timing_type"]) == c.timing_type and g.get_groups(c.table):
+            return float(g.get_group(c.table).get_array("values")[0][0]) * 1e-9
+    raise AssertionError(f"no {check} in the committed Liberty")
+
+
+def plain(folder, header, net, check, x):
+    """Q's waveform from a plain deck with the search's placement of the edges at offset x."""
+    ramp = SLEW / 0.6
+    st = ct.stimulus(ct.CHECKS[check], x, ramp, ramp, TT.vdd)
+    text = PLAIN.format(header=header, netlist=net, vdd=TT.vdd, clk=st.clock.pwl(),
+                        data=st.data.pwl(), clear=st.clear.pwl(), tstop=st.tstop)
+    b = spice.read_wrdata(spice.run(text, folder, reuse=False).file("q.txt"))[0]
+    return st, b["time"], b["v(q)"]
+
+
+@pytest.mark.parametrize("check,edge", [("hold_rise", "fall"), ("recovery", "rise"),
+                                        ("width_clock_high", "rise"), ("removal", None)])
+def test_committed_check_by_a_second_simulation(tmp_path, check, edge):
+    """At the committed value the check holds and 1 ps short of it it does not, measured on a
+    plain deck's waveform apart from the search's margin."""
+    header = str(kit.header_file(TT).resolve())
+    net = str(netlist.write(CELL.name).resolve())
+    value = written(check)
+    c = ct.CHECKS[check]
+    ref = ct.reference_offset(c, SLEW / 0.6, SLEW / 0.6)
+    runs = {k: plain(tmp_path / k, header, net, check, x)
+            for k, x in (("ref", ref), ("at", value), ("short", value - 1e-12))}
+    vdd = TT.vdd
+    if edge is None:
+        for k, holds in (("ref", True), ("at", True), ("short", False)):
+            st, t, v = runs[k]
+            peak = float(np.max(v[t >= st.window]))
+            assert (peak <= 0.1 * vdd) == holds, f"{k}: Q rose to {peak:.3f} V"
+        return
+    delays = {}
+    for k, (st, t, v) in runs.items():
+        crossed = spice.crossings(t[t >= st.window], v[t >= st.window], 0.5 * vdd, edge)
+        rail = vdd if edge == "rise" else 0.0
+        ends = abs(float(v[-1]) - rail) <= 0.1 * vdd
+        delays[k] = float(crossed[0]) - st.event if crossed.size and ends else np.inf
+    assert delays["at"] <= 1.1 * delays["ref"] < delays["short"], delays
