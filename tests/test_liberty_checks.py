@@ -35,6 +35,11 @@ def made_up_checks(cell):
 
 
 def made_up_clear(cell):
+    """Two arcs, CLK high and CLK low, whose tables differ by a base per arc."""
+    return [made_up_clear_arc(cell, "CLK", 0.0), made_up_clear_arc(cell, "!CLK", 37.0)]
+
+
+def made_up_clear_arc(cell, when, shift):
     values = {cell.q: {}}
     if cell.qn:
         values[cell.qn] = {}
@@ -43,10 +48,10 @@ def made_up_clear(cell):
         if pin is None:
             continue
         for j, kind in enumerate(kinds):
-            base = 300.0 + 100 * k + 40 * j
+            base = 300.0 + 100 * k + 40 * j + shift
             values[pin][kind] = [[(base + 9 * a + b + a * b / 5) * 1e-12 for b in range(7)]
                                  for a in range(7)]
-    return {"index_1": GRID1, "index_2": GRID2, "values": values}
+    return {"when": when, "index_1": GRID1, "index_2": GRID2, "values": values}
 
 
 def write(path, cell=cells.cell("sg13g2_dfrbp_1"), **over):
@@ -102,15 +107,19 @@ def test_checks_come_back(full):
 def test_clear_arcs_come_back(full):
     cell = cells.cell("sg13g2_dfrbp_1")
     c = parse_liberty(Path(full).read_text()).get_group("cell", cell.name)
-    want = made_up_clear(cell)["values"]
-    for pin, sense, kind in (("Q", "positive_unate", "clear"), ("Q_N", "negative_unate", "preset")):
-        [g] = [g for g in groups(c, pin) if str(g["related_pin"]).strip('"') == "RESET_B"]
-        assert str(g["timing_sense"]) == sense and str(g["timing_type"]) == kind
-        for table, values in want[pin].items():
-            np.testing.assert_allclose(g.get_group(table).get_array("values") * TU, values,
-                                       rtol=1e-6)
-            np.testing.assert_allclose(g.get_group(table).get_array("index_2")[0] * CU, GRID2,
-                                       rtol=1e-6)
+    for arc in made_up_clear(cell):
+        for pin, sense, kind in (("Q", "positive_unate", "clear"),
+                                 ("Q_N", "negative_unate", "preset")):
+            [g] = [g for g in groups(c, pin) if str(g["related_pin"]).strip('"') == "RESET_B"
+                   and str(g["when"]).strip('"') == arc["when"]]
+            assert str(g["timing_sense"]) == sense and str(g["timing_type"]) == kind
+            level = "0" if arc["when"].startswith("!") else "1"
+            assert str(g["sdf_cond"]).strip('"') == f"CLK == 1'b{level}"
+            for table, values in arc["values"][pin].items():
+                np.testing.assert_allclose(g.get_group(table).get_array("values") * TU, values,
+                                           rtol=1e-6)
+                np.testing.assert_allclose(g.get_group(table).get_array("index_2")[0] * CU,
+                                           GRID2, rtol=1e-6)
 
 
 def test_comment_states_the_criterion(full):
@@ -125,7 +134,7 @@ def test_cell_without_q_n(tmp_path):
     path = write(tmp_path / "q2.lib", cell=cell)
     c = parse_liberty(Path(path).read_text()).get_group("cell", cell.name)
     assert not c.get_groups("pin", "Q_N")
-    assert len(groups(c, "Q")) == 2
+    assert len(groups(c, "Q")) == 3
     proc, out = sta("read_lib.tcl", LIBERTY_FILE=str(path))
     assert proc.returncode == 0 and not re.search(r"warning|error", out, re.I), out
 
@@ -145,13 +154,23 @@ def test_missing_or_wrong_tables_raise(tmp_path):
     with pytest.raises(liberty.LibertyError, match="4 x 4"):
         write(tmp_path / "x.lib", constraints=checks)
     clear = made_up_clear(cell)
-    del clear["values"]["Q_N"]
+    del clear[1]["values"]["Q_N"]
     with pytest.raises(liberty.LibertyError, match="clear tables are for"):
         write(tmp_path / "x.lib", clear=clear)
     clear = made_up_clear(cell)
-    clear["values"]["Q"]["cell_rise"] = clear["values"]["Q"].pop("cell_fall")
+    clear[0]["values"]["Q"]["cell_rise"] = clear[0]["values"]["Q"].pop("cell_fall")
     with pytest.raises(liberty.LibertyError, match="must be exactly"):
         write(tmp_path / "x.lib", clear=clear)
+    clear = made_up_clear(cell)
+    clear[1]["when"] = "CLK"
+    with pytest.raises(liberty.LibertyError, match="conditions"):
+        write(tmp_path / "x.lib", clear=clear)
+    clear = made_up_clear(cell)
+    clear[1]["when"] = "D"
+    with pytest.raises(liberty.LibertyError, match="is not CLK or !CLK"):
+        write(tmp_path / "x.lib", clear=clear)
+    with pytest.raises(liberty.LibertyError, match="no clear arc"):
+        write(tmp_path / "x.lib", clear=[])
 
 
 def test_opensta_reads_checks_without_warning(full):

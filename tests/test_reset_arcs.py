@@ -187,3 +187,18 @@ def test_no_q_n_gives_q_alone(files):
     assert set(tb.values["Q"]) == {"cell_fall", "fall_transition"}
     assert 0 < tb.values["Q"]["cell_fall"][0, 0] < 1e-9
     assert set(tb.slowest) == {("Q", 0, 0)}
+
+
+def test_states_at_a_clock_level():
+    by = {s: {"Q": (float(k), 1.0)} for k, s in enumerate(nldm.SIDE_STATES)}
+    assert set(nldm.states_at(by, 1)) == {"CLK=1 D=0", "CLK=1 D=1"}
+    assert set(nldm.states_at(by, 0)) == {"CLK=0 D=0", "CLK=0 D=1"}
+    assert nldm.states_at(by, None) is by
+    # the slower D level within a clock level, whichever is listed first
+    assert nldm.slowest(nldm.states_at(by, 0), "Q")[0] == "CLK=0 D=1"
+    flipped = {s: {"Q": (10.0 - k, 1.0)} for k, s in enumerate(nldm.SIDE_STATES)}
+    assert nldm.slowest(nldm.states_at(flipped, 1), "Q")[0] == "CLK=1 D=0"
+    with pytest.raises(ValueError, match="not 0 or 1"):
+        nldm.states_at(by, 2)
+    with pytest.raises(nldm.NldmError, match="no side state"):
+        nldm.states_at({"CLK=0 D=0": by["CLK=0 D=0"]}, 1)

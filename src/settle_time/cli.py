@@ -94,8 +94,19 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
                                  thresholds=th)
     # one pool slot for the pins, one after another: pincap's own pool of three would run
     # beside the shared one and go past --jobs
-    caps = pincap.caps(pool.submit(pincap.measure, cell, corner, folder / "pincap",
-                                   netlist=Path(net), header=Path(header), workers=1).result())
+    pins = pool.submit(pincap.measure, cell, corner, folder / "pincap", netlist=Path(net),
+                       header=Path(header), workers=1)
+    # the clear arcs, one for each clock level; the second reuses the first's runs where
+    # their grids meet, so they go one after the other
+    clear = []
+    if cell.clear:
+        for level, when in ((1, cell.clock), (0, f"!{cell.clock}")):
+            t = nldm.reset_tables(cell, corner, i1, i2, header, net, folder / "reset", pool,
+                                  progress=tick, plan=plan, thresholds=th, clock_level=level)
+            clear.append({"when": when, "index_1": t.index_1, "index_2": t.index_2,
+                          "values": t.values, "runs": t.runs,
+                          "slowest": {f"{o} {i} {j}": v for (o, i, j), v in t.slowest.items()}})
+    caps = pincap.caps(pins.result())
     tick(1)
     res = {e: f.result() for e, f in edges.items()}
     tick(2)
@@ -119,7 +130,8 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
         plan(-2)
     if write_lib:
         liberty.write_liberty(lib_path, cell, corner, tables.values, tables.index_1,
-                              tables.index_2, caps, meta, run, constraints=checks)
+                              tables.index_2, caps, meta, run, constraints=checks,
+                              clear=clear or None)
         if calc_edges:
             calc.write_model(calc.model_path(lib_path), cell, corner,
                              calc.Conditions(cfg.clock_slew, cfg.data_slew, cfg.load), calc_edges,
@@ -137,6 +149,9 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
                "caps": caps,
                "constraints": {n: {k: v for k, v in t.to_json().items() if k != "points"}
                                for n, t in checks.items()},
+               "clear": [{**c, "values": {o: {k: [list(row) for row in v] for k, v in kinds.items()}
+                                          for o, kinds in c["values"].items()}}
+                         for c in clear],
                "calculator": ({e: {"far_ps": c.far * 1e12, "nodes": len(c.pushout)}
                                for e, c in calc_edges.items()} if calc_edges else None)}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1))
@@ -156,6 +171,8 @@ def print_summary(s: dict) -> None:
             print(f"far_{e}_ps = {s['calculator'][e]['far_ps']:.6g}")
     for name, t in s["constraints"].items():
         print(f"constraint_runs_{name} = {t['runs']}")
+    for c in s["clear"]:
+        print(f"clear_runs_{'low' if c['when'].startswith('!') else 'high'} = {c['runs']}")
     if not s["metastability_written"]:
         print("NOTE: the held-out tau missed its bound; the metastability attributes were left out "
               "of the Liberty. List the cell and corner on signoff/pending with that error.")

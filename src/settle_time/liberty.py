@@ -133,7 +133,8 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
       "clock_slew", "data_slew"} in seconds and {"load"} in farads.
     run: which run made the numbers; written in the leading comment.
     constraints: None, or {check name: constraint.Table} for every check of constraint.CHECKS.
-    clear: None, or {"index_1": clear pin transitions (s), "index_2": loads (F), "values":
+    clear: None, or a list of arcs from the clear pin, each {"when": a Boolean of the clock
+      or None, "index_1": clear pin transitions (s), "index_2": loads (F), "values":
       {cell.q: {"cell_fall", "fall_transition"}, cell.qn: {"cell_rise", "rise_transition"}}}.
     """
     if cell.kind != "ff":
@@ -245,6 +246,10 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
         missing.append(f"the {cell.clear} clear and preset arcs")
     if missing:
         w(f"    /* Not in this file: {' and '.join(missing)}. */")
+    if clear_arcs is not None:
+        w(f"    /* {cell.clear} arcs: one for each level of {cell.clock} (when), each from the "
+          "slower of D's two levels,")
+        w("       with that run's transition. */")
     if checks is not None:
         w("    /* Checks: the least offset (50% to 50%) at which Q's delay is at most "
           f"{constraint.PUSHOUT:.0%} over its")
@@ -378,16 +383,33 @@ def _constraint_groups(cell: Cell, constraints: dict, tu: float) -> dict[str, li
     return out
 
 
-def _clear_arcs(cell: Cell, clear: dict, tu: float, cu: float) -> dict[str, list[str]]:
-    """The clear arc of Q and the preset arc of Q_N from the clear pin, as lines per output."""
+def _clear_arcs(cell: Cell, clears: list, tu: float, cu: float) -> dict[str, list[str]]:
+    """The clear arcs of Q and the preset arcs of Q_N from the clear pin, as lines per output."""
     if not cell.clear:
         raise LibertyError(f"cell {cell.name} has no clear pin")
+    if not clears:
+        raise LibertyError(f"cell {cell.name}: no clear arc given")
+    whens = [c.get("when") for c in clears]
+    if len(set(whens)) != len(whens) or (None in whens and len(whens) > 1):
+        raise LibertyError(f"cell {cell.name}: clear arcs with the conditions {whens}")
+    out: dict[str, list[str]] = {}
+    for clear in clears:
+        for pin, lines in _clear_arc(cell, clear, tu, cu).items():
+            out.setdefault(pin, []).extend(lines)
+    return out
+
+
+def _clear_arc(cell: Cell, clear: dict, tu: float, cu: float) -> dict[str, list[str]]:
     i1 = _check_index("clear index_1", clear["index_1"])
     i2 = _check_index("clear index_2", clear["index_2"])
     outputs = [p for p in (cell.q, cell.qn) if p]
     if set(clear["values"]) != set(outputs):
         raise LibertyError(f"cell {cell.name}: clear tables are for {sorted(clear['values'])}, "
                            f"the outputs are {outputs}")
+    when = clear.get("when")
+    if when is not None and when not in (cell.clock, f"!{cell.clock}"):
+        raise LibertyError(f"cell {cell.name}: clear arc condition {when!r} is not "
+                           f"{cell.clock} or !{cell.clock}")
     out = {}
     for pin in outputs:
         kinds = (("cell_fall", "fall_transition") if pin == cell.q
@@ -399,6 +421,10 @@ def _clear_arcs(cell: Cell, clear: dict, tu: float, cu: float) -> dict[str, list
         lines = ["      timing () {", f"        related_pin : \"{cell.clear}\";",
                  f"        timing_sense : {'positive_unate' if pin == cell.q else 'negative_unate'};",
                  f"        timing_type : {'clear' if pin == cell.q else 'preset'};"]
+        if when is not None:
+            level = "0" if when.startswith("!") else "1"
+            lines += [f"        when : \"{when}\";",
+                      f"        sdf_cond : \"{cell.clock} == 1'b{level}\";"]
         for kind in kinds:
             rows = _table(pin, f"clear {kind}", arcs[kind], len(i1), len(i2), tu)
             lines.append(f"        {kind} ({TEMPLATE}) {{")

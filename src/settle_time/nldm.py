@@ -404,9 +404,22 @@ def slowest(by_state: dict, out: str, slew_rule: str = "slowest") -> tuple[str, 
     return state, delay, slew
 
 
+def states_at(by_state: dict, clock_level: int | None) -> dict:
+    """The side states with CLK at clock_level (all of them for None)."""
+    if clock_level is None:
+        return by_state
+    if clock_level not in (0, 1):
+        raise ValueError(f"clock level {clock_level!r} is not 0 or 1")
+    out = {s: v for s, v in by_state.items() if SIDE_STATES[s][0] == clock_level}
+    if not out:
+        raise NldmError(f"no side state with CLK = {clock_level} among {sorted(by_state)}")
+    return out
+
+
 def reset_tables(cell: Cell, corner: kit.Corner, index_1: list[float], index_2: list[float],
                  header: str, netlist: str, folder: Path, pool: Executor, progress=None,
-                 plan=None, thresholds: dict | None = None, slew_rule: str = "slowest") -> Tables:
+                 plan=None, thresholds: dict | None = None, slew_rule: str = "slowest",
+                 clock_level: int | None = None) -> Tables:
     """Clear-arc tables of RESET_B's fall on the template's grid, refined as refined_tables
     does: index_1 is RESET_B's transition, index_2 the load on every output. Each delay is the
     slowest of the four side states, which Tables.slowest names; each slew is that state's or,
@@ -414,7 +427,8 @@ def reset_tables(cell: Cell, corner: kit.Corner, index_1: list[float], index_2: 
 
     Note that the slowest state's slew jumps where the slowest state changes (Q_N of
     sg13g2_dfrbp_1 at 1 fF: 35.7 ps with CLK low, 25.0 ps with CLK high, at equal delays), so
-    with "slowest" a table can fail to refine there."""
+    with "slowest" a table can fail to refine there. With clock_level 0 or 1 only the side
+    states with CLK at that level count, as for an arc whose `when` is !CLK or CLK."""
     if not cell.clear:
         raise NldmError(f"{cell.name} has no clear pin")
     if slew_rule not in SLEW_RULES:
@@ -444,7 +458,8 @@ def reset_tables(cell: Cell, corner: kit.Corner, index_1: list[float], index_2: 
         centres = [((idx1[i] + idx1[i + 1]) / 2, (idx2[j] + idx2[j + 1]) / 2)
                    for i in range(len(idx1) - 1) for j in range(len(idx2) - 1)]
         ensure(nodes + centres)
-        pick = {k: {o: slowest(cache[k], o, slew_rule) for o in outs} for k in nodes + centres}
+        pick = {k: {o: slowest(states_at(cache[k], clock_level), o, slew_rule) for o in outs}
+                for k in nodes + centres}
         vals = {o: {kind: np.array([[pick[(s, c)][o][n + 1] for c in idx2] for s in idx1])
                     for n, kind in enumerate(kinds[o])} for o in outs}
         worst: dict = {}
