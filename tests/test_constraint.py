@@ -135,23 +135,46 @@ def test_margin_pushout_sign():
     t = np.linspace(0, 3e-9, 30001)
     st = made_stimulus("rise")
     m, d = ct.margin(t, ramp_out(t, 1.2e-9, 40e-12, True), st, 1.2, 0.5, None)
-    assert d == pytest.approx(200e-12, abs=1e-15) and m > 0
+    assert d[0] == pytest.approx(200e-12, abs=1e-15) and m > 0
     # 21 ps later than a 200 ps reference: past the 10% criterion; 19 ps: within it
-    m, d = ct.margin(t, ramp_out(t, 1.221e-9, 40e-12, True), st, 1.2, 0.5, 200e-12)
+    m, d = ct.margin(t, ramp_out(t, 1.221e-9, 40e-12, True), st, 1.2, 0.5, [200e-12])
     assert m < 0
-    m, d = ct.margin(t, ramp_out(t, 1.219e-9, 40e-12, True), st, 1.2, 0.5, 200e-12)
+    m, d = ct.margin(t, ramp_out(t, 1.219e-9, 40e-12, True), st, 1.2, 0.5, [200e-12])
     assert m > 0
 
 
 def test_margin_falling_output_and_wrong_end():
     t = np.linspace(0, 3e-9, 30001)
     st = made_stimulus("fall")
-    m, _ = ct.margin(t, ramp_out(t, 1.2e-9, 40e-12, False), st, 1.2, 0.5, 200e-12)
+    m, _ = ct.margin(t, ramp_out(t, 1.2e-9, 40e-12, False), st, 1.2, 0.5, [200e-12])
     assert m > 0
     # falls in time but comes back: the check fails
     v = ramp_out(t, 1.2e-9, 40e-12, False) + ramp_out(t, 2e-9, 40e-12, True)
-    m, _ = ct.margin(t, v, st, 1.2, 0.5, 200e-12)
+    m, _ = ct.margin(t, v, st, 1.2, 0.5, [200e-12])
     assert m == -0.5
+    with pytest.raises(ct.ConstraintError, match="2 reference delays for 1 events"):
+        ct.margin(t, v, st, 1.2, 0.5, [200e-12, 100e-12])
+
+
+def test_margin_is_the_least_over_two_events():
+    """Two clears on one waveform, the second in another side state: each event is judged up
+    to its own end, and the check's margin is the worse of the two, in either order."""
+    t = np.linspace(0, 5e-9, 50001)
+    for slow_first in (True, False):
+        first_at, second_at = (1.225e-9, 3.2e-9) if slow_first else (1.2e-9, 3.225e-9)
+        v = np.where(t < 2.4e-9, ramp_out(t, first_at, 40e-12, False),
+                     np.where(t < 2.9e-9, ramp_out(t, 2.5e-9, 20e-12, True),
+                              ramp_out(t, second_at, 40e-12, False)))
+        second = ct.Stimulus(None, None, None, event=3.0e-9, expect="fall", window=2.9e-9,
+                             tstop=5e-9)
+        st = ct.Stimulus(None, None, None, event=1.0e-9, expect="fall", window=0.9e-9,
+                         tstop=5e-9, end=2.4e-9, second=second)
+        m, d = ct.margin(t, v, st, 1.2, 0.5, None)
+        assert m > 0 and d == pytest.approx([first_at - 1e-9, second_at - 3e-9], abs=1e-15)
+        m, _ = ct.margin(t, v, st, 1.2, 0.5, [200e-12, 200e-12])
+        assert m < 0, "the 225 ps event is past 10% over 200 ps"
+        fine = ct.margin(t, v, st, 1.2, 0.5, [225e-12, 225e-12])[0]
+        assert fine > 0
 
 
 def test_margin_removal_glitch():
@@ -159,7 +182,7 @@ def test_margin_removal_glitch():
     st = made_stimulus("low")
     bump = 0.11 * 1.2 * np.exp(-((t - 1.5e-9) / 50e-12) ** 2)
     assert ct.margin(t, bump, st, 1.2, 0.5, None)[0] < 0
-    assert ct.margin(t, bump * 0.09 / 0.11, st, 1.2, 0.5, None)[0] > 0
+    assert ct.margin(t, bump * 0.09 / 0.11, st, 1.2, 0.5, [None])[0] > 0
 
 
 def test_margin_bad_runs_fail():
@@ -214,7 +237,7 @@ def test_pulse_as_wide_as_its_ramp_up_to_float_noise():
 def test_stimulus_stops_after_the_reference_delay():
     check = ct.CHECKS["hold_rise"]
     long = ct.stimulus(check, 40e-12, 31e-12, 31e-12, 1.2)
-    short = ct.stimulus(check, 40e-12, 31e-12, 31e-12, 1.2, delay_ref=200e-12)
+    short = ct.stimulus(check, 40e-12, 31e-12, 31e-12, 1.2, delay_ref=[200e-12])
     last = max(p[0] for p in short.data.points)
     assert short.tstop == pytest.approx(max(short.event, last) + 3 * 200e-12)
     assert short.tstop < long.tstop and short.event == long.event

@@ -57,7 +57,7 @@ def test_pushout_at_setup_by_a_second_simulation(tmp_path):
     ref = delay(tmp_path / "ref", header, net, 0.5e-9)
     at = delay(tmp_path / "at", header, net, setup)
     short = delay(tmp_path / "short", header, net, setup - 1e-12)
-    assert ref == pytest.approx(table.points[0]["delay_ref"], abs=0.2e-12)
+    assert ref == pytest.approx(table.points[0]["delay_ref"][0], abs=0.2e-12)
     assert at <= 1.1 * ref < short
 
 
@@ -109,7 +109,8 @@ def plain(folder, header, net, check, x):
 
 
 @pytest.mark.parametrize("check,edge", [("hold_rise", "fall"), ("recovery", "rise"),
-                                        ("width_clock_high", "rise"), ("removal", None)])
+                                        ("width_clock_high", "rise"), ("width_clear_low", "fall"),
+                                        ("removal", None)])
 def test_committed_check_by_a_second_simulation(tmp_path, check, edge):
     """At the committed value the check holds and 1 ps short of it it does not, measured on a
     plain deck's waveform apart from the search's margin."""
@@ -127,10 +128,17 @@ def test_committed_check_by_a_second_simulation(tmp_path, check, edge):
             peak = float(np.max(v[t >= st.window]))
             assert (peak <= 0.1 * vdd) == holds, f"{k}: Q rose to {peak:.3f} V"
         return
+    # every event of the run (the clear pulse has one with the clock low and one with it high)
     delays = {}
     for k, (st, t, v) in runs.items():
-        crossed = spice.crossings(t[t >= st.window], v[t >= st.window], 0.5 * vdd, edge)
-        rail = vdd if edge == "rise" else 0.0
-        ends = abs(float(v[-1]) - rail) <= 0.1 * vdd
-        delays[k] = float(crossed[0]) - st.event if crossed.size and ends else np.inf
-    assert delays["at"] <= 1.1 * delays["ref"] < delays["short"], delays
+        delays[k] = []
+        for ev in st.events():
+            end = ev.end if ev.end is not None else t[-1]
+            seen = (t >= ev.window) & (t <= end)
+            crossed = spice.crossings(t[seen], v[seen], 0.5 * vdd, edge)
+            rail = vdd if edge == "rise" else 0.0
+            ends = abs(float(np.interp(end, t, v)) - rail) <= 0.1 * vdd
+            delays[k].append(float(crossed[0]) - ev.event if crossed.size and ends else np.inf)
+    pairs = list(zip(delays["ref"], delays["at"], delays["short"]))
+    assert all(at <= 1.1 * ref for ref, at, _ in pairs), delays
+    assert any(short > 1.1 * ref for ref, _, short in pairs), delays

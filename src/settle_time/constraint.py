@@ -126,6 +126,11 @@ class Stimulus:
     expect: str            # the output's move: rise, fall, or low (removal: stays cleared)
     window: float          # from here on the output is judged
     tstop: float
+    end: float | None = None           # where the output must be at its rail (default tstop)
+    second: "Stimulus | None" = None   # a later event in another side state, judged alike
+
+    def events(self) -> list["Stimulus"]:
+        return [self] + ([self.second] if self.second else [])
 
 
 def reference_offset(check: Check, ramp_con: float, ramp_rel: float) -> float:
@@ -143,16 +148,18 @@ def least_offset(check: Check, ramp_con: float, ramp_rel: float) -> float:
 
 
 def stimulus(check: Check, x: float, ramp_con: float, ramp_rel: float, vdd: float,
-             delay_ref: float | None = None) -> Stimulus:
+             delay_ref: list | None = None) -> Stimulus:
     """The three inputs for one run at offset x (s) with the constrained and related pins' full
     ramps. Offsets are 50% to 50%: setup and recovery count the constrained edge before the
     clock, hold and removal after it, a width from the pulse's first crossing to its second.
-    With the reference delay known, the run stops SETTLE_DELAYS of it after the later of the
-    output's edge and the inputs' last edge."""
+    With the reference delays known (one an event), the run stops SETTLE_DELAYS of the greatest
+    after the later of the last event and the inputs' last edge."""
     st = _stimulus(check, x, ramp_con, ramp_rel, vdd)
-    if delay_ref is not None:
+    if delay_ref is not None and all(d is not None for d in delay_ref):
         last = max(w.points[-1][0] for w in (st.clock, st.data, st.clear))
-        st.tstop = max(st.event, last) + SETTLE_DELAYS * delay_ref
+        st.tstop = max(st.events()[-1].event, last) + SETTLE_DELAYS * max(delay_ref)
+        if st.second:
+            st.second.tstop = st.tstop
     return st
 
 
@@ -208,37 +215,61 @@ def _stimulus(check: Check, x: float, ramp_con: float, ramp_rel: float, vdd: flo
         clock.pulse(t0, x, ramp_con)
         return Stimulus(clock, data, clear, t0 + x, "rise", t0 - ramp_con / 2, tstop)
     if name == "width_clear_low":
+        # the pulse with the clock low, then again with it high: the slave and the master
+        # clear by different paths, and the check holds only where both do
         clear.pulse(t0, x, ramp_con)
-        return Stimulus(clock, data, clear, t0, "fall", t0 - ramp_con / 2, tstop)
+        again = t0 + ref + ramp_con / 2 + SETTLE
+        clock.edge(again + 0.2e-9, FAST, 1)
+        t1 = again + 1.0e-9 + ramp_con / 2
+        clear.pulse(t1, x, ramp_con)
+        tstop = t1 + ref + ramp_con / 2 + SETTLE
+        high = Stimulus(clock, data, clear, t1, "fall", t1 - ramp_con / 2, tstop)
+        return Stimulus(clock, data, clear, t0, "fall", t0 - ramp_con / 2, tstop, end=again,
+                        second=high)
     raise ConstraintError(f"no stimulus for check {name!r}")
 
 
-def margin(t, v, st: Stimulus, vdd: float, out_th: float, delay_ref: float | None):
-    """How well one run meets its check, as a share of the swing: positive when it holds.
-    Returns (margin, delay); delay is None for removal or when the output never crossed."""
+def margin(t, v, st: Stimulus, vdd: float, out_th: float, delay_ref: list | None):
+    """How well one run meets its check, as a share of the swing: positive when it holds, the
+    least over the stimulus's events. Returns (margin, delays), a delay an event, None for
+    removal or where the output never crossed. Without delay_ref each event's own delay is its
+    reference."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.size < 2 or t[-1] < st.tstop * (1 - 1e-9):
         raise ConstraintError(f"the run stopped at {t[-1] if t.size else 0:.6g} s, "
                               f"before {st.tstop:.6g} s")
-    before = v[(t >= st.window - 0.1e-9) & (t <= st.window)]
-    start = 0.0 if st.expect in ("rise", "low") else vdd
+    events = st.events()
+    if delay_ref is not None and len(delay_ref) != len(events):
+        raise ConstraintError(f"{len(delay_ref)} reference delays for {len(events)} events")
+    margins, delays = [], []
+    for k, ev in enumerate(events):
+        m, d = _event_margin(t, v, ev, vdd, out_th, None if delay_ref is None else delay_ref[k])
+        margins.append(m)
+        delays.append(d)
+    return min(margins), delays
+
+
+def _event_margin(t, v, ev: Stimulus, vdd: float, out_th: float, delay_ref: float | None):
+    before = v[(t >= ev.window - 0.1e-9) & (t <= ev.window)]
+    start = 0.0 if ev.expect in ("rise", "low") else vdd
     if before.size == 0 or np.max(np.abs(before - start)) > GLITCH * vdd:
         raise ConstraintError("the output was not at its starting rail before the checked edge")
-    after = t >= st.window
-    if st.expect == "low":
+    end = ev.tstop if ev.end is None else ev.end
+    after = (t >= ev.window) & (t <= end)
+    if ev.expect == "low":
         return GLITCH - float(np.max(np.abs(v[after]))) / vdd, None
-    end = vdd if st.expect == "rise" else 0.0
-    ends_right = abs(float(v[-1]) - end) <= GLITCH * vdd
-    sign = 1.0 if st.expect == "rise" else -1.0
+    rail = vdd if ev.expect == "rise" else 0.0
+    ends_right = abs(float(np.interp(end, t, v)) - rail) <= GLITCH * vdd
+    sign = 1.0 if ev.expect == "rise" else -1.0
     level = out_th * vdd
-    cross = spice.crossings(t[after], v[after], level, st.expect)
-    delay = float(cross[0]) - st.event if cross.size else None
+    cross = spice.crossings(t[after], v[after], level, ev.expect)
+    delay = float(cross[0]) - ev.event if cross.size else None
     if delay_ref is None:
         delay_ref = delay
     if not ends_right or delay_ref is None:
         return -0.5, delay
-    late = st.event + (1 + PUSHOUT) * delay_ref
+    late = ev.event + (1 + PUSHOUT) * delay_ref
     return sign * (float(np.interp(late, t, v)) - level) / vdd, delay
 
 
@@ -443,7 +474,7 @@ def search(cell: Cell, corner: kit.Corner, check_name: str, index_1: list[float]
                 hi = reference_offset(check, ramp_con, ramp_rel)
                 lo = least_offset(check, ramp_con, ramp_rel)
                 m_hi, delay_ref = run(hi, ramp_con, ramp_rel, None)
-                if delay_ref is None and check.name != "removal":
+                if None in delay_ref and check.name != "removal":
                     raise ConstraintError(f"{check_name}: no output transition at the reference "
                                           f"offset {hi:.6g} s (session {ses.deck})")
                 guess = guess_at(values, i, j)

@@ -45,3 +45,15 @@ the slowest state's slew jumps, so with the "slowest" rule no bilinear table can
 the refinement fails. With the "greatest" rule (the greatest slew of the four states) the table
 is smooth and refines. Its slew is then up to 11.4 ps (10%) above the slowest state's own slew
 for Q_N (329.4 ps, 23.4 fF) and up to 2.9 ps above it for Q.
+
+## What the Liberty takes
+
+Neither rule gives one arc that a reader can trust for both delay and slew, so the Liberty
+carries two clear arcs per output, one with `when : "CLK"` and one with `when : "!CLK"` (with
+the matching `sdf_cond`). Within a clock level only D varies, and D moves the delay by tenths
+of a picosecond, so each arc takes the slower D level and that run's own slew. Each arc's
+table is smooth and refines. `settle-time run` builds them with
+`nldm.reset_tables(..., clock_level=1)` and then `clock_level=0`, the second reusing the first's
+runs. In the run of commit b7fef7e at tt (2026-12-21, 16:45 UTC), sg13g2_dfrbp_1 took 85 runs
+for the CLK-high arc and 123 in all, and sg13g2_dfrbpq_2 85 in all, both on the 7x7 template
+grid. A reader that knows neither level gets the slower of the two arcs from OpenSTA.
