@@ -231,3 +231,39 @@ plan that is not built yet.
      - A latch's curve ends at its closed time less tcq0, and a run still undecided at the
        reopening counts as past the stage's depth. Latches are not characterised yet.
      - ``plan:cell:sg13g2_dlhq_1``, ``plan:cell:sg13g2_dllrq_1``
+
+Cases found while building
+--------------------------
+
+Cases that the runs themselves raised, after the reviews, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 35 8 26 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B1
+     - The clear arc of sg13g2_dfrbp_1 has no ``when``, so each point takes the slowest of four
+       side states; where the slowest clock level changes, Q_N's slew jumps (35.6 ps against
+       24.9 ps at 18.6 ps and 1 fF) and the table missed bilinear interpolation by 13.9% after
+       four rounds of added points.
+     - medium
+     - One clear arc for each clock level (``when : "CLK"``, ``when : "!CLK"``), each from the
+       slower D level with that run's own slew.
+     - ``tests/test_reset_arcs.py::test_states_at_a_clock_level``,
+       ``tests/test_liberty_checks.py::test_clear_arcs_come_back``, the sign-off's arcs check,
+       reports/reset_arcs_probe.md
+   * - B2
+     - The clear pulse width was searched with the clock low only; the sign-off found
+       sg13g2_dfrbpq_2 still failing at 87.6 ps from CLK=1 D=1 against a table value of 81.1 ps.
+     - medium
+     - Each run clears once with the clock low and once with it high, and the width holds only
+       where both do (112.8 ps for sg13g2_dfrbp_1 and 110.0 ps for sg13g2_dfrbpq_2 at the
+       smallest transition).
+     - ``tests/test_constraint.py::test_margin_is_the_least_over_two_events``,
+       ``tests/test_constraint_sim.py::test_committed_check_by_a_second_simulation``, the
+       sign-off's arcs check

@@ -1,7 +1,6 @@
 """The setup search against a second simulation: at the setup it finds, Q's delay is within the
 10% pushout of its delay with setup met by far, and 1 ps less setup pushes it past. The second
 simulation is a plain deck with its own sources, run apart from the search's session."""
-import shutil
 from pathlib import Path
 
 import numpy as np

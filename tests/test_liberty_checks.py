@@ -1,6 +1,7 @@
 """The Liberty writer's checks and clear arcs on made-up tables: they come back from the file
 in their groups, and OpenSTA and Yosys read the file cleanly."""
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +10,6 @@ from liberty.parser import parse_liberty
 
 from settle_time import cells, constraint, kit, liberty
 from test_liberty import CAPS, GRID1, GRID2, META, TABLES, CU, TU, sta, tool
-
-import subprocess
 
 TT = kit.corner("tt")
 HDR = kit.liberty_header("tt")

@@ -3,7 +3,6 @@ smallest clock slew and 0.3 pF, where rise and fall differ by about 16%: a table
 and fall swapped misses both runs."""
 from pathlib import Path
 
-import pytest
 from liberty.parser import parse_liberty
 
 from settle_time import cells, kit, netlist, spice

@@ -1,14 +1,8 @@
-"""Setup, hold, recovery, removal and minimum pulse width tables, one ngspice session a table.
-
-A check holds at an offset when the output makes its transition no more than PUSHOUT later than
-with the check well met, and ends at its rail; removal holds when the cleared output stays
-within GLITCH of its rail. The table value is the least offset that holds, to RESOLUTION.
-"""
+"""Setup, hold, recovery, removal and minimum pulse width tables, one ngspice session a table."""
 from __future__ import annotations
 
 import hashlib
 import json
-import math
 from concurrent.futures import Executor
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -12,9 +12,11 @@ balance point as define()'d attributes), the master latch's tau from the diverge
 storage nodes as a check on the fit, the clock-to-Q calculator for any data-to-clock offset
 (`settle-time delay`, its model beside each Liberty, held to its bound at every corner by the
 sign-off bench), and the MTBF of a synchroniser chain from those laws (`settle-time mtbf`).
-sg13g2_dfrbpq_2 has the same method, calculator model and Liberty at tt only, from
-`settle-time run examples/dfrbpq_2_tt.toml`; the cell has no Q_N, so Q alone is loaded and
-tabulated. Everything else of the plan stands on `signoff/pending`, each row with its reason.
+At tt the Liberty also carries setup, hold, recovery, removal and minimum pulse width tables
+and the RESET_B clear arcs. sg13g2_dfrbpq_2 has the same method, calculator model and full
+Liberty at tt only, from `settle-time run examples/dfrbpq_2_tt.toml`; the cell has no Q_N, so
+Q alone is loaded and tabulated. Everything else of the plan stands on `signoff/pending`, each
+row with its reason.
 
 ## The two commands
 
@@ -25,6 +27,11 @@ they need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and ngspice on t
                  # write liberty/tt/sg13g2_dfrbp_1.lib and its calculator model, and print
                  # tau and Tw per data edge
     make test    # the project's own tests
+
+`settle-time tables --cell CELL --corner CORNER --out FILE.json` writes a cell's clock-to-Q tables
+alone as a JSON record (CI's sample of sg13g2_dfrbpq_2), and
+`python -m settle_time.report [SIGNOFF_DIR]` draws the kit comparison's error histograms from a
+finished sign-off (see "Against the kit").
 
 `make run` is `settle-time run [CONFIG] [--out DIR] [--jobs N]`; an interrupted run resumes from
 its run folders in `build/runs` (a run whose deck is unchanged and that finished is not run
@@ -55,6 +62,8 @@ loads adds folders beside the finished ones. `build/` holds:
 | `build/headers` | each corner's deck header (models, temperature, VDD) |
 | `build/runs/CELL/CORNER` | run folders (deck, log, waveforms) and each edge's `result.json` |
 | `build/liberty` | the Liberty and calculator model that CI rebuilds, compared with the committed ones |
+| `build/cases` | sg13g2_dfrbpq_2's clock-to-Q tables that CI writes, compared with the committed record |
+| `build/report` | the kit comparison's histograms and medians (`python -m settle_time.report`) |
 | `build/calc` | the calculator's fresh balance searches, by cell, corner, edge and conditions |
 | `build/signoff` | signoff's own folders and report |
 
@@ -182,6 +191,58 @@ rebuilds the tt Liberty and model from a recorded case (`tests/cases/dfrbp_1_tt_
 under OpenBLAS's Prescott kernel, under numpy with its SIMD targets off and under glibc with its
 FMA and AVX2 variants off, and requires the same bytes as by default.
 
+## Checks and clear arcs
+
+Each cell's Liberty at tt carries the checks of the kit's constraint template (a 4 x 4 grid of
+the constrained pin's and the clock's transitions, 18.6 ps to 2.51 ns) and the clear arcs of
+RESET_B on the delay template's grid. `settle_time.constraint` searches each check table in one
+ngspice session. The session is ngspice in pipe mode with the circuit and models loaded once,
+and each run sets the three inputs' waveforms with `alter` before its transient.
+
+| check | Liberty | offset searched | holds when |
+|---|---|---|---|
+| setup, D rise and fall | `setup_rising` on D | t(CLK) - t(D) | Q takes the new value at most 10% later than with setup met by far, and stays |
+| hold, D rise and fall | `hold_rising` on D | t(D) - t(CLK) | Q takes the old value at most 10% later than with D moving long after, and stays |
+| recovery | `recovery_rising` on RESET_B | t(CLK) - t(RESET_B rise) | Q takes D = 1 at most 10% later than with the release long before |
+| removal | `removal_rising` on RESET_B | t(RESET_B rise) - t(CLK) | Q, cleared, moves by at most 10% of the swing through the clock edge |
+| clock high and low pulse | `min_pulse_width` on CLK | pulse width | Q takes D = 1 at most 10% late and keeps it |
+| clear pulse | `min_pulse_width` on RESET_B | pulse width | Q clears at most 10% late and stays cleared, with CLK low and again with CLK high |
+
+Times are 50% crossings, both outputs carry 1 fF, and every other input edge is a fast 10 ps
+ramp placed long before. A point starts from its neighbours' values (the left neighbour moved by
+the row above's step, or a straight line along the row), brackets its value by doubling steps,
+and closes the bracket by regula falsi with a bisection whenever a step has not halved it. The
+table value is the passing end of a final bracket of 0.1 ps, or 0.1% of the longer ramp where
+that is more. A point that cannot be bracketed within the offsets searched, or that takes more
+than 24 runs, raises. The sessions run at reltol 1e-4 with a 5 ps timestep limit
+(reports/constraint_tolerance.md). `settle-time run` prints the runs of each table
+(`constraint_runs_CHECK`).
+
+The clear arcs come from one run per grid point in which RESET_B falls in each of the four side
+states of CLK and D. The slower state's output slew jumps where the slower clock level changes,
+so the Liberty carries one arc for each clock level (`when : "CLK"` and `when : "!CLK"`), each
+from the slower D level with that run's own slew (reports/reset_arcs_probe.md).
+
+At the smallest transitions (18.6 ps on both pins), from `settle-time run` and
+`settle-time run examples/dfrbpq_2_tt.toml` with the code of commit 9b5bc92 (2026-12-21, 16:59
+to 17:04 UTC, `--jobs 4` and `--jobs 3` side by side on an eight-core host, 4 min 35 s and
+4 min 45 s):
+
+| figure (ps) | sg13g2_dfrbp_1 | sg13g2_dfrbpq_2 |
+|---|---|---|
+| setup, D rise / fall | 120.09 / 119.08 | 122.50 / 116.97 |
+| hold, D rise / fall | -42.34 / -20.98 | -47.29 / -20.85 |
+| recovery / removal | 128.20 / -100.45 | 130.56 / -98.17 |
+| CLK high / low pulse | 109.06 / 133.78 | 82.78 / 136.02 |
+| RESET_B low pulse | 112.79 | 109.96 |
+| runs, all nine check tables | 930 | 938 |
+| runs, clear arcs | 123 | 85 |
+
+Two tests hold the definitions to second simulations. `tests/test_constraint_sim.py` searches
+the setup at the smallest transitions and checks it with a plain deck of its own sources: Q's
+delay is within 10% of its setup-met delay at the setup found and past it 1 ps less. The same
+file checks the committed hold, recovery, removal and both pulse widths the same way.
+
 ## The clock-to-Q calculator
 
 `settle-time delay` gives Q's clock-to-Q of a characterised cell for any data-to-clock offset,
@@ -306,8 +367,8 @@ which overstates the MTBF where settling runs past the clock's falling edge.
 ## Layout
 
     src/settle_time/        kit, netlist, spice (runner), balance, fit, method, divergence, nldm,
-                            pincap, liberty, table, law, logdomain, mtbf, calc, exact, units,
-                            config, cli, bench, calcbench, shortbench
+                            constraint, pincap, liberty, table, law, logdomain, mtbf, calc, exact,
+                            units, config, cli, bench, calcbench, shortbench, report
     src/settle_time/decks/  ngspice deck templates ({{placeholders}})
     examples/default.toml   the embedded default configuration
     examples/dfrbpq_2_tt.toml  the same for sg13g2_dfrbpq_2
