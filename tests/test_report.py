@@ -91,3 +91,17 @@ def test_outputs_and_same_png_bytes(tmp_path, capsys):
     lines = (tmp_path / "one" / "kit_median_tt.csv").read_text().splitlines()
     assert lines[0] == "cell,kind,count,median_error_pct,worst_error_pct,worst_at"
     assert "cell_a,constraints,4,10.0000,-25.0000,RESET_B min_pulse_width rise_constraint []" in lines
+
+
+def test_finer_kinds():
+    def point(timing_type, table):
+        return report.Point("c", "A-B", timing_type, table, "0 0", 1.0, 1.0,
+                            report.kind(timing_type, table))
+    assert report.group(point("setup_rising", "rise_constraint")) == "constraints/setup"
+    assert report.group(point("hold_rising", "fall_constraint")) == "constraints/hold"
+    assert report.group(point("min_pulse_width", "fall_constraint")) == "constraints/pulse_width"
+    assert report.group(point("rising_edge", "cell_rise")) == "delays_slews/clock"
+    assert report.group(point("clear", "cell_fall")) == "delays_slews/clear"
+    rows = report.summaries([point("setup_rising", "rise_constraint"),
+                             point("hold_rising", "rise_constraint")])
+    assert {s.kind for s in rows} == {"constraints", "constraints/setup", "constraints/hold"}

@@ -151,6 +151,14 @@ def summarise(cell: str, kind_name: str, points: list[Point]) -> Summary:
     return Summary(cell, kind_name, len(points), 100 * median, 100 * worst.error, worst.where)
 
 
+def group(p: Point) -> str:
+    """The finer kind of a point: the check's family, or the clock or clear arc of a delay."""
+    if p.kind == "constraints":
+        return f"constraints/{family(p.timing_type).replace(' ', '_')}"
+    return "delays_slews/" + ("clock" if p.timing_type in ("rising_edge", "falling_edge")
+                              else "clear")
+
+
 def summaries(points: list[Point]) -> list[Summary]:
     out = []
     for kind_name in KINDS:
@@ -160,6 +168,11 @@ def summaries(points: list[Point]) -> list[Summary]:
         for cell in sorted({p.cell for p in chosen}):
             out.append(summarise(cell, kind_name, [p for p in chosen if p.cell == cell]))
         out.append(summarise("all", kind_name, chosen))
+    # the same by finer kind, after the pooled rows
+    for name in sorted({group(p) for p in points}):
+        chosen = [p for p in points if group(p) == name]
+        for cell in sorted({p.cell for p in chosen}):
+            out.append(summarise(cell, name, [p for p in chosen if p.cell == cell]))
     return out
 
 
@@ -256,7 +269,14 @@ def markdown(run: str, results: dict[str, list[Summary]], figures: dict) -> str:
                 lines.append(f"| {corner} | {label} | {s.count} | {s.median_pct:.4f} | "
                              f"{s.worst_pct:+.4f} | {theirs} |")
     lines += ["", "The median is that of |own - kit| / |kit| over every entry of the corner. "
-              "The worst error keeps its sign, positive where our value is the larger."]
+              "The worst error keeps its sign, positive where our value is the larger.", "",
+              "| corner | cell | kind | entries | median error (%) | worst error (%) |",
+              "|---|---|---|---|---|---|"]
+    for corner, rows in results.items():
+        for s in rows:
+            if "/" in s.kind:
+                lines.append(f"| {corner} | {s.cell} | {s.kind} | {s.count} | "
+                             f"{s.median_pct:.4f} | {s.worst_pct:+.4f} |")
     return "\n".join(lines)
 
 

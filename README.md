@@ -383,8 +383,10 @@ which overstates the MTBF where settling runs past the clock's falling edge.
 ## CI
 
 `.ci/run` installs what it uses, runs `make test`, characterises the fixed sample afresh
-(sg13g2_dfrbp_1 at tt, into build/liberty), prints `signoff/pending`, runs `signoff run` whole
-and fails when it fails or when an accuracy row stands on the pending list.
+(sg13g2_dfrbp_1 at tt into build/liberty, with its checks and clear arcs, and sg13g2_dfrbpq_2's
+clock-to-Q tables at tt into build/cases), prints `signoff/pending`, runs `signoff run` whole
+and fails when it fails or when an accuracy row stands on the pending list. Last it draws the
+kit comparison's histograms from the sign-off's tables into build/report.
 
 Stage budgets on two cores, and the times measured at commit d02c679 on 2026-12-21 (14:00 UTC)
 by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME:
