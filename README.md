@@ -243,6 +243,19 @@ the setup at the smallest transitions and checks it with a plain deck of its own
 delay is within 10% of its setup-met delay at the setup found and past it 1 ps less. The same
 file checks the committed hold, recovery, removal and both pulse widths the same way.
 
+### Against the kit
+
+The sign-off compares every delay, slew and check table with the kit's shipped table of the same
+corner, and bounds the medians at 25%. `python -m settle_time.report` reads the sign-off's
+comparison and writes histograms and per-cell medians to build/report. In the sign-off run on
+the tree of commit 9b5bc92 the checks were 4.82% from the kit's at the median, setup 3.7%
+(sg13g2_dfrbp_1) and 4.4% (sg13g2_dfrbpq_2), hold 9.8% and 10.9%, and the delays and slews
+2.94% at tt (reports/kit_median_tt.md). The pulse widths are 69% under the kit's at the median.
+The kit's widths at the larger transitions sit at 0.99 of the full ramp, the floor of a pulse
+that reaches the rail, while ours are the least width at which the cell still works, so a
+narrow pulse on a slow ramp is a triangle here. The sign-off's own runs find the cell working at
+5% over each of our widths and failing at 30% under it.
+
 ## The clock-to-Q calculator
 
 `settle-time delay` gives Q's clock-to-Q of a characterised cell for any data-to-clock offset,
