@@ -123,7 +123,7 @@ def test_clear_arcs_come_back(full):
 
 def test_comment_states_the_criterion(full):
     text = Path(full).read_text()
-    assert "at most 10% over" in text and "Not in this file" not in text
+    assert "at most 10%\n       over its delay" in text and "Not in this file" not in text
     no_checks = write(Path(full).parent / "bare.lib", constraints=None, clear=None)
     assert "Not in this file: the setup, hold" in Path(no_checks).read_text()
 

@@ -251,14 +251,15 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
           "slower of D's two levels,")
         w("       with that run's transition. */")
     if checks is not None:
-        w("    /* Checks: the least offset (50% to 50%) at which Q's delay is at most "
-          f"{constraint.PUSHOUT:.0%} over its")
-        w("       delay with the check met by a wide margin, and Q ends at its rail; removal:")
-        w(f"       at which Q, held cleared through the clock edge, moves by at most "
-          f"{constraint.GLITCH:.0%} of the swing.")
+        w("    /* Checks: the least offset or width (50% to 50%) at which Q's delay is at most "
+          f"{constraint.PUSHOUT:.0%}")
+        w("       over its delay with the check met by a wide margin, and Q ends at its rail.")
+        w("       Removal: the least offset at which Q, held cleared through the clock edge,")
+        w(f"       moves by at most {constraint.GLITCH:.0%} of the swing. The clear pulse holds "
+          f"with {cell.clock} low and with it high.")
         w(f"       Each value is searched to {constraint.RESOLUTION * 1e12:g} ps or "
-          f"{constraint.RELATIVE:.1%} of the longer ramp, with {num(constraint.LOAD / cu)} on "
-          "every output. */")
+          f"{constraint.RELATIVE:.1%} of the longer ramp, with {constraint.LOAD * 1e15:g} fF "
+          "on every output. */")
     if meta is not None:
         w("    /* Metastability model: tau and the window tw per data edge at the stated clock")
         w("       and data slews and load on Q, and the knee, the greatest offset from the balance")
