@@ -267,3 +267,12 @@ Cases that the runs themselves raised, after the reviews, in the same form.
      - ``tests/test_constraint.py::test_margin_is_the_least_over_two_events``,
        ``tests/test_constraint_sim.py::test_committed_check_by_a_second_simulation``, the
        sign-off's arcs check
+   * - B3
+     - The clock's pulse widths were searched with Q rising only. A probe at the committed
+       widths with Q falling (a 0 taken after a loaded 1) found the low pulse of 133.8 ps at
+       18.6 ps too short for sg13g2_dfrbp_1: Q fell 48% later than with a wide pulse.
+     - medium
+     - Each run takes a 1 and then a 0 through pulses of the same width, and the width holds
+       only where both do.
+     - ``tests/test_constraint_sim.py::test_committed_check_by_a_second_simulation``, the
+       sign-off's arcs check

@@ -256,3 +256,16 @@ def test_guess_on_a_table_whose_corners_all_differ():
     assert ct.guess_at(column, 2, 0) == pytest.approx(f[(2, 0)])
     row = {(3, 0): f[(3, 0)], (3, 1): f[(3, 1)]}
     assert ct.guess_at(row, 3, 2) == pytest.approx(f[(3, 2)])
+
+
+def test_a_failed_event_ends_the_judging():
+    """The first event never happens, so the second starts from the wrong rail: the check
+    fails on the first, and the second is not judged."""
+    t = np.linspace(0, 5e-9, 50001)
+    v = np.zeros_like(t)
+    second = ct.Stimulus(None, None, None, event=3.0e-9, expect="fall", window=2.9e-9,
+                         tstop=5e-9)
+    st = ct.Stimulus(None, None, None, event=1.0e-9, expect="rise", window=0.9e-9,
+                     tstop=5e-9, end=2.4e-9, second=second)
+    m, d = ct.margin(t, v, st, 1.2, 0.5, [200e-12, 200e-12])
+    assert m == -0.5 and d == [None, None]

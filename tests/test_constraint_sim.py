@@ -107,10 +107,9 @@ def plain(folder, header, net, check, x):
     return st, b["time"], b["v(q)"]
 
 
-@pytest.mark.parametrize("check,edge", [("hold_rise", "fall"), ("recovery", "rise"),
-                                        ("width_clock_high", "rise"), ("width_clear_low", "fall"),
-                                        ("removal", None)])
-def test_committed_check_by_a_second_simulation(tmp_path, check, edge):
+@pytest.mark.parametrize("check", ["hold_rise", "recovery", "width_clock_high",
+                                   "width_clock_low", "width_clear_low", "removal"])
+def test_committed_check_by_a_second_simulation(tmp_path, check):
     """At the committed value the check holds and 1 ps short of it it does not, measured on a
     plain deck's waveform apart from the search's margin."""
     header = str(kit.header_file(TT).resolve())
@@ -121,21 +120,21 @@ def test_committed_check_by_a_second_simulation(tmp_path, check, edge):
     runs = {k: plain(tmp_path / k, header, net, check, x)
             for k, x in (("ref", ref), ("at", value), ("short", value - 1e-12))}
     vdd = TT.vdd
-    if edge is None:
+    if check == "removal":
         for k, holds in (("ref", True), ("at", True), ("short", False)):
             st, t, v = runs[k]
             peak = float(np.max(v[t >= st.window]))
             assert (peak <= 0.1 * vdd) == holds, f"{k}: Q rose to {peak:.3f} V"
         return
-    # every event of the run (the clear pulse has one with the clock low and one with it high)
+    # every event of the run (a pulse width has two, in two side states)
     delays = {}
     for k, (st, t, v) in runs.items():
         delays[k] = []
         for ev in st.events():
             end = ev.end if ev.end is not None else t[-1]
             seen = (t >= ev.window) & (t <= end)
-            crossed = spice.crossings(t[seen], v[seen], 0.5 * vdd, edge)
-            rail = vdd if edge == "rise" else 0.0
+            crossed = spice.crossings(t[seen], v[seen], 0.5 * vdd, ev.expect)
+            rail = vdd if ev.expect == "rise" else 0.0
             ends = abs(float(np.interp(end, t, v)) - rail) <= 0.1 * vdd
             delays[k].append(float(crossed[0]) - ev.event if crossed.size and ends else np.inf)
     pairs = list(zip(delays["ref"], delays["at"], delays["short"]))

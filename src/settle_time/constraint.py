@@ -201,22 +201,26 @@ def _stimulus(check: Check, x: float, ramp_con: float, ramp_rel: float, vdd: flo
             clear.edge(tc + x, ramp_con, 1)
             return Stimulus(clock, data, clear, tc, "low", window, tstop)
     t0 = START + ramp_con / 2
-    tstop = t0 + ref + ramp_con / 2 + SETTLE
-    if name == "width_clock_high":
+    again = t0 + ref + ramp_con / 2 + SETTLE
+    t1 = again + 1.0e-9 + ramp_con / 2
+    tstop = t1 + ref + ramp_con / 2 + SETTLE
+    if name in ("width_clock_high", "width_clock_low"):
+        # a 1 taken in, then a 0: the two values pass the latches by different transistors,
+        # and the width holds only where both do
+        low = name == "width_clock_low"
         clock.pulse(t0, x, ramp_con)
-        return Stimulus(clock, data, clear, t0, "rise", t0 - ramp_con / 2, tstop)
-    if name == "width_clock_low":
-        clock.pulse(t0, x, ramp_con)
-        return Stimulus(clock, data, clear, t0 + x, "rise", t0 - ramp_con / 2, tstop)
+        data.edge(again + 0.2e-9, FAST, 0)
+        clock.pulse(t1, x, ramp_con)
+        fall = Stimulus(clock, data, clear, t1 + x if low else t1, "fall", t1 - ramp_con / 2,
+                        tstop)
+        return Stimulus(clock, data, clear, t0 + x if low else t0, "rise", t0 - ramp_con / 2,
+                        tstop, end=again, second=fall)
     if name == "width_clear_low":
         # the pulse with the clock low, then again with it high: the slave and the master
         # clear by different paths, and the check holds only where both do
         clear.pulse(t0, x, ramp_con)
-        again = t0 + ref + ramp_con / 2 + SETTLE
         clock.edge(again + 0.2e-9, FAST, 1)
-        t1 = again + 1.0e-9 + ramp_con / 2
         clear.pulse(t1, x, ramp_con)
-        tstop = t1 + ref + ramp_con / 2 + SETTLE
         high = Stimulus(clock, data, clear, t1, "fall", t1 - ramp_con / 2, tstop)
         return Stimulus(clock, data, clear, t0, "fall", t0 - ramp_con / 2, tstop, end=again,
                         second=high)
@@ -225,9 +229,9 @@ def _stimulus(check: Check, x: float, ramp_con: float, ramp_rel: float, vdd: flo
 
 def margin(t, v, st: Stimulus, vdd: float, out_th: float, delay_ref: list | None):
     """How well one run meets its check, as a share of the swing: positive when it holds, the
-    least over the stimulus's events. Returns (margin, delays), a delay an event, None for
-    removal or where the output never crossed. Without delay_ref each event's own delay is its
-    reference."""
+    least over the stimulus's events, and the first failing event's where one fails. Returns
+    (margin, delays), a delay an event, None for removal, where the output never crossed, or
+    after a failed event. Without delay_ref each event's own delay is its reference."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.size < 2 or t[-1] < st.tstop * (1 - 1e-9):
@@ -238,6 +242,10 @@ def margin(t, v, st: Stimulus, vdd: float, out_th: float, delay_ref: list | None
         raise ConstraintError(f"{len(delay_ref)} reference delays for {len(events)} events")
     margins, delays = [], []
     for k, ev in enumerate(events):
+        # a failed event leaves the next one without its starting state, and the check failed
+        if margins and margins[-1] <= 0:
+            delays.append(None)
+            continue
         m, d = _event_margin(t, v, ev, vdd, out_th, None if delay_ref is None else delay_ref[k])
         margins.append(m)
         delays.append(d)

@@ -205,7 +205,7 @@ and each run sets the three inputs' waveforms with `alter` before its transient.
 | hold, D rise and fall | `hold_rising` on D | t(D) - t(CLK) | Q takes the old value at most 10% later than with D moving long after, and stays |
 | recovery | `recovery_rising` on RESET_B | t(CLK) - t(RESET_B rise) | Q takes D = 1 at most 10% later than with the release long before |
 | removal | `removal_rising` on RESET_B | t(RESET_B rise) - t(CLK) | Q, cleared, moves by at most 10% of the swing through the clock edge |
-| clock high and low pulse | `min_pulse_width` on CLK | pulse width | Q takes D = 1 at most 10% late and keeps it |
+| clock high and low pulse | `min_pulse_width` on CLK | pulse width | Q takes a 1, and then a 0, at most 10% late and keeps it |
 | clear pulse | `min_pulse_width` on RESET_B | pulse width | Q clears at most 10% late and stays cleared, with CLK low and again with CLK high |
 
 Times are 50% crossings, both outputs carry 1 fF, and every other input edge is a fast 10 ps
