@@ -273,6 +273,9 @@ Cases that the runs themselves raised, after the reviews, in the same form.
        18.6 ps too short for sg13g2_dfrbp_1: Q fell 48% later than with a wide pulse.
      - medium
      - Each run takes a 1 and then a 0 through pulses of the same width, and the width holds
-       only where both do.
+       only where both do (148.9 ps for that pulse). The probe's own deck, whose states are
+       set up by other edges, still finds Q falling 10.5% late at that width, against 10%:
+       the width it needs is about 0.4 ps more, a dependence on the run's history of that size
+       that the 0.1 ps search resolution does not cover.
      - ``tests/test_constraint_sim.py::test_committed_check_by_a_second_simulation``, the
-       sign-off's arcs check
+       sign-off's arcs check, ``probes/pulse_polarity.py``

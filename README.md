@@ -224,31 +224,31 @@ so the Liberty carries one arc for each clock level (`when : "CLK"` and `when : 
 from the slower D level with that run's own slew (reports/reset_arcs_probe.md).
 
 At the smallest transitions (18.6 ps on both pins), from `settle-time run` and
-`settle-time run examples/dfrbpq_2_tt.toml` with the code of commit 9b5bc92 (2026-12-21, 16:59
-to 17:04 UTC, `--jobs 4` and `--jobs 3` side by side on an eight-core host, 4 min 35 s and
-4 min 45 s):
+`settle-time run examples/dfrbpq_2_tt.toml` with the code of commit e0807e7 (2026-12-21, 17:49
+to 17:53 UTC, `--jobs 3` each, side by side on six cores of an eight-core host, 4 min 4 s and
+3 min 55 s):
 
 | figure (ps) | sg13g2_dfrbp_1 | sg13g2_dfrbpq_2 |
 |---|---|---|
 | setup, D rise / fall | 120.09 / 119.08 | 122.50 / 116.97 |
 | hold, D rise / fall | -42.34 / -20.98 | -47.29 / -20.85 |
 | recovery / removal | 128.20 / -100.45 | 130.56 / -98.17 |
-| CLK high / low pulse | 109.06 / 133.78 | 82.78 / 136.02 |
+| CLK high / low pulse | 108.97 / 148.88 | 82.78 / 146.76 |
 | RESET_B low pulse | 112.79 | 109.96 |
-| runs, all nine check tables | 930 | 938 |
+| runs, all nine check tables | 934 | 933 |
 | runs, clear arcs | 123 | 85 |
 
 Two tests hold the definitions to second simulations. `tests/test_constraint_sim.py` searches
 the setup at the smallest transitions and checks it with a plain deck of its own sources: Q's
 delay is within 10% of its setup-met delay at the setup found and past it 1 ps less. The same
-file checks the committed hold, recovery, removal and both pulse widths the same way.
+file checks the committed hold, recovery, removal and the three pulse widths the same way.
 
 ### Against the kit
 
 The sign-off compares every delay, slew and check table with the kit's shipped table of the same
 corner, and bounds the medians at 25%. `python -m settle_time.report` reads the sign-off's
 comparison and writes histograms and per-cell medians to build/report. In the sign-off run on
-the tree of commit 9b5bc92 the checks were 4.82% from the kit's at the median, setup 3.7%
+the tree of commit e0807e7 the checks were 5.04% from the kit's at the median, setup 3.7%
 (sg13g2_dfrbp_1) and 4.4% (sg13g2_dfrbpq_2), hold 9.8% and 10.9%, and the delays and slews
 2.94% at tt (reports/kit_median_tt.md). The pulse widths are 69% under the kit's at the median.
 The kit's widths at the larger transitions sit at 0.99 of the full ramp, the floor of a pulse
