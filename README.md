@@ -401,16 +401,22 @@ clock-to-Q tables at tt into build/cases), prints `signoff/pending`, runs `signo
 and fails when it fails or when an accuracy row stands on the pending list. Last it draws the
 kit comparison's histograms from the sign-off's tables into build/report.
 
-Stage budgets on two cores, and the times measured at commit d02c679 on 2026-12-21 (14:00 UTC)
-by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME:
+Stage budgets on two cores, and the times measured at commit 4531a1a on 2026-12-21 (17:27 to
+18:09 UTC) by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME:
 
 | stage | budget | measured |
 |---|---|---|
 | install (Debian packages only where missing; tools checked) | 2 min | 0 s |
-| tests (`make test`: venv, package, pytest with its ngspice runs) | 4 min | 74 s |
-| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances, method for both edges, pushout curves, Liberty and calculator model) | 12 min | 448 s |
-| signoff (arcs, logic, reference at tt, ss and ff, the method bench and the calculator's held-out points at each corner, faults) | 35 min | 1637 s |
-| whole | 53 min | 36 min |
+| tests (`make test`: venv, package, pytest with its ngspice runs) | 4 min | 98 s |
+| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances, method for both edges, pushout curves, nine check tables, two clear arcs, Liberty and calculator model; sg13g2_dfrbpq_2's clock-to-Q tables) | 18 min | 847 s |
+| signoff (arcs, logic, reference at tt, ss and ff, the method bench and the calculator's held-out points at each corner, the short bench of sg13g2_dfrbpq_2, faults) | 35 min | 1532 s |
+| report (the kit comparison's histograms) | 1 min | 2 s |
+| whole | 60 min | 41 min |
+
+The nine check tables of sg13g2_dfrbp_1 take about 930 runs and the clear arcs 123, beside 246
+clock-to-Q points and 221 method runs. The same stage took 391 s without the checks and clear
+arcs in the CI run at commit 64b3926. The commits after 4531a1a added a second event to the
+clock's pulse-width runs, which adds a few runs; that was not measured on two cores.
 
 Earlier runs on two cores took 248 s to 579 s to characterise and 1192 s to 1678 s to sign off
 (runs at commits 5c39658 to 62fc9d5, some with less to do). The cause of that spread was not
