@@ -20,9 +20,8 @@ vgnd vss 0 0
 vclk clk 0 pwl({clk})
 vdat d 0 pwl({data})
 vclr reset_b 0 pwl({clear})
-xdut q q_n clk d reset_b vdd vss sg13g2_dfrbp_1
-cq q 0 1f
-cqn q_n 0 1f
+xdut {pins} {cell}
+{loads}
 .options reltol=1e-4
 .control
 set num_threads=1
@@ -36,12 +35,20 @@ wrdata q.txt v(q)
 """
 
 
+def plain_deck(cell, header, net, **waves):
+    """PLAIN for a cell, with 1 fF on each of its outputs."""
+    pins = " ".join(p.lower() for p in netlist.ports_in(net, cell.name))
+    loads = "\n".join(f"c{o.lower()} {o.lower()} 0 1f" for o in (cell.q, cell.qn) if o)
+    return PLAIN.format(header=header, netlist=net, vdd=TT.vdd, pins=pins, cell=cell.name,
+                        loads=loads, **waves)
+
+
 def delay(folder, header, net, setup):
     """Q's delay from a plain deck with setup `setup`: RESET_B released early, D rising, then
-    the clock, both on 18.6 ps ramps placed by hand."""
+    the clock, both on 18.6 ps ramps placed in this test apart from the search's stimulus."""
     ramp = SLEW / 0.6
     tc = 2e-9
-    text = PLAIN.format(header=header, netlist=net, vdd=TT.vdd,
+    text = plain_deck(CELL, header, net,
                         clk=f"0 0 {tc - ramp / 2!r} 0 {tc + ramp / 2!r} {TT.vdd}",
                         data=f"0 0 {tc - setup - ramp / 2!r} 0 {tc - setup + ramp / 2!r} {TT.vdd}",
                         clear=f"0 0 0.15n 0 0.25n {TT.vdd}", tstop=4e-9)
@@ -83,8 +90,8 @@ def plain(folder, header, net, check, x):
     """Q's waveform from a plain deck with the search's placement of the edges at offset x."""
     ramp = SLEW / 0.6
     st = ct.stimulus(ct.CHECKS[check], x, ramp, ramp, TT.vdd)
-    text = PLAIN.format(header=header, netlist=net, vdd=TT.vdd, clk=st.clock.pwl(),
-                        data=st.data.pwl(), clear=st.clear.pwl(), tstop=st.tstop)
+    text = plain_deck(CELL, header, net, clk=st.clock.pwl(), data=st.data.pwl(),
+                      clear=st.clear.pwl(), tstop=st.tstop)
     b = spice.read_wrdata(spice.run(text, folder, reuse=False).file("q.txt"))[0]
     return st, b["time"], b["v(q)"]
 

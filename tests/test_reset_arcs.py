@@ -34,7 +34,7 @@ def test_greatest_slew_from_another_state():
     assert nldm.slowest(b, "Q_N", "greatest") == ("CLK=0 D=0", 192.3e-12, 35.6e-12)
 
 
-# synthetic waveforms: linear ramps placed by hand on the deck's own timeline
+# synthetic waveforms: linear ramps on the deck's own timeline, written out in the test
 
 def point(cell=DFRBP):
     return nldm.ResetPoint(cell, TT, SLEW, LOAD, "header.sp", "netlist.sp", **cli.thresholds(TT))

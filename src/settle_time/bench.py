@@ -17,10 +17,10 @@ from pathlib import Path
 from . import balance, calcbench, cells as cl, cli, config, kit, liberty, method
 
 
-def env(name: str) -> str:
+def env(name: str, prog: str = "settle_time.bench") -> str:
     v = os.environ.get(name)
     if not v:
-        raise SystemExit(f"settle_time.bench: {name} is not set (run it under signoff)")
+        raise SystemExit(f"{prog}: {name} is not set (run it under signoff)")
     return v
 
 
@@ -40,8 +40,7 @@ def main(argv=None) -> int:
                                data_slew=cfg.data_slew, load=cfg.load, header=header,
                                netlist=netlist, **th) for e in ("rise", "fall")}
     hdr = kit.liberty_header(name)
-    i1 = [x * hdr.time_unit_s for x in hdr.index(cli.TEMPLATE, 1)]
-    i2 = [x * hdr.cap_unit_f for x in hdr.index(cli.TEMPLATE, 2)]
+    i1, i2 = cli.delay_grid(hdr)
 
     def edge(e: str, s: balance.Setup):
         r = method.characterise_edge(s, folder / "method" / e, True)

@@ -27,6 +27,14 @@ TEMPLATE = "TIMING_DELAY_7x7ds1"
 header_file = kit.header_file
 
 
+def delay_grid(hdr: kit.LibertyHeader, template: str = TEMPLATE) -> tuple[list, list]:
+    """A template's two index grids in seconds, and in farads where the second is a load."""
+    t = hdr.templates[template]
+    second = hdr.cap_unit_f if "capacitance" in str(t.get("variable_2", "")) else hdr.time_unit_s
+    return ([x * hdr.time_unit_s for x in hdr.index(template, 1)],
+            [x * second for x in hdr.index(template, 2)])
+
+
 def thresholds(corner: kit.Corner) -> dict:
     h = kit.liberty_header(corner.name)
     for a, b in (("input_threshold_pct_rise", "input_threshold_pct_fall"),
@@ -81,13 +89,9 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
                                          load=cfg.load, header=header, netlist=net, **th)
         edges[edge] = pool.submit(method.characterise_edge, s,
                                   folder / "method" / conditions(cfg) / edge)
-    tu = hdr.time_unit_s
-    checks = constraint.submit(cell, corner,
-                               [x * tu for x in hdr.index(liberty.CONSTRAINT_TEMPLATE, 1)],
-                               [x * tu for x in hdr.index(liberty.CONSTRAINT_TEMPLATE, 2)],
+    checks = constraint.submit(cell, corner, *delay_grid(hdr, liberty.CONSTRAINT_TEMPLATE),
                                header, net, folder / "constraint", pool, th)
-    i1 = [x * tu for x in hdr.index(TEMPLATE, 1)]
-    i2 = [x * hdr.cap_unit_f for x in hdr.index(TEMPLATE, 2)]
+    i1, i2 = delay_grid(hdr)
     tables = nldm.refined_tables(cell, corner, i1, i2, header, net,
                                  folder / "nldm" / f"data{cfg.data_slew * 1e12:g}ps", pool,
                                  progress=tick, plan=plan, data_slew=cfg.data_slew,
@@ -255,8 +259,7 @@ def delay_tables(cell_name: str, corner_name: str, data_slew: float, pool,
     hdr = kit.liberty_header(corner.name)
     header = str(header_file(corner).resolve())
     net = str(netlist.write(cell.name).resolve())
-    i1 = [x * hdr.time_unit_s for x in hdr.index(TEMPLATE, 1)]
-    i2 = [x * hdr.cap_unit_f for x in hdr.index(TEMPLATE, 2)]
+    i1, i2 = delay_grid(hdr)
     folder = run_root / cell.name / corner.name / "nldm" / f"data{data_slew * 1e12:g}ps"
     t = nldm.refined_tables(cell, corner, i1, i2, header, net, folder, pool,
                             data_slew=data_slew, thresholds=thresholds(corner))

@@ -65,6 +65,13 @@ CHECKS = {c.name: c for c in (
 )}
 
 
+# checks against the clock edge: the constrained input, the sign of its offset from the clock
+# (before it for setup and recovery), the level it goes to, and Q's move
+EDGES = {"setup_rise": ("data", -1, 1, "rise"), "setup_fall": ("data", -1, 0, "fall"),
+         "hold_rise": ("data", 1, 1, "fall"), "hold_fall": ("data", 1, 0, "rise"),
+         "recovery": ("clear", -1, 1, "rise"), "removal": ("clear", 1, 1, "low")}
+
+
 def pin_of(cell: Cell, check: Check) -> str:
     pin = {"data": cell.data, "clear": cell.clear, "clock": cell.clock}[check.role]
     if not pin:
@@ -182,24 +189,9 @@ def _stimulus(check: Check, x: float, ramp_con: float, ramp_rel: float, vdd: flo
         clock.edge(tc, ramp_rel, 1)
         tstop = tc + ref + ramp_con / 2 + SETTLE
         window = tc - ramp_rel / 2
-        if name == "setup_rise":
-            data.edge(tc - x, ramp_con, 1)
-            return Stimulus(clock, data, clear, tc, "rise", window, tstop)
-        if name == "setup_fall":
-            data.edge(tc - x, ramp_con, 0)
-            return Stimulus(clock, data, clear, tc, "fall", window, tstop)
-        if name == "hold_rise":
-            data.edge(tc + x, ramp_con, 1)
-            return Stimulus(clock, data, clear, tc, "fall", window, tstop)
-        if name == "hold_fall":
-            data.edge(tc + x, ramp_con, 0)
-            return Stimulus(clock, data, clear, tc, "rise", window, tstop)
-        if name == "recovery":
-            clear.edge(tc - x, ramp_con, 1)
-            return Stimulus(clock, data, clear, tc, "rise", window, tstop)
-        if name == "removal":
-            clear.edge(tc + x, ramp_con, 1)
-            return Stimulus(clock, data, clear, tc, "low", window, tstop)
+        wave, sign, level, expect = EDGES[name]
+        {"data": data, "clear": clear}[wave].edge(tc + sign * x, ramp_con, level)
+        return Stimulus(clock, data, clear, tc, expect, window, tstop)
     t0 = START + ramp_con / 2
     again = t0 + ref + ramp_con / 2 + SETTLE
     t1 = again + 1.0e-9 + ramp_con / 2

@@ -24,8 +24,28 @@ class NldmError(RuntimeError):
     pass
 
 
+@dataclass(kw_only=True)
+class Solver:
+    """What every direct run takes beside its own conditions: reltol, the timestep limit
+    (default: a tenth of the measured input's ramp, 2 to 20 ps), and the library's thresholds
+    as shares of the swing."""
+    reltol: float = 1e-6
+    slew_lo: float = 0.2
+    slew_hi: float = 0.8
+    in_th: float = 0.5
+    out_th: float = 0.5
+    tmax_s: float | None = None
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def tmax_for(self, ramp: float) -> float:
+        return self.tmax_s if self.tmax_s else max(2e-12, min(20e-12, ramp / 10))
+
+
 @dataclass
-class Point:
+class Point(Solver):
     cell: Cell
     corner: kit.Corner
     clock_slew: float      # s
@@ -34,15 +54,6 @@ class Point:
     header: str
     netlist: str
     data_slew: float = 18.6e-12
-    reltol: float = 1e-6
-    slew_lo: float = 0.2
-    slew_hi: float = 0.8
-    in_th: float = 0.5
-    out_th: float = 0.5
-
-    @property
-    def vdd(self):
-        return self.corner.vdd
 
     @property
     def rc(self):
@@ -78,10 +89,8 @@ class Point:
                (e[1] + P / 4, v), (e[1] + P / 4 + rd, 0.0)]
         return " ".join(f"{spice.num(balance.fs(t))} {spice.num(x)}" for t, x in pts)
 
-    tmax_s: float | None = None
-
     def tmax(self) -> float:
-        return self.tmax_s if self.tmax_s else max(2e-12, min(20e-12, self.rc / 10))
+        return self.tmax_for(self.rc)
 
     def deck(self) -> str:
         c = self.cell
@@ -245,23 +254,13 @@ class Segment:
 
 
 @dataclass
-class ResetPoint:
+class ResetPoint(Solver):
     cell: Cell
     corner: kit.Corner
     reset_slew: float      # s
     load: float            # F, on every output
     header: str
     netlist: str
-    reltol: float = 1e-6
-    slew_lo: float = 0.2
-    slew_hi: float = 0.8
-    in_th: float = 0.5
-    out_th: float = 0.5
-    tmax_s: float | None = None
-
-    @property
-    def vdd(self):
-        return self.corner.vdd
 
     @property
     def ramp(self):
@@ -290,7 +289,7 @@ class ResetPoint:
         return self.segments()[-1].end + 0.2e-9
 
     def tmax(self) -> float:
-        return self.tmax_s if self.tmax_s else max(2e-12, min(20e-12, self.ramp / 10))
+        return self.tmax_for(self.ramp)
 
     def _pwl(self, start: int, changes) -> str:
         v = self.vdd

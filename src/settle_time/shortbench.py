@@ -2,14 +2,13 @@
 from __future__ import annotations
 
 import json
-import os
 import shutil
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import balance, calc, calcbench, cells as cl, cli, divergence, kit, liberty
+from . import balance, bench, calc, calcbench, cells as cl, cli, divergence, kit, liberty
 
 # calcbench's held-out points that the short bench runs, one or two a region
 POINTS = ("law_low", "law_last", "pushout_mid", "nldm_first")
@@ -111,10 +110,7 @@ def run_edge(c: Committed, s: balance.Setup, folder: Path) -> EdgeFigures:
 
 
 def env(name: str) -> str:
-    v = os.environ.get(name)
-    if not v:
-        raise SystemExit(f"settle_time.shortbench: {name} is not set (run it under signoff)")
-    return v
+    return bench.env(name, "settle_time.shortbench")
 
 
 def main(argv=None) -> int:
