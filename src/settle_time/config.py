@@ -1,6 +1,7 @@
 """The run configuration: one TOML file (examples/default.toml is the embedded default)."""
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass
 from importlib import resources
@@ -9,7 +10,8 @@ from pathlib import Path
 from . import cells as cl, kit
 
 KEYS = {"cells", "corners", "clock_period_ns", "clock_high_ns", "data_period_ns", "stages", "chain",
-        "load_ff", "clock_slew_ps", "data_slew_ps"}
+        "load_ff", "clock_slew_ps", "data_slew_ps", "downstream_delay_ns", "receiver",
+        "receiver_setup_ns"}
 
 
 class ConfigError(ValueError):
@@ -29,6 +31,9 @@ class Config:
     load: float              # F, per stage, on Q
     clock_slew: float        # s
     data_slew: float         # s
+    downstream: float = 0.0          # s, last stage's Q to the receiver's D
+    receiver: str | None = None      # the receiving flip-flop, whose setup our Liberty gives
+    receiver_setup: float | None = None   # s, or the receiving setup itself
 
 
 def default_path() -> Path:
@@ -70,6 +75,7 @@ def load(path: str | Path | None = None) -> Config:
         raise ConfigError(f"{p}: stages must be an integer of at least 1, not {stages!r}")
     if len(d["chain"]) != stages:
         raise ConfigError(f"{p}: chain names {len(d['chain'])} cells for {stages} stages")
+    downstream, receiver, receiver_setup = _receiving(d, p)
     period = _positive(d, "clock_period_ns", p)
     high = _positive(d, "clock_high_ns", p)
     if not high < period:
@@ -77,4 +83,32 @@ def load(path: str | Path | None = None) -> Config:
     return Config(str(p), tuple(d["cells"]), tuple(d["corners"]),
                   period * 1e-9, high * 1e-9, _positive(d, "data_period_ns", p) * 1e-9,
                   stages, tuple(d["chain"]), _positive(d, "load_ff", p) * 1e-15,
-                  _positive(d, "clock_slew_ps", p) * 1e-12, _positive(d, "data_slew_ps", p) * 1e-12)
+                  _positive(d, "clock_slew_ps", p) * 1e-12, _positive(d, "data_slew_ps", p) * 1e-12,
+                  downstream, receiver, receiver_setup)
+
+
+def _receiving(d: dict, path) -> tuple[float, str | None, float | None]:
+    """The last stage's path: the downstream delay, then a receiving cell or its setup."""
+    if "downstream_delay_ns" not in d:
+        raise ConfigError(f"{path}: downstream_delay_ns is missing (the last stage's settling "
+                          f"time needs the delay from its Q to the receiver)")
+    down = d["downstream_delay_ns"]
+    if isinstance(down, bool) or not isinstance(down, (int, float)) or not 0 <= down < math.inf:
+        raise ConfigError(f"{path}: downstream_delay_ns must be a number of at least 0, not {down!r}")
+    given = [k for k in ("receiver", "receiver_setup_ns") if k in d]
+    if len(given) != 1:
+        raise ConfigError(f"{path}: give one of receiver (a cell) and receiver_setup_ns, "
+                          f"not {' and '.join(given) if given else 'neither'}")
+    if given == ["receiver"]:
+        name = d["receiver"]
+        if not isinstance(name, str):
+            raise ConfigError(f"{path}: receiver must be a cell name, not {name!r}")
+        try:
+            cl.cell(name)
+        except cl.CellError as e:
+            raise ConfigError(f"{path}: receiver: {e.args[0]}") from None
+        return float(down) * 1e-9, name, None
+    setup = d["receiver_setup_ns"]
+    if isinstance(setup, bool) or not isinstance(setup, (int, float)) or not math.isfinite(setup):
+        raise ConfigError(f"{path}: receiver_setup_ns must be a number, not {setup!r}")
+    return float(down) * 1e-9, None, float(setup) * 1e-9
