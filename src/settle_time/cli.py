@@ -1,7 +1,8 @@
 """settle-time: characterise the configured cells and corners, and write their Liberty; MTBF of a
 synchroniser chain.
 
-    settle-time run [CONFIG]     (default: the embedded examples/default.toml)
+    settle-time run [CONFIG]     (default: the embedded examples/default.toml); the configured
+                                 synchroniser's MTBF at each corner after the Liberty
     settle-time mtbf --tc 5ns --td 7.519ns --stage tau=64.8ps,tw=8.47ps,ts=4.6ns [--stage ...]
 
 An interrupted run resumes from its run folders (build/runs): a run whose deck is unchanged and
@@ -14,12 +15,13 @@ import json
 import math
 import sys
 import threading
+from dataclasses import dataclass
 from pathlib import Path
 
 from tqdm import tqdm
 
-from . import (__version__, balance, calc, cells as cl, config, constraint, divergence, fit, kit,
-               law, liberty, method, mtbf, netlist, nldm, pincap, spice, units)
+from . import (__version__, balance, calc, cells as cl, config, constraint, design, divergence,
+               fit, kit, law, liberty, method, mtbf, netlist, nldm, pincap, spice, sta, units)
 
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 
@@ -243,7 +245,109 @@ def cmd_run(args) -> int:
     pool.shutdown()
     for s in out:
         print_summary(s)
+
+    by_corner = {k: chain_mtbf(cfg, k, Path(args.out), Path(args.sta_dir) / k)
+                 for k in cfg.corners}
+    for k, c in by_corner.items():
+        print_chain(k, c)
+    print_worst(by_corner)
     return 0
+
+
+MASTER_ONLY = ("master latch's law only, setup-side window; optimistic past the clock's fall "
+               "(the stage law at the clock high time is not built), and extrapolated past "
+               "law_measured (the master's curve past the floor is not built)")
+
+
+@dataclass
+class ChainResult:
+    design: design.Design
+    paths: dict                     # (stage, edge) -> sta.StagePath
+    laws: list                      # per stage, the law's name
+    measured: dict                  # (stage, edge) -> the law's deepest fitted settling time, s
+    single: mtbf.Mtbf               # the first stage alone, with its settling time here
+    chain: mtbf.Mtbf
+
+
+def chain_mtbf(cfg: config.Config, corner_name: str, lib_root: Path, folder: Path) -> ChainResult:
+    """The configured synchroniser at one corner: each stage's settling time from OpenSTA on
+    our Liberty, then the MTBF of the first stage alone and of the whole chain."""
+    d = design.design(cfg.chain, cfg.receiver)
+    libs = [lib_root / corner_name / f"{c}.lib" for c in d.cells()]
+    for c, lib in zip(d.cells(), libs):
+        if not lib.is_file():
+            raise InputError(f"{c} has no Liberty at {corner_name} in {lib_root}: characterise "
+                             f"it first (cells in the configuration)")
+    paths = sta.run(d, libs, sta.Conditions(cfg.clock_period, cfg.clock_slew, cfg.data_slew,
+                                            cfg.load, cfg.downstream, cfg.receiver_setup),
+                    folder)
+
+    chains: dict[str, list[mtbf.Stage]] = {e: [] for e in EDGES}
+    laws = []
+    measured = {}
+    for k, name in enumerate(d.chain, 1):
+        lib = lib_root / corner_name / f"{name}.lib"
+        m = liberty.read_metastability(lib)
+        model = calc.read_model(calc.model_path(lib), name)
+        where = f"stage {k}: {lib}"
+        stage_laws = {e: liberty_law(m, e, cfg.clock_high, where) for e in EDGES}
+        for e in EDGES:
+            # the calculator's offsets start at the fit's least offset
+            measured[(k, e)] = stage_laws[e].settling(model.edges[e].offset[0][0])
+        laws.append("stage law at H" if any(x.high is not None for x in stage_laws.values())
+                    else "master")
+        for e in EDGES:
+            ts = paths[(k, e)].slack
+            if not ts > 0:
+                raise InputError(f"{corner_name}: stage {k} ({name}), data {e}: the settling "
+                                 f"time to {paths[(k, e)].endpoint} is {ts * 1e12:.3f} ps; the "
+                                 f"path misses its setup, so no MTBF holds")
+            chains[e].append(mtbf.Stage(stage_laws[e], ts))
+    single = mtbf.mtbf(cfg.clock_period, cfg.data_period, {e: c[:1] for e, c in chains.items()})
+    return ChainResult(d, paths, laws, measured, single,
+                       mtbf.mtbf(cfg.clock_period, cfg.data_period, chains))
+
+
+def _mtbf_lines(prefix: str, result: mtbf.Mtbf) -> list[str]:
+    ln_year = math.log(mtbf.YEAR_S)
+    methods = [("exact", result.ln_exact_s)]
+    if not result.domain:
+        methods.insert(0, ("truncated", result.ln_truncated_s))
+    out = []
+    for method, ln_s in methods:
+        out.append(f"{prefix}_{method}_s = {sci(ln_s)}")
+        out.append(f"{prefix}_{method}_log10_years = {(ln_s - ln_year) / mtbf.LN10:.9f}")
+    return out
+
+
+def print_chain(corner: str, c: ChainResult) -> None:
+    d = c.design
+    parts = [f"s{k} {name}" for k, name in enumerate(d.chain, 1)]
+    rx = f"receiver {d.receiver}" if d.receiver else "receiving setup given"
+    print(f"# synchroniser at {corner}: {', '.join(parts)}, {rx}; settling times from OpenSTA")
+    for k, name in enumerate(d.chain, 1):
+        law_name = MASTER_ONLY if c.laws[k - 1] == "master" else c.laws[k - 1]
+        print(f"# stage {k} law: {law_name}")
+        for e in EDGES:
+            p = c.paths[(k, e)]
+            print(f"{corner}_stage{k}_{e}_ts_ps = {p.slack * 1e12:.3f}")
+            print(f"{corner}_stage{k}_{e}_law_measured_ps = {c.measured[(k, e)] * 1e12:.3f}")
+    ln_year = math.log(mtbf.YEAR_S)
+    print(f"{corner}_mtbf_stage1_s = {sci(c.single.ln_exact_s)}")
+    print(f"{corner}_mtbf_stage1_log10_years = {(c.single.ln_exact_s - ln_year) / mtbf.LN10:.9f}")
+    for line in _mtbf_lines(f"{corner}_mtbf_{len(d.chain)}stage", c.chain):
+        print(line)
+    if c.chain.domain:
+        print(f"# no truncated MTBF at {corner}: {c.chain.domain}")
+    else:
+        print(f"{corner}_truncation_error_rel = {sci(c.chain.ln_error)}")
+
+
+def print_worst(by_corner: dict[str, ChainResult]) -> None:
+    corner, worst = mtbf.worst({k: c.chain for k, c in by_corner.items()})
+    print(f"worst_corner = {corner}")
+    for line in _mtbf_lines("worst_mtbf", worst):
+        print(line)
 
 
 class InputError(ValueError):
@@ -477,7 +581,7 @@ def jobs(text: str) -> int:
 # A failed simulation or measurement: one line naming the deck or the figure, status 1.
 FAILED = (spice.SpiceError, balance.BalanceError, method.MethodError, fit.FitError,
           nldm.NldmError, netlist.NetlistError, divergence.DivergenceError, pincap.PincapError,
-          constraint.ConstraintError)
+          constraint.ConstraintError, sta.StaError)
 
 
 def main(argv=None) -> int:
@@ -489,6 +593,8 @@ def main(argv=None) -> int:
     r.add_argument("config", nargs="?", help="TOML configuration (default: the embedded default)")
     r.add_argument("--jobs", type=jobs, default=None, help="ngspice runs at once (default: the cores this process may use)")
     r.add_argument("--out", default="liberty", help="folder of the Liberty files (default: liberty)")
+    r.add_argument("--sta-dir", default="build/sta", help="Yosys and OpenSTA runs, a folder a "
+                   "corner (default: build/sta)")
     r.set_defaults(func=cmd_run)
     t = sub.add_parser("tables", help="a cell's clock-to-Q delay and slew tables at a corner, "
                        "as a JSON record")
@@ -536,7 +642,8 @@ def main(argv=None) -> int:
     try:
         return args.func(args)
     except (InputError, mtbf.MtbfError, law.LawError, units.UnitError, liberty.LibertyError,
-            kit.KitError, config.ConfigError, cl.CellError, calc.CalcError) as e:
+            kit.KitError, config.ConfigError, cl.CellError, calc.CalcError,
+            design.DesignError) as e:
         print(f"settle-time {args.cmd}: {e.args[0] if isinstance(e, KeyError) else e}",
               file=sys.stderr)
         return 2
