@@ -68,8 +68,12 @@ plan that is not built yet.
      - report_checks prints 2 digits in ns, so each stage's Ts is off by up to 5 ps, a factor
        1.6 per stage in MTBF.
      - high
-     - Slack read at 6 digits, clock and input slews set. STA is not built.
-     - ``plan:sta``
+     - Each stage's slack read through ``get_property`` at 6 decimals of a nanosecond, with
+       the clock and input transitions, the per-stage loads and the last stage's downstream
+       path set (``sta/sync.tcl``).
+     - ``tests/test_settling_hand.py::test_stage_one_rise_by_hand`` (to 1e-6 ns against the
+       Liberty's tables by hand), ``tests/test_sta.py`` (the parser on a captured output),
+       ``path`` and ``path_mixed`` (whole timed paths against ngspice, at most 10%)
    * - DR7
      - A rise/fall swap on dfrbpq_2 stays inside signoff's 5%, and CI did not rebuild the cell.
      - medium
@@ -114,8 +118,14 @@ plan that is not built yet.
      - The last stage's settling time is undefined, and the two readings differ by up to e^20
        in MTBF.
      - high
-     - Downstream path delay and receiving setup become required inputs. Not built.
-     - ``plan:review2:last_stage_ts``
+     - ``downstream_delay_ns`` and ``receiver`` (a cell whose setup our Liberty gives) or
+       ``receiver_setup_ns`` are required keys; OpenSTA constrains the last stage's path by
+       them.
+     - ``tests/test_config.py`` (a chain without them refused),
+       ``tests/test_run_chain.py::test_two_stages_take_each_stage_settling_time`` and
+       ``::test_a_path_that_misses_setup_is_refused``,
+       ``tests/test_sta.py::test_port_slack_follows_receiver_setup`` (the port variant's
+       slack moves with the receiving setup)
    * - DR14 (case 3)
      - Latch-chain intervals started from Tc, while the closing edges are 0.8 ns apart one way
        and 1.2 ns the other.

@@ -12,20 +12,22 @@ balance point as define()'d attributes), the master latch's tau from the diverge
 storage nodes as a check on the fit, the clock-to-Q calculator for any data-to-clock offset
 (`settle-time delay`, its model beside each Liberty, held to its bound at every corner by the
 sign-off bench), and the MTBF of a synchroniser chain from those laws (`settle-time mtbf`).
-At tt the Liberty also carries setup, hold, recovery, removal and minimum pulse width tables
-and the RESET_B clear arcs. sg13g2_dfrbpq_2 has the same method, calculator model and full
-Liberty at tt only, from `settle-time run examples/dfrbpq_2_tt.toml`; the cell has no Q_N, so
-Q alone is loaded and tabulated. Everything else of the plan stands on `signoff/pending`, each
-row with its reason.
+The Liberty also carries setup, hold, recovery, removal and minimum pulse width tables and the
+RESET_B clear arcs. sg13g2_dfrbpq_2 has the same method, calculator model and full Liberty at tt
+only, from `settle-time run examples/dfrbpq_2_tt.toml`; the cell has no Q_N, so Q alone is
+loaded and tabulated. `settle-time run` then maps the configured synchroniser with Yosys, times
+it with OpenSTA on that Liberty, and gives each stage's settling time and the chain's MTBF at
+each corner. Everything else of the plan stands on `signoff/pending`, each row with its reason.
 
 ## The two commands
 
 Both do all set-up on a fresh clone (a venv in `.venv` with the package and what it imports);
-they need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and ngspice on the PATH.
+they need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and ngspice, Yosys and OpenSTA
+(`sta`) on the PATH.
 
     make run     # characterise the embedded default (examples/default.toml: sg13g2_dfrbp_1 at tt),
-                 # write liberty/tt/sg13g2_dfrbp_1.lib and its calculator model, and print
-                 # tau and Tw per data edge
+                 # write liberty/tt/sg13g2_dfrbp_1.lib and its calculator model, print tau and
+                 # Tw per data edge, then the synchroniser's settling times and MTBF
     make test    # the project's own tests
 
 `settle-time tables --cell CELL --corner CORNER --out FILE.json` writes a cell's clock-to-Q tables
@@ -45,12 +47,15 @@ and `make test` 74 s including the venv (the characterise and tests stages of th
 commit d02c679).
 
 The committed ss and ff files came from `settle-time run examples/all_corners.toml`, which
-characterises the same cell at tt, ss and ff. The run that wrote them, with the code of commit
-4894b1b, took 12 min 38 s at `--jobs 6` on an eight-core host, starting from empty run folders
-(2026-12-21, 13:40 UTC). The tt files came from `settle-time run` on the embedded default right
-after it, reusing its tt runs. CI rebuilds only the tt sample. signoff judges the
-ss and ff files as committed, and the sign-off bench compares their tau and Tw with its own at
-each corner.
+characterises the same cell at tt, ss and ff. Its first run, with the code of commit 4894b1b,
+took 12 min 38 s at `--jobs 6` on an eight-core host from empty run folders (2026-12-21, 13:40
+UTC). The run that wrote the present ss and ff files, with the code of commit d6807de, reused
+that run's method, delay-table and pin-capacitance runs and added the checks and clear arcs,
+4 min 43 s at ss and 4 min 47 s at ff at `--jobs 4` (2026-12-21, 20:02 to 20:12 UTC). Their
+metastability attributes, delay tables and calculator models came out byte for byte as before.
+The tt files came from `settle-time run` on the embedded default. CI rebuilds only the tt
+sample. signoff judges the ss and ff files as committed, and the sign-off bench compares their
+tau and Tw with its own at each corner.
 
 Run folders are named by what their decks take from the configuration
 (`method/clock18.6ps_data18.6ps_load5fF/rise`, `nldm/data18.6ps`), so a run at other slews or
@@ -65,6 +70,7 @@ loads adds folders beside the finished ones. `build/` holds:
 | `build/cases` | sg13g2_dfrbpq_2's clock-to-Q tables that CI writes, compared with the committed record |
 | `build/report` | the kit comparison's histograms and medians (`python -m settle_time.report`) |
 | `build/calc` | the calculator's fresh balance searches, by cell, corner, edge and conditions |
+| `build/sta/CORNER` | the synchroniser's Verilog, Yosys's mapped netlist and log, OpenSTA's log and reports |
 | `build/signoff` | signoff's own folders and report |
 
 `settle-time run` prints, per cell, corner and data edge:
@@ -84,7 +90,8 @@ loads adds folders beside the finished ones. `build/` holds:
 
 The project needs the `signoff` tool. `signoff run signoff/settle_time.toml` is the project's
 sign-off: it re-simulates the Liberty's arcs and capacitances, compares them with the kit's
-tables, runs the metastability bench at every corner against the [[spec]] rows, checks that the
+tables, runs the metastability bench and the whole-timed-path benches at every corner against
+the [[spec]] rows, checks that the
 committed Liberty equals the one CI rebuilds, and plants the project's faults. Its last line is
 the verdict: **only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that
 failed stands on `signoff/pending`; nothing is released while that list holds a row.
@@ -193,7 +200,7 @@ FMA and AVX2 variants off, and requires the same bytes as by default.
 
 ## Checks and clear arcs
 
-Each cell's Liberty at tt carries the checks of the kit's constraint template (a 4 x 4 grid of
+Each cell's Liberty carries the checks of the kit's constraint template (a 4 x 4 grid of
 the constrained pin's and the clock's transitions, 18.6 ps to 2.51 ns) and the clear arcs of
 RESET_B on the delay template's grid. `settle_time.constraint` searches each check table in one
 ngspice session. The session is ngspice in pipe mode with the circuit and models loaded once,
@@ -250,7 +257,9 @@ corner, and bounds the medians at 25%. `python -m settle_time.report` reads the 
 comparison and writes histograms and per-cell medians to build/report. In the sign-off run on
 the tree of commit e0807e7 the checks were 5.04% from the kit's at the median, setup 3.7%
 (sg13g2_dfrbp_1) and 4.4% (sg13g2_dfrbpq_2), hold 9.8% and 10.9%, and the delays and slews
-2.94% at tt (reports/kit_median_tt.md). The pulse widths are 69% under the kit's at the median.
+2.94% at tt (reports/kit_median_tt.md). In the run on the tree of commit c179895 the checks
+were 5.56% at ss and 6.21% at ff, and the delays and slews 2.30% and 2.66%
+(reports/kit_median_ss_ff.md). The pulse widths are 69% under the kit's at the median at tt.
 The kit's widths at the larger transitions sit at 0.99 of the full ramp, the floor of a pulse
 that reaches the rail, while ours are the least width at which the cell still works, so a
 narrow pulse on a slow ramp is a triangle here. The sign-off's own runs find the cell working at
@@ -372,23 +381,99 @@ the slave's, a window that straddles T_f is split there, and a slave faster than
 refused. No Liberty written here has a slave segment yet, so every law from `lib=` has one
 segment.
 
-The settling time of each stage is an input for now. Its reading from OpenSTA waits for the STA
-part (`plan:sta`, `plan:review2:last_stage_ts`), and the slave's own tau after the clock falls
-for `plan:review2:slave_tau`. Until then the master's tau is used for the whole settling time,
-which overstates the MTBF where settling runs past the clock's falling edge.
+Here the settling time of each stage is an input. `settle-time run` takes it from OpenSTA
+(next section). The slave's own tau after the clock falls waits for `plan:review2:slave_tau`,
+and until then the master's tau is used for the whole settling time, which overstates the MTBF
+where settling runs past the clock's falling edge.
+
+## The synchroniser through Yosys and OpenSTA
+
+After the Liberty files, `settle-time run` times the configured synchroniser and gives its MTBF
+at each configured corner. `settle_time.design` writes the structural Verilog: the chain's
+stages `s1` to `sn` on one clock, each Q driving the next stage's D, then the receiving
+flip-flop `rx`, with every RESET_B tied to 1. Yosys maps it with our Liberty files
+(`sta/map.tcl`: `dfflibmap` and `abc` with `-liberty`), and `stat -liberty` must name exactly the
+configured cells. Any Yosys warning fails the mapping, except ABC's two lines saying that it
+found no combinational cell in a library of flip-flops (there is no logic for it to map).
+OpenSTA (`sta/sync.tcl`) then reads the Liberty files and the mapped netlist and sets:
+
+| setting | from the configuration |
+|---|---|
+| `create_clock -period` | `clock_period_ns` |
+| `set_clock_transition` | `clock_slew_ps` |
+| `set_input_transition` on `d` | `data_slew_ps` |
+| `set_load` on each stage's Q net | `load_ff`, beside the next stage's pin capacitance from our Liberty |
+| `set_max_delay` from the last stage's CLK to `rx/D` | `clock_period_ns` less `downstream_delay_ns`; OpenSTA subtracts the receiver's setup from our Liberty |
+| `set_output_delay` on `q` (with `receiver_setup_ns` instead of `receiver`) | `downstream_delay_ns` plus `receiver_setup_ns` |
+
+Stage k's settling time is the slack of its setup path, Tc - tcq0(k) - setup(k+1), for each
+data edge at the endpoint (for a non-inverting cell, the data edge of the stage's Q). It is
+read through `get_property` at 6 decimals of a nanosecond, where `report_checks` would round it
+to 10 ps, a factor e^(5 ps / tau) in MTBF (the full reports go beside it in
+`build/sta/CORNER`). A missing, repeated, extra or garbled line of the script's output fails,
+and a settling time that is not positive is refused. Each stage's law comes from its cell's
+Liberty at the corner. The configuration must state the downstream path and the receiver:
+
+| key | meaning |
+|---|---|
+| `downstream_delay_ns` | delay from the last stage's Q to the receiver's D, at least 0 |
+| `receiver` | the receiving flip-flop, a characterised cell whose setup our Liberty gives |
+| `receiver_setup_ns` | or the receiving setup itself, with no receiver in the design |
+
+The embedded default states a 1 ns downstream delay into an sg13g2_dfrbp_1. With the code of
+commit c179895, `settle-time run examples/all_corners.toml` gave these figures for it
+(reports/synchroniser_sta.md has the rest):
+
+| corner | stage 1 / stage 2 settling time, D rise (ps) | MTBF, first stage alone (s) | MTBF, two stages, exact (s) |
+|---|---|---|---|
+| tt | 4681.412 / 3681.412 | 1.102419e+26 | 3.657021e+51 |
+| ss | 4478.381 / 3478.381 | 6.001913e+10 | 2.224784e+24 |
+| ff | 4791.650 / 3791.650 | 5.322345e+50 | 5.508512e+95 |
+
+Per corner, `settle-time run` prints:
+
+| line | meaning |
+|---|---|
+| `CORNER_stageK_EDGE_ts_ps` | stage K's settling time from OpenSTA, per data edge |
+| `CORNER_stageK_EDGE_law_measured_ps` | the settling time at the fit's least offset, the deepest point of the law that was measured |
+| `CORNER_mtbf_stage1_s`, `_log10_years` | the first stage alone, with its settling time in the chain |
+| `CORNER_mtbf_Nstage_truncated_s`, `_exact_s`, `_log10_years` | the whole chain, truncated product and exact nested window |
+| `CORNER_truncation_error_rel` | MTBF_exact / MTBF_truncated - 1 |
+| `worst_corner`, `worst_mtbf_*` | the least MTBF over the corners, last |
+
+A comment line above each stage names its law. Today every stage uses the master latch's law
+with the setup side's window. That is optimistic past the clock's fall, until the stage law at
+the configured high time is built, and past `law_measured`, where the law is extrapolated.
+
+### Whole timed paths
+
+The sign-off bench `python -m settle_time.pathbench CELL [CONFIG]` checks OpenSTA's arrivals
+against the transistors. It simulates the configured synchroniser in ngspice, each stage the
+cell's netlist driving the next stage's D and the per-stage load, with the receiver at the end.
+D stays low for as many clock edges as there are flip-flops, then high for as many, then low,
+so each stage's Q rises and falls once with setup met. The arrival at each stage's endpoint, from
+the clock's 50% crossing, is compared with OpenSTA's arrival on the same design and the
+committed Liberty of the corner. The worst error is the [[spec]] row `path` (embedded default)
+and `path_mixed` (sg13g2_dfrbp_1 then sg13g2_dfrbpq_2, `examples/mixed_chain.toml`, at tt),
+each at most 10%. In the sign-off run on the tree of commit c179895 they were 2.97% (tt),
+2.85% (ss) and 2.78% (ff), and 2.97% for the mixed chain, ngspice the slower at every point.
+The delay tables load Q_N as Q, and the synchroniser leaves Q_N open. With each Q_N loaded as
+its Q, a probe's errors at tt fell to 0.80% to 0.93% (reports/synchroniser_sta.md).
 
 ## Layout
 
     src/settle_time/        kit, netlist, spice (runner), balance, fit, method, divergence, nldm,
                             constraint, pincap, liberty, table, law, logdomain, mtbf, calc, exact,
-                            units, config, cli, bench, calcbench, shortbench, report
+                            units, config, design, sta, cli, bench, calcbench, shortbench,
+                            pathbench, report
     src/settle_time/decks/  ngspice deck templates ({{placeholders}})
     examples/default.toml   the embedded default configuration
     examples/dfrbpq_2_tt.toml  the same for sg13g2_dfrbpq_2
+    examples/mixed_chain.toml  sg13g2_dfrbp_1 then sg13g2_dfrbpq_2, at tt
     liberty/CORNER/CELL.lib committed Liberty (generated by `settle-time run`; do not edit)
     liberty/CORNER/CELL.calc.json  the calculator's model beside it (generated the same way)
     signoff/                the sign-off configuration, the locked limits and the pending list
-    sta/                    Tcl for OpenSTA
+    sta/                    Tcl for OpenSTA (sync.tcl, dcalc.tcl, read_lib.tcl) and Yosys (map.tcl)
     tests/                  pytest; tests/cases holds committed cases (with their generator),
                             tests/faults the planted faults
     doc/design_review.rst   the design review's cases and what covers each

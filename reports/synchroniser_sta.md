@@ -1,0 +1,57 @@
+# The synchroniser through OpenSTA, and its MTBF
+
+`settle-time run` writes the configured synchroniser as structural Verilog, maps it with Yosys
+on our Liberty, and reads each stage's settling time from OpenSTA's setup check, the slack
+Tc - tcq0(k) - setup(k+1). The figures below come from `settle-time run
+examples/all_corners.toml --out /tmp/allc2` and `settle-time run examples/mixed_chain.toml
+--out /tmp/mixed` with the code of commit c179895 (2026-12-21, 20:30 UTC, reusing the run
+folders), whose ss and ff Liberty files came out byte for byte as committed. Both chains have
+Tc = 5 ns, a 2.5 ns high time, Td = 7.519 ns, 18.6 ps clock and data slews, 5 fF on each
+stage's Q, and 1 ns from the last stage's Q to an sg13g2_dfrbp_1 receiver.
+
+## Settling times and MTBF
+
+The embedded default, two sg13g2_dfrbp_1:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| stage 1 settling time, D rise / fall (ps) | 4681.412 / 4704.197 | 4478.381 / 4520.014 | 4791.650 / 4810.243 |
+| stage 2 settling time, D rise / fall (ps) | 3681.412 / 3704.196 | 3478.381 / 3520.014 | 3791.650 / 3810.242 |
+| law measured to, D rise / fall (ps) | 1382.1 / 1375.6 | 2587.6 / 2628.5 | 761.5 / 774.6 |
+| MTBF, first stage alone (s) | 1.102419e+26 | 6.001913e+10 | 5.322345e+50 |
+| MTBF, two stages, exact (s) | 3.657021e+51 | 2.224784e+24 | 5.508512e+95 |
+| MTBF, two stages, truncated (s) | 3.657021e+51 | 2.224784e+24 | 5.508512e+95 |
+| relative truncation error | 1.5e-26 | 1.3e-14 | 5.0e-46 |
+
+The least MTBF is at ss, 2.224784e+24 s (log10 of years 16.848). The mixed chain
+(sg13g2_dfrbp_1, then sg13g2_dfrbpq_2) at tt settles 4678.994 / 4706.314 ps in its first stage
+and 3712.788 / 3720.353 ps in its second, and gives 1.093430e+26 s for the first stage alone and
+3.302207e+52 s for the chain. Its second stage settles 31 ps (D rising) and 16 ps (falling)
+longer than the default's, because sg13g2_dfrbpq_2's Q reaches the receiver sooner.
+
+These MTBFs rest on two extrapolations, and both make them optimistic. Each stage uses the
+master latch's law for the whole settling time, while the clock falls 2.5 ns after it rises and
+the slave then resolves with its own tau (`plan:review2:slave_tau`). The law is also measured
+only to the settling time in the "law measured to" row, where the balance search stops
+resolving, and the settling times here are 0.9 to 4.0 ns past it (`plan:review3:past_floor`).
+Every MTBF line of `settle-time run` says so above its stage.
+
+## Whole timed paths
+
+The sign-off's path benches simulate each synchroniser in ngspice and compare the arrival at
+each stage's endpoint with OpenSTA's on the committed Liberty of the corner. From `signoff run
+signoff/settle_time.toml` on the tree of commit c179895 (2026-12-21, 20:17 to 20:28 UTC):
+
+| chain, corner | stage 1 to s2/D, rise / fall | stage 2 to rx/D, rise / fall | worst |
+|---|---|---|---|
+| default, tt | 2.970% / 1.666% | 2.941% / 1.648% | 2.97% |
+| default, ss | 2.851% / 1.711% | 2.815% / 1.688% | 2.85% |
+| default, ff | 2.780% / 1.743% | 2.760% / 1.725% | 2.78% |
+| mixed, tt | 2.970% / 1.663% | 0.889% / 1.063% | 2.97% |
+
+ngspice is the slower at every point. The bound is 10%. The errors come from Q_N. The delay
+tables were characterised with Q_N carrying the same load as Q, and in the synchroniser Q_N is
+left open. `probes/open_qn_chain.py` ran the default chain at tt both ways (2026-12-21, with the
+code of commit c179895). With Q_N open, as in the bench, the errors were 1.65% to 2.97%. With
+each Q_N loaded as its Q, they were 0.80% to 0.93%. sg13g2_dfrbpq_2 has no Q_N, and its arcs in
+the mixed chain are within 1.1%.
