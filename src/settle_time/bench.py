@@ -24,18 +24,30 @@ def env(name: str, prog: str = "settle_time.bench") -> str:
     return v
 
 
+def signoff_corner(prog: str = "settle_time.bench") -> kit.Corner:
+    """The corner that signoff runs the bench at, with its supply and temperature."""
+    name = env("SIGNOFF_CORNER", prog)
+    known = kit.corner(name)
+    return kit.Corner(name, known.models, float(env("SIGNOFF_VDD", prog)),
+                      float(env("SIGNOFF_TEMP", prog)), known.shipped)
+
+
+def signoff_files(prog: str = "settle_time.bench") -> tuple[str, str]:
+    """signoff's header and netlist as whole paths: the decks run in folders of their own."""
+    return tuple(str(Path(env(k, prog)).resolve()) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
         raise SystemExit("usage: python -m settle_time.bench CELL [CONFIG]")
     cell = cl.cell(argv[0])
     cfg = config.load(argv[1] if len(argv) > 1 else None)
-    name = env("SIGNOFF_CORNER")
-    known = kit.corner(name)
-    corner = kit.Corner(name, known.models, float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")),
-                        known.shipped)
-    header, netlist, folder = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), Path(env("SIGNOFF_DIR"))
-    th = cli.thresholds(known)
+    corner = signoff_corner()
+    name = corner.name
+    header, netlist = signoff_files()
+    folder = Path(env("SIGNOFF_DIR"))
+    th = cli.thresholds(kit.corner(name))
     setups = {e: balance.Setup(cell=cell, corner=corner, edge=e, clock_slew=cfg.clock_slew,
                                data_slew=cfg.data_slew, load=cfg.load, header=header,
                                netlist=netlist, **th) for e in ("rise", "fall")}

@@ -193,9 +193,8 @@ def main(argv=None) -> int:
               "has no timed path at this corner")
         return 0
 
-    corner = kit.Corner(name, known.models, float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")),
-                        known.shipped)
-    header, own = (str(Path(env(k)).resolve()) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    corner = bench.signoff_corner("settle_time.pathbench")
+    header, own = bench.signoff_files("settle_time.pathbench")
     netlists = {}
     for c in d.cells():
         # signoff's netlist of the bench's cell; our own file, which signoff's `netlist` key

@@ -130,10 +130,8 @@ def main(argv=None) -> int:
               "stands on signoff/pending at this corner")
         return 0
 
-    corner = kit.Corner(name, known.models, float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP")),
-                        known.shipped)
-    # the decks run in their own folders, so their includes take whole paths
-    header, netlist = (str(Path(env(k)).resolve()) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    corner = bench.signoff_corner("settle_time.shortbench")
+    header, netlist = bench.signoff_files("settle_time.shortbench")
     # An empty folder each time: spice.run reuses a finished run whose deck is unchanged, and
     # this bench is there to simulate the committed figures again.
     folder = Path(env("SIGNOFF_DIR")) / "short"
