@@ -289,3 +289,12 @@ Cases that the runs themselves raised, after the reviews, in the same form.
        that the 0.1 ps search resolution does not cover.
      - ``tests/test_constraint_sim.py::test_committed_check_by_a_second_simulation``, the
        sign-off's arcs check, ``probes/pulse_polarity.py``
+   * - B4
+     - The delay tables load Q_N as Q, and a synchroniser leaves Q_N open. In the whole timed
+       paths ngspice was 1.65% to 2.97% slower than OpenSTA at every point of sg13g2_dfrbp_1,
+       against 0.80% to 0.93% with each Q_N loaded as its Q (probe at tt).
+     - medium
+     - None yet: the error is within the paths' 10%, and an NLDM table has no index for the
+       other output's load. Each stage's tcq0 and so its settling time is off by the same few
+       picoseconds, a factor e^(6 ps / tau) in MTBF at most, on the optimistic side.
+     - ``path``, ``path_mixed``, ``probes/open_qn_chain.py``, reports/synchroniser_sta.md
