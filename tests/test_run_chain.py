@@ -72,7 +72,7 @@ def test_worst_corner_in_both_orders(tmp_path, capsys):
         cli.print_worst(results)
         out = capsys.readouterr().out
         assert f"worst_corner = {order[0]}\n" in out
-        assert f"worst_mtbf_exact_s = {cli.sci(near.chain.ln_exact_s)}\n" in out
+        assert f"worst_mtbf_exact_s = {cli.sci(near.chain.ln_exact_s)}  # " in out
         results = dict(zip(order, (far, near)))
         cli.print_worst(results)
         assert f"worst_corner = {order[1]}\n" in capsys.readouterr().out
@@ -89,7 +89,21 @@ def test_printed_lines(tmp_path, capsys):
     assert "# stage 1 law: master latch's law only" in out
     for name in ("tt_mtbf_stage1_s", "tt_mtbf_2stage_truncated_s", "tt_mtbf_2stage_exact_s",
                  "tt_truncation_error_rel"):
-        assert re.search(rf"^{name} = \d\.\d{{6}}e[-+]\d+$", out, re.M), name
+        assert re.search(rf"^{name} = \d\.\d{{6}}e[-+]\d+(  # .*)?$", out, re.M), name
     ln_year = math.log(mtbf.YEAR_S)
+    note = "  # setup-side window, master law only (optimistic past the fall)\n"
     assert (f"tt_mtbf_2stage_exact_log10_years = "
-            f"{(r.chain.ln_exact_s - ln_year) / mtbf.LN10:.9f}") in out
+            f"{(r.chain.ln_exact_s - ln_year) / mtbf.LN10:.9f}{note}") in out
+    # every MTBF line names its law
+    for line in out.splitlines():
+        if "_mtbf_" in line:
+            assert line.endswith(note.rstrip("\n")), line
+
+
+def test_law_note_names_each_stage():
+    assert cli.law_note(["master", "master"], 2.5e-9).endswith("master law only (optimistic "
+                                                                "past the fall)")
+    assert cli.law_note(["at H", "at H"], 2.5e-9) == "setup-side window, stage law at H = 2.5 ns"
+    assert cli.law_note(["at H", "master"], 2.5e-9) == (
+        "setup-side window, stage law at H = 2.5 ns for stage 1, master law only for stage 2 "
+        "(optimistic past the fall)")

@@ -267,6 +267,7 @@ class ChainResult:
     measured: dict                  # (stage, edge) -> the law's deepest fitted settling time, s
     single: mtbf.Mtbf               # the first stage alone, with its settling time here
     chain: mtbf.Mtbf
+    high: float                     # s, the clock high time a stage law at H holds for
 
 
 def chain_mtbf(cfg: config.Config, corner_name: str, lib_root: Path, folder: Path) -> ChainResult:
@@ -305,18 +306,31 @@ def chain_mtbf(cfg: config.Config, corner_name: str, lib_root: Path, folder: Pat
             chains[e].append(mtbf.Stage(stage_laws[e], ts))
     single = mtbf.mtbf(cfg.clock_period, cfg.data_period, {e: c[:1] for e, c in chains.items()})
     return ChainResult(d, paths, laws, measured, single,
-                       mtbf.mtbf(cfg.clock_period, cfg.data_period, chains))
+                       mtbf.mtbf(cfg.clock_period, cfg.data_period, chains), cfg.clock_high)
 
 
-def _mtbf_lines(prefix: str, result: mtbf.Mtbf) -> list[str]:
+def law_note(laws: list[str], high: float) -> str:
+    """What every MTBF line of a chain rests on: the window and each stage's law."""
+    at_h = [k for k, x in enumerate(laws, 1) if x != "master"]
+    if not at_h:
+        return "setup-side window, master law only (optimistic past the fall)"
+    if len(at_h) == len(laws):
+        return f"setup-side window, stage law at H = {high * 1e9:g} ns"
+    master = [k for k, x in enumerate(laws, 1) if x == "master"]
+    return (f"setup-side window, stage law at H = {high * 1e9:g} ns for stage "
+            f"{', '.join(map(str, at_h))}, master law only for stage "
+            f"{', '.join(map(str, master))} (optimistic past the fall)")
+
+
+def _mtbf_lines(prefix: str, result: mtbf.Mtbf, note: str) -> list[str]:
     ln_year = math.log(mtbf.YEAR_S)
     methods = [("exact", result.ln_exact_s)]
     if not result.domain:
         methods.insert(0, ("truncated", result.ln_truncated_s))
     out = []
     for method, ln_s in methods:
-        out.append(f"{prefix}_{method}_s = {sci(ln_s)}")
-        out.append(f"{prefix}_{method}_log10_years = {(ln_s - ln_year) / mtbf.LN10:.9f}")
+        out.append(f"{prefix}_{method}_s = {sci(ln_s)}  # {note}")
+        out.append(f"{prefix}_{method}_log10_years = {(ln_s - ln_year) / mtbf.LN10:.9f}  # {note}")
     return out
 
 
@@ -333,9 +347,12 @@ def print_chain(corner: str, c: ChainResult) -> None:
             print(f"{corner}_stage{k}_{e}_ts_ps = {p.slack * 1e12:.3f}")
             print(f"{corner}_stage{k}_{e}_law_measured_ps = {c.measured[(k, e)] * 1e12:.3f}")
     ln_year = math.log(mtbf.YEAR_S)
-    print(f"{corner}_mtbf_stage1_s = {sci(c.single.ln_exact_s)}")
-    print(f"{corner}_mtbf_stage1_log10_years = {(c.single.ln_exact_s - ln_year) / mtbf.LN10:.9f}")
-    for line in _mtbf_lines(f"{corner}_mtbf_{len(d.chain)}stage", c.chain):
+    first = law_note(c.laws[:1], c.high)
+    print(f"{corner}_mtbf_stage1_s = {sci(c.single.ln_exact_s)}  # {first}")
+    print(f"{corner}_mtbf_stage1_log10_years = "
+          f"{(c.single.ln_exact_s - ln_year) / mtbf.LN10:.9f}  # {first}")
+    for line in _mtbf_lines(f"{corner}_mtbf_{len(d.chain)}stage", c.chain,
+                            law_note(c.laws, c.high)):
         print(line)
     if c.chain.domain:
         print(f"# no truncated MTBF at {corner}: {c.chain.domain}")
@@ -346,7 +363,8 @@ def print_chain(corner: str, c: ChainResult) -> None:
 def print_worst(by_corner: dict[str, ChainResult]) -> None:
     corner, worst = mtbf.worst({k: c.chain for k, c in by_corner.items()})
     print(f"worst_corner = {corner}")
-    for line in _mtbf_lines("worst_mtbf", worst):
+    c = by_corner[corner]
+    for line in _mtbf_lines("worst_mtbf", worst, law_note(c.laws, c.high)):
         print(line)
 
 

@@ -441,8 +441,9 @@ Per corner, `settle-time run` prints:
 | `CORNER_truncation_error_rel` | MTBF_exact / MTBF_truncated - 1 |
 | `worst_corner`, `worst_mtbf_*` | the least MTBF over the corners, last |
 
-A comment line above each stage names its law. Today every stage uses the master latch's law
-with the setup side's window. That is optimistic past the clock's fall, until the stage law at
+A comment line above each stage names its law, and every MTBF line ends with a comment that
+names the window and the laws it rests on. Today every stage uses the master latch's law with
+the setup side's window. That is optimistic past the clock's fall, until the stage law at
 the configured high time is built, and past `law_measured`, where the law is extrapolated.
 
 ### Whole timed paths
