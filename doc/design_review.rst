@@ -72,8 +72,8 @@ plan that is not built yet.
        the clock and input transitions, the per-stage loads and the last stage's downstream
        path set (``sta/sync.tcl``).
      - ``tests/test_settling_hand.py::test_stage_one_rise_by_hand`` (to 1e-6 ns against the
-       Liberty's tables by hand), ``tests/test_sta.py`` (the parser on a captured output),
-       ``path`` and ``path_mixed`` (whole timed paths against ngspice, at most 10%)
+       arithmetic on the Liberty's tables in its docstring), ``tests/test_sta.py`` (the parser
+       on a captured output), ``path`` and ``path_mixed`` (whole timed paths against ngspice, at most 10%)
    * - DR7
      - A rise/fall swap on dfrbpq_2 stays inside signoff's 5%, and CI did not rebuild the cell.
      - medium

@@ -16,13 +16,9 @@ def main():
     corner = kit.corner("tt")
     th = cli.thresholds(corner)
     nets = {c: str(netlist.write(c).resolve()) for c in d.cells()}
-    ch = pathbench.Chain(d, corner, str(cli.header_file(corner).resolve()), nets,
-                         cfg.clock_period, cfg.clock_high, cfg.clock_slew, cfg.data_slew,
-                         cfg.load, th["in_th"], th["out_th"], th["slew_lo"], th["slew_hi"])
+    ch = pathbench.Chain.of(d, corner, str(cli.header_file(corner).resolve()), nets, cfg, th)
     libs = [Path("liberty/tt") / f"{c}.lib" for c in d.cells()]
-    timed = sta.run(d, libs, sta.Conditions(cfg.clock_period, cfg.clock_slew, cfg.data_slew,
-                                            cfg.load, cfg.downstream, cfg.receiver_setup),
-                    FOLDER / "sta")
+    timed = sta.run(d, libs, sta.Conditions.of(cfg), FOLDER / "sta")
 
     # Q_N of each stage carries what its Q carries: the load and the next D's capacitance
     # from the Liberty, as the delay tables were characterised

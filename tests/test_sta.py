@@ -102,8 +102,8 @@ STAT = """settle_time: mapped cells
    Chip area for module '\\sync': 156.038400
 """
 
-ABC = ("Warning: ABC: failed to rename /work/build/tmp/yosys-liberty-scl-cache-0/yosys_merged_"
-       "801d.scl.11875.tmp to /work/build/tmp/yosys-liberty-scl-cache-0/yosys_merged_801d.scl, "
+ABC = ("Warning: ABC: failed to rename build/sta/tt/tmp/yosys-liberty-scl-cache-0/yosys_merged_"
+       "801d.scl.11875.tmp to build/sta/tt/tmp/yosys-liberty-scl-cache-0/yosys_merged_801d.scl, "
        "falling back to liberty format\n"
        "Warning: ABC: Merged scl conversion failed, using liberty format\n")
 

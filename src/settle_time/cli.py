@@ -279,9 +279,7 @@ def chain_mtbf(cfg: config.Config, corner_name: str, lib_root: Path, folder: Pat
         if not lib.is_file():
             raise InputError(f"{c} has no Liberty at {corner_name} in {lib_root}: characterise "
                              f"it first (cells in the configuration)")
-    paths = sta.run(d, libs, sta.Conditions(cfg.clock_period, cfg.clock_slew, cfg.data_slew,
-                                            cfg.load, cfg.downstream, cfg.receiver_setup),
-                    folder)
+    paths = sta.run(d, libs, sta.Conditions.of(cfg), folder)
 
     chains: dict[str, list[mtbf.Stage]] = {e: [] for e in EDGES}
     laws = []

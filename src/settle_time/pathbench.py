@@ -52,6 +52,14 @@ class Chain:
     def rd(self) -> float:
         return self.data_slew / (self.slew_hi - self.slew_lo)
 
+    @classmethod
+    def of(cls, d: design.Design, corner: kit.Corner, header: str, netlists: dict, cfg,
+           thresholds: dict) -> Chain:
+        """The configured clock, slews and load, at the library's thresholds."""
+        return cls(d, corner, header, netlists, cfg.clock_period, cfg.clock_high,
+                   cfg.clock_slew, cfg.data_slew, cfg.load, thresholds["in_th"],
+                   thresholds["out_th"], thresholds["slew_lo"], thresholds["slew_hi"])
+
     def edge(self, j: int) -> float:
         """Start of rising clock edge j (its ramp begins here)."""
         return 0.1e-9 + j * self.period
@@ -209,13 +217,10 @@ def main(argv=None) -> int:
     # an empty folder, so that the chain is simulated again
     shutil.rmtree(folder, ignore_errors=True)
     start = time.monotonic()
-    ch = Chain(d, corner, header, netlists, cfg.clock_period, cfg.clock_high, cfg.clock_slew,
-               cfg.data_slew, cfg.load, th["in_th"], th["out_th"], th["slew_lo"], th["slew_hi"])
+    ch = Chain.of(d, corner, header, netlists, cfg, th)
     try:
         sim = arrivals(ch, folder / "spice")
-        timed = sta.run(d, libs, sta.Conditions(cfg.clock_period, cfg.clock_slew, cfg.data_slew,
-                                                cfg.load, cfg.downstream, cfg.receiver_setup),
-                        folder / "sta")
+        timed = sta.run(d, libs, sta.Conditions.of(cfg), folder / "sta")
     except cli.FAILED + (PathBenchError,) as e:
         print(f"settle_time.pathbench: {e}", file=sys.stderr)
         return 1

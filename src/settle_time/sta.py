@@ -188,6 +188,12 @@ class Conditions:
     downstream: float        # s
     receiver_setup: float | None = None    # s, where the design has no receiver
 
+    @classmethod
+    def of(cls, cfg) -> Conditions:
+        """The configuration's clock, slews, load and last-stage path."""
+        return cls(cfg.clock_period, cfg.clock_slew, cfg.data_slew, cfg.load, cfg.downstream,
+                   cfg.receiver_setup)
+
 
 def timing(d: Design, mapped: Path, libs: Sequence[Path], c: Conditions, folder: Path,
            time_unit: float = 1e-9, cap_unit: float = 1e-12) -> dict[tuple[int, str], StagePath]:
