@@ -14,7 +14,7 @@ from __future__ import annotations
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from settle_time import balance, calc, calcbench, cells, cli, kit, netlist
+from settle_time import balance, calc, calcbench, cells, flow, kit, netlist
 
 ROOT = Path("build/probes/calc_range")
 # (clock slew, data slew, load): slow data, slow clock, a heavy load
@@ -47,8 +47,8 @@ def main() -> int:
     corner = kit.corner("tt")
     cell = cells.cell("sg13g2_dfrbp_1")
     model = calc.read_model("liberty/tt/sg13g2_dfrbp_1.calc.json", cell.name)
-    th = cli.thresholds(corner)
-    header = str(cli.header_file(corner).resolve())
+    th = flow.thresholds(corner)
+    header = str(flow.header_file(corner).resolve())
     net = str(netlist.write(cell.name).resolve())
     cases = [(edge, *c) for edge in ("rise", "fall") for c in CONDITIONS]
     print("| edge | clock slew (ps) | data slew (ps) | load (fF) | dt_b (ps) | Tw (ps) | region "

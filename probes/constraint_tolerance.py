@@ -6,7 +6,7 @@ and under a looser timestep limit or a tighter reltol (reports/constraint_tolera
 import time
 from pathlib import Path
 
-from settle_time import cells, cli, constraint as ct, kit, netlist
+from settle_time import cells, constraint as ct, flow, kit, netlist
 
 CELL = cells.cell("sg13g2_dfrbp_1")
 TT = kit.corner("tt")
@@ -15,7 +15,7 @@ TT = kit.corner("tt")
 def main():
     header = str(kit.header_file(TT).resolve())
     net = str(netlist.write(CELL.name).resolve())
-    th = cli.thresholds(TT)
+    th = flow.thresholds(TT)
     grid = [x * 1e-9 for x in kit.liberty_header("tt").index("CONSTRAINT_4x4", 1)]
     print("| clock and D slew (ps) | tmax (ps) | reltol | setup (ps) | reference delay (ps) | runs | s |")
     print("|---|---|---|---|---|---|---|")

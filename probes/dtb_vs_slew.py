@@ -2,7 +2,7 @@
 calculator cannot be accurate near balance at a slew between characterised ones")
 
 sg13g2_dfrbp_1 at tt, data rising, clock slew 18.6 ps, data slews 18.6, 35 and 50 ps (20-80%),
-5 fF on Q, thresholds from cli.thresholds, the solver options of balance.Setup. dt_b by
+5 fF on Q, thresholds from flow.thresholds, the solver options of balance.Setup. dt_b by
 balance.search (coarse session, then the fine session to a 1e-18 s bracket, no floor sweep).
 Reports dt_b at each slew, its change per ps of slew, and how far linear interpolation between
 18.6 and 50 ps misses the 35 ps value.
@@ -23,7 +23,7 @@ import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from settle_time import balance, cells, cli, kit, netlist, spice
+from settle_time import balance, cells, flow, kit, netlist, spice
 
 SLEWS_PS = (18.6, 35.0, 50.0)
 RESOLUTION = 1e-18
@@ -36,9 +36,9 @@ def setup(data_slew: float) -> balance.Setup:
     corner = kit.corner("tt")
     return balance.Setup(cell=cells.cell("sg13g2_dfrbp_1"), corner=corner, edge="rise",
                          clock_slew=18.6e-12, data_slew=data_slew, load=5e-15,
-                         header=str(cli.header_file(corner).resolve()),
+                         header=str(flow.header_file(corner).resolve()),
                          netlist=str(netlist.write("sg13g2_dfrbp_1").resolve()),
-                         **cli.thresholds(corner))
+                         **flow.thresholds(corner))
 
 
 def dt_b(slew_ps: float) -> dict:

@@ -5,7 +5,7 @@ each stage's Q_N loaded as its Q is, against OpenSTA's arrivals on the committed
 """
 from pathlib import Path
 
-from settle_time import cli, config, design, kit, liberty, netlist, pathbench, sta
+from settle_time import config, design, flow, kit, liberty, netlist, pathbench, sta
 
 FOLDER = Path("build/probes/open_qn_chain")
 
@@ -14,9 +14,9 @@ def main():
     cfg = config.load(None)
     d = design.design(cfg.chain, cfg.receiver)
     corner = kit.corner("tt")
-    th = cli.thresholds(corner)
+    th = flow.thresholds(corner)
     nets = {c: str(netlist.write(c).resolve()) for c in d.cells()}
-    ch = pathbench.Chain.of(d, corner, str(cli.header_file(corner).resolve()), nets, cfg, th)
+    ch = pathbench.Chain.of(d, corner, str(flow.header_file(corner).resolve()), nets, cfg, th)
     libs = [Path("liberty/tt") / f"{c}.lib" for c in d.cells()]
     timed = sta.run(d, libs, sta.Conditions.of(cfg), FOLDER / "sta")
 

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from settle_time import cells, cli, kit, netlist, nldm
+from settle_time import cells, flow, kit, netlist, nldm
 
 ROOT = Path("build/probes/other_output_load")
 ARCS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -54,11 +54,11 @@ def shipped(corner: kit.Corner, cell: str) -> dict:
 def main() -> int:
     corner = kit.corner("tt")
     cell = cells.cell("sg13g2_dfrbp_1")
-    th = cli.thresholds(corner)
+    th = flow.thresholds(corner)
     hdr = kit.liberty_header(corner.name)
-    slews = [x * hdr.time_unit_s for x in hdr.index(cli.TEMPLATE, 1)]
-    loads = [x * hdr.cap_unit_f for x in hdr.index(cli.TEMPLATE, 2)]
-    common = dict(cell=cell, corner=corner, out="Q", header=str(cli.header_file(corner).resolve()),
+    slews = [x * hdr.time_unit_s for x in hdr.index(flow.TEMPLATE, 1)]
+    loads = [x * hdr.cap_unit_f for x in hdr.index(flow.TEMPLATE, 2)]
+    common = dict(cell=cell, corner=corner, out="Q", header=str(flow.header_file(corner).resolve()),
                   netlist=str(netlist.write(cell.name).resolve()), data_slew=18.6e-12,
                   slew_lo=th["slew_lo"], slew_hi=th["slew_hi"], in_th=th["in_th"], out_th=th["out_th"])
     kinds = {"Q_N unloaded": nldm.Point, "Q_N loaded as Q": BothLoaded}

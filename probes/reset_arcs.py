@@ -17,7 +17,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from settle_time import cells, cli, kit, netlist, nldm
+from settle_time import cells, flow, kit, netlist, nldm
 
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 
@@ -30,7 +30,7 @@ def main(cell_name: str, rule: str) -> int:
     grid2 = [x * hdr.cap_unit_f for x in hdr.index(TEMPLATE, 2)]
     header = str(kit.header_file(tt).resolve())
     net = str(netlist.write(cell.name).resolve())
-    th = cli.thresholds(tt)
+    th = flow.thresholds(tt)
     folder = Path("build/runs") / cell.name / "tt" / "reset"
 
     # tables

@@ -32,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from settle_time import balance, cells, cli, divergence, fit, kit, law, method, netlist, spice
+from settle_time import balance, cells, divergence, fit, flow, kit, law, method, netlist, spice
 
 ROOT = Path("build/probes/slave_segment")
 MULTIPLES = (6.0, 7.5, 9.0, 10.5, 12.0)    # H - tcq0 in units of tau_m
@@ -44,8 +44,8 @@ def setup(corner: str, edge: str) -> balance.Setup:
     k = kit.corner(corner)
     return balance.Setup(cell=cells.cell("sg13g2_dfrbp_1"), corner=k, edge=edge,
                          clock_slew=18.6e-12, data_slew=18.6e-12, load=5e-15,
-                         header=str(cli.header_file(k).resolve()),
-                         netlist=str(netlist.write("sg13g2_dfrbp_1").resolve()), **cli.thresholds(k))
+                         header=str(flow.header_file(k).resolve()),
+                         netlist=str(netlist.write("sg13g2_dfrbp_1").resolve()), **flow.thresholds(k))
 
 
 def slave_divergence(s: balance.Setup, folder: Path, pair: list[int], t_fall: float) -> float:

@@ -2,7 +2,7 @@
 clock edge? (review case "flip-flop MTBF uses the master latch's tau for the whole clock period")
 
 sg13g2_dfrbp_1 at tt, data rising, clock and data slew 18.6 ps (20-80%), 5 fF on Q, thresholds
-from cli.thresholds, the solver options of balance.Setup. Two clocks:
+from flow.thresholds, the solver options of balance.Setup. Two clocks:
   plain    balance.Setup as it is: CLK stays high after the deciding edge t2;
   falling  the deciding pulse falls again, CLK's 50% crossings T_HIGH apart (its runs also
            write the master's net4 and the slave's net5).
@@ -27,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from settle_time import balance, cells, cli, fit, kit, netlist, spice
+from settle_time import balance, cells, fit, flow, kit, netlist, spice
 
 T_HIGH = 0.5e-9                      # s, CLK high time of the deciding pulse (50% to 50%)
 TSTOP_AFTER_T2 = 6e-9                # s, tstop of the falling clock's sessions, after t2
@@ -75,8 +75,8 @@ def setup(kind: type) -> balance.Setup:
     corner = kit.corner("tt")
     return kind(cell=cells.cell("sg13g2_dfrbp_1"), corner=corner, edge="rise",
                 clock_slew=18.6e-12, data_slew=18.6e-12, load=5e-15,
-                header=str(cli.header_file(corner).resolve()),
-                netlist=str(netlist.write("sg13g2_dfrbp_1").resolve()), **cli.thresholds(corner))
+                header=str(flow.header_file(corner).resolve()),
+                netlist=str(netlist.write("sg13g2_dfrbp_1").resolve()), **flow.thresholds(corner))
 
 
 def points(s: balance.Setup, folder: Path, recs: list, dt_b: float) -> list[dict]:
@@ -187,7 +187,7 @@ def main() -> None:
     fits["falling, Q before the fall, all"] = slope_fit(before)
     out = dict(plain=plain, falling=falling, control_search=ctrl_search, control_points=ctrl_pts,
                control_law=ctrl_law, knee=knee, fits=fits, sources=src,
-               options=dict(tmax=sp.tmax, reltol=sp.reltol, extra_options=sp.extra_options, **cli.thresholds(sp.corner)),
+               options=dict(tmax=sp.tmax, reltol=sp.reltol, extra_options=sp.extra_options, **flow.thresholds(sp.corner)),
                control_before=dict(n=len(same), delta_lo=min((a["delta"] for a, _ in same), default=None),
                                    max_abs_diff=max((abs(a["tcq"] - b["tcq"]) for a, b in same), default=None)))
     (ROOT / "result.json").write_text(json.dumps(out, indent=1))

@@ -1,7 +1,7 @@
 """Every bad input to settle-time ends in one line that names it, and a non-zero status."""
 import pytest
 
-from settle_time import cli
+from settle_time import cli, divergence, pincap, spice
 
 
 def one_line(capsys, argv, monkeypatch=None):
@@ -56,12 +56,12 @@ def test_pdk_root_unset_or_wrong(capsys, monkeypatch, root, says):
     assert status == 2 and line.startswith("settle-time run: ") and says in line
 
 
-@pytest.mark.parametrize("error", [cli.divergence.DivergenceError, cli.pincap.PincapError,
-                                   cli.spice.SpiceError])
+@pytest.mark.parametrize("error", [divergence.DivergenceError, pincap.PincapError,
+                                   spice.SpiceError])
 def test_failed_run_ends_in_one_line(capsys, monkeypatch, error):
     def fail(*args, **kwargs):
         raise error("ngspice run nokit/deck.sp failed: made up")
-    monkeypatch.setattr(cli, "characterise", fail)
+    monkeypatch.setattr(cli.flow, "characterise", fail)
     status, line = one_line(capsys, ["run", "--jobs", "1"])
     assert status == 1 and line == "settle-time run: ngspice run nokit/deck.sp failed: made up"
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from settle_time import cells, cli, constraint as ct, kit, netlist, spice
+from settle_time import cells, constraint as ct, flow, kit, netlist, spice
 
 CELL = cells.cell("sg13g2_dfrbp_1")
 TT = kit.corner("tt")
@@ -61,7 +61,7 @@ def test_pushout_at_setup_by_a_second_simulation(tmp_path):
     header = str(kit.header_file(TT).resolve())
     net = str(netlist.write(CELL.name).resolve())
     table = ct.search(CELL, TT, "setup_rise", [SLEW], [SLEW], header, net, tmp_path / "search",
-                      cli.thresholds(TT))
+                      flow.thresholds(TT))
     setup = table.values[0][0]
     assert 0 < setup < 1e-9 and table.runs <= ct.MAX_RUNS + 1
     ref = delay(tmp_path / "ref", header, net, 0.5e-9)

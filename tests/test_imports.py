@@ -1,4 +1,5 @@
-"""The package's own imports form no cycle (law and mtbf once imported each other)."""
+"""The package's own imports form no cycle (law and mtbf once imported each other), and no
+module of the package imports cli."""
 import ast
 from pathlib import Path
 
@@ -66,3 +67,10 @@ def test_relative_imports_are_read_in_both_forms():
 def test_unparsable_module_fails():
     with pytest.raises(SyntaxError):
         own_imports("from . import (", {"law"})
+
+
+def test_no_module_imports_the_command_line():
+    """cli parses, calls flow and prints; nothing of the package imports it back."""
+    graph = package_graph()
+    assert "flow" in graph["cli"]
+    assert sorted(m for m, deps in graph.items() if "cli" in deps) == []

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from settle_time import cli, design, kit, netlist, pathbench as pb, sta
+from settle_time import design, flow, kit, netlist, pathbench as pb, sta
 
 PS = 1e-12
 
@@ -11,7 +11,7 @@ def chain(cells=("sg13g2_dfrbp_1", "sg13g2_dfrbp_1"), receiver="sg13g2_dfrbp_1")
     d = design.design(list(cells), receiver)
     corner = kit.corner("tt")
     nets = {c: str(netlist.write(c).resolve()) for c in d.cells()}
-    th = cli.thresholds(corner)
+    th = flow.thresholds(corner)
     return pb.Chain(d, corner, "header.sp", nets, 5e-9, 2.5e-9, 18.6 * PS, 18.6 * PS, 5e-15,
                     th["in_th"], th["out_th"], th["slew_lo"], th["slew_hi"])
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from settle_time import cells, cli, kit, netlist, nldm, spice
+from settle_time import cells, flow, kit, netlist, nldm, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DIRECT = ROOT / "tests/cases/reset_direct.sp"
@@ -16,8 +16,8 @@ DFRBP = cells.cell("sg13g2_dfrbp_1")
 DFRBPQ = cells.cell("sg13g2_dfrbpq_2")
 TT = kit.corner("tt")
 HDR = kit.liberty_header("tt")
-SLEW = HDR.index(cli.TEMPLATE, 1)[0] * HDR.time_unit_s
-LOAD = HDR.index(cli.TEMPLATE, 2)[0] * HDR.cap_unit_f
+SLEW = HDR.index(flow.TEMPLATE, 1)[0] * HDR.time_unit_s
+LOAD = HDR.index(flow.TEMPLATE, 2)[0] * HDR.cap_unit_f
 
 
 def test_slowest_state_either_order():
@@ -37,7 +37,7 @@ def test_greatest_slew_from_another_state():
 # synthetic waveforms: linear ramps on the deck's own timeline, written out in the test
 
 def point(cell=DFRBP):
-    return nldm.ResetPoint(cell, TT, SLEW, LOAD, "header.sp", "netlist.sp", **cli.thresholds(TT))
+    return nldm.ResetPoint(cell, TT, SLEW, LOAD, "header.sp", "netlist.sp", **flow.thresholds(TT))
 
 
 def waves(p, delays, width=20e-12, stuck=None):
@@ -123,7 +123,7 @@ def finished_folder(p, folder, data):
 
 def test_garbled_run_output_fails(tmp_path):
     net = str(netlist.write(DFRBP.name, tmp_path / "netlists").resolve())
-    p = nldm.ResetPoint(DFRBP, TT, SLEW, LOAD, "header.sp", net, **cli.thresholds(TT))
+    p = nldm.ResetPoint(DFRBP, TT, SLEW, LOAD, "header.sp", net, **flow.thresholds(TT))
     finished_folder(p, tmp_path / "runs", " time v(clk) v(d) v(reset_b) v(q) v(q_n)\n"
                     " 0 0 1.2 0 0 1.2\n 1e-12 0 1.2 0 0 1,2\n")
     with pytest.raises(spice.SpiceError, match="garbled data line"):
@@ -132,7 +132,7 @@ def test_garbled_run_output_fails(tmp_path):
 
 def test_truncated_run_output_fails(tmp_path):
     net = str(netlist.write(DFRBP.name, tmp_path / "netlists").resolve())
-    p = nldm.ResetPoint(DFRBP, TT, SLEW, LOAD, "header.sp", net, **cli.thresholds(TT))
+    p = nldm.ResetPoint(DFRBP, TT, SLEW, LOAD, "header.sp", net, **flow.thresholds(TT))
     finished_folder(p, tmp_path / "runs", " time v(clk) v(d) v(reset_b) v(q) v(q_n)\n"
                     " 0 0 1.2 0 0 1.2\n 1e-9 0 1.2 1.2 0 1.2\n")
     with pytest.raises(nldm.NldmError, match="stopped at"):
@@ -153,14 +153,14 @@ def one_point(cell, files):
     work, header, nets = files
     with ThreadPoolExecutor(max_workers=2) as pool:
         return nldm.reset_tables(cell, TT, [SLEW], [LOAD], header, nets[cell.name],
-                                 work / "runs" / cell.name, pool, thresholds=cli.thresholds(TT))
+                                 work / "runs" / cell.name, pool, thresholds=flow.thresholds(TT))
 
 
 def direct_delay(cell, state, files):
     """Q's clear delay from a deck of one side state and one RESET_B fall, measured by ngspice."""
     work, header, nets = files
     clk, d = nldm.SIDE_STATES[state]
-    vdd, th = TT.vdd, cli.thresholds(TT)
+    vdd, th = TT.vdd, flow.thresholds(TT)
     text = DIRECT.read_text().format(
         cell=cell.name, state=state, header=header, netlist=nets[cell.name], vdd=vdd,
         clk_end=vdd if clk else 0, d_end=vdd if d else 0,

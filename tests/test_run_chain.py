@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from settle_time import cli, config, liberty, mtbf
+from settle_time import cli, config, flow, liberty, mtbf
 
 ROOT = Path(__file__).resolve().parents[1]
 BASE = (ROOT / "examples/default.toml").read_text()
@@ -22,7 +22,7 @@ def load(tmp_path, **changes):
 
 
 def chain(tmp_path, cfg, folder="sta"):
-    return cli.chain_mtbf(cfg, "tt", ROOT / "liberty", tmp_path / folder)
+    return flow.chain_mtbf(cfg, "tt", ROOT / "liberty", tmp_path / folder)
 
 
 def test_one_stage_is_the_single_stage_figure(tmp_path):
@@ -50,7 +50,7 @@ def test_two_stages_take_each_stage_settling_time(tmp_path):
 
 def test_a_path_that_misses_setup_is_refused(tmp_path):
     cfg = load(tmp_path, downstream_delay_ns=4.9)
-    with pytest.raises(cli.InputError, match=r"stage 2 .* misses its setup"):
+    with pytest.raises(flow.InputError, match=r"stage 2 .* misses its setup"):
         chain(tmp_path, cfg)
 
 
@@ -59,8 +59,8 @@ def test_a_chain_cell_without_liberty_is_refused(tmp_path):
     libs.mkdir(parents=True)
     shutil.copy(ROOT / "liberty/tt/sg13g2_dfrbp_1.lib", libs)
     cfg = load(tmp_path, chain='["sg13g2_dfrbp_1", "sg13g2_dfrbpq_2"]')
-    with pytest.raises(cli.InputError, match="sg13g2_dfrbpq_2 has no Liberty at tt"):
-        cli.chain_mtbf(cfg, "tt", tmp_path / "libs", tmp_path / "sta")
+    with pytest.raises(flow.InputError, match="sg13g2_dfrbpq_2 has no Liberty at tt"):
+        flow.chain_mtbf(cfg, "tt", tmp_path / "libs", tmp_path / "sta")
 
 
 def test_worst_corner_in_both_orders(tmp_path, capsys):

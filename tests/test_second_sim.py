@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from settle_time import balance, cells, cli, config, kit, netlist, nldm, table
+from settle_time import balance, cells, config, flow, kit, netlist, nldm, table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/dfrbp_1_tt_rise.json"
@@ -35,11 +35,11 @@ def case():
 @pytest.fixture(scope="module")
 def setup(case, tmp_path_factory):
     work = tmp_path_factory.mktemp("second")
-    header = str(cli.header_file(TT, work / "headers").resolve())
+    header = str(flow.header_file(TT, work / "headers").resolve())
     net = str(netlist.write(CELL.name, work / "netlists").resolve())
     return balance.Setup(cell=CELL, corner=TT, edge=case["edge"], clock_slew=case["clock_slew"],
                          data_slew=case["data_slew"], load=case["load"], header=header,
-                         netlist=net, **cli.thresholds(TT)), work
+                         netlist=net, **flow.thresholds(TT)), work
 
 
 @pytest.fixture(scope="module")
@@ -120,9 +120,9 @@ def test_liberty_off_grid_against_a_run(tmp_path):
         raise FileNotFoundError(f"committed Liberty missing: {LIB}")
     hdr = kit.liberty_header("tt")
     slew, load = 0.06e-9, 0.05e-12            # inside the grid, on no grid line of either axis
-    header = str(cli.header_file(TT, tmp_path / "headers").resolve())
+    header = str(flow.header_file(TT, tmp_path / "headers").resolve())
     net = str(netlist.write(CELL.name, tmp_path / "netlists").resolve())
-    sim = nldm.measure(nldm.Point(CELL, TT, slew, load, "Q", header, net, **cli.thresholds(TT)),
+    sim = nldm.measure(nldm.Point(CELL, TT, slew, load, "Q", header, net, **flow.thresholds(TT)),
                        tmp_path)
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         i1, i2, vals = liberty_table(LIB, "Q", kind)

@@ -14,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import balance, calcbench, cells as cl, cli, config, kit, liberty, method
+from . import balance, calcbench, cells as cl, config, flow, kit, liberty, method
 
 
 def env(name: str, prog: str = "settle_time.bench") -> str:
@@ -47,12 +47,12 @@ def main(argv=None) -> int:
     name = corner.name
     header, netlist = signoff_files()
     folder = Path(env("SIGNOFF_DIR"))
-    th = cli.thresholds(kit.corner(name))
+    th = flow.thresholds(kit.corner(name))
     setups = {e: balance.Setup(cell=cell, corner=corner, edge=e, clock_slew=cfg.clock_slew,
                                data_slew=cfg.data_slew, load=cfg.load, header=header,
                                netlist=netlist, **th) for e in ("rise", "fall")}
     hdr = kit.liberty_header(name)
-    i1, i2 = cli.delay_grid(hdr)
+    i1, i2 = flow.delay_grid(hdr)
 
     def edge(e: str, s: balance.Setup):
         r = method.characterise_edge(s, folder / "method" / e, True)

@@ -14,7 +14,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import balance, bench, cells as cl, cli, config, design, kit, netlist as nl, spice, sta
+from . import balance, bench, cells as cl, config, design, flow, kit, netlist as nl, spice, sta
 
 EDGES = ("rise", "fall")
 
@@ -212,7 +212,7 @@ def main(argv=None) -> int:
             netlists[c] = own
         except nl.NetlistError:
             netlists[c] = str(nl.write(c).resolve())
-    th = cli.thresholds(known)
+    th = flow.thresholds(known)
     folder = Path(env("SIGNOFF_DIR")) / "path"
     # an empty folder, so that the chain is simulated again
     shutil.rmtree(folder, ignore_errors=True)
@@ -221,7 +221,7 @@ def main(argv=None) -> int:
     try:
         sim = arrivals(ch, folder / "spice")
         timed = sta.run(d, libs, sta.Conditions.of(cfg), folder / "sta")
-    except cli.FAILED + (PathBenchError,) as e:
+    except flow.FAILED + (PathBenchError,) as e:
         print(f"settle_time.pathbench: {e}", file=sys.stderr)
         return 1
 

@@ -8,7 +8,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import balance, bench, calc, calcbench, cells as cl, cli, divergence, kit, liberty
+from . import balance, bench, calc, calcbench, cells as cl, divergence, flow, kit, liberty
 
 # calcbench's held-out points that the short bench runs, one or two a region
 POINTS = ("law_low", "law_last", "pushout_mid", "nldm_first")
@@ -137,7 +137,7 @@ def main(argv=None) -> int:
     folder = Path(env("SIGNOFF_DIR")) / "short"
     shutil.rmtree(folder, ignore_errors=True)
     char = c.model.char
-    th = cli.thresholds(known)
+    th = flow.thresholds(known)
     start = time.monotonic()
     figures = {}
     try:
@@ -148,7 +148,7 @@ def main(argv=None) -> int:
             figures[edge] = run_edge(c, s, folder / edge)
         lines = {edge: calcbench.figures(edge, f.points, unseen=False)
                  for edge, f in figures.items()}
-    except cli.FAILED + (calcbench.CalcBenchError, calc.CalcError) as e:
+    except flow.FAILED + (calcbench.CalcBenchError, calc.CalcError) as e:
         print(f"settle_time.shortbench: {e}", file=sys.stderr)
         return 1
 

@@ -16,7 +16,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import balance, cells, cli, config, kit, netlist, spice
+from . import balance, cells, config, flow, kit, netlist, spice
 
 VARIANTS = {
     # name: (reltol, further options, maximum timestep)
@@ -38,11 +38,11 @@ def study(corner_name: str, edge: str, root: Path, pool) -> list[dict]:
     cfg = config.load(None)
     corner = kit.corner(corner_name)
     cell = cells.cell("sg13g2_dfrbp_1")
-    header = str(cli.header_file(corner).resolve())
+    header = str(flow.header_file(corner).resolve())
     net = str(netlist.write(cell.name).resolve())
     base = balance.Setup(cell=cell, corner=corner, edge=edge, clock_slew=cfg.clock_slew,
                          data_slew=cfg.data_slew, load=cfg.load, header=header, netlist=net,
-                         **cli.thresholds(corner))
+                         **flow.thresholds(corner))
     folder = root / f"{corner_name}_{edge}"
     first = balance.search(base, folder / "base")
     br = first.bracket

@@ -13,7 +13,7 @@ Run folders and `result.json` are in `build/probes/dtb_vs_slew/` (not committed)
 ## What was run
 
 - sg13g2_dfrbp_1 at tt (1.20 V, 25 C), data rising, clock slew 18.6 ps, data slews 18.6, 35
-  and 50 ps (20-80%), 5 fF on Q, thresholds from `cli.thresholds`. dt = t(CLK 50%) -
+  and 50 ps (20-80%), 5 fF on Q, thresholds from `flow.thresholds`. dt = t(CLK 50%) -
   t(D 50%); dt_b is the offset where the outcome changes.
 - `balance.search` at each slew: coarse session, then the fine session to a bracket of at most
   1e-18 s, no floor sweep; every search's outcome was monotonic in dt.

@@ -14,7 +14,7 @@ reuses run folders whose deck is unchanged, so a second invocation prints the sa
 
 - sg13g2_dfrbp_1 (netlist from `settle_time.netlist.write`), corner tt (mos_tt, 1.20 V, 25 C,
   header from `cli.header_file`), data rising, CLK and D slew 18.6 ps (20-80%), 5 fF on Q,
-  thresholds from `cli.thresholds` (slews 20/80%, input and output 50%).
+  thresholds from `flow.thresholds` (slews 20/80%, input and output 50%).
 - Solver options as `balance.Setup` held them at the time of the run: tmax 1.999999 ps,
   reltol 1e-3, `trtol=1000` (balance.py sha256 79ea4f104ccd..., balance.sp 26c54fdfbacd...).
   The probe takes whatever `Setup` holds (also the fine path: the offset on the data ramp alone).
