@@ -57,10 +57,11 @@ def test_table_off_grid_in_both_axes_and_in_the_last_interval():
     assert t.tcq0("rise", 25 * PS, 16.25 * FF) == pytest.approx(v * PS)
 
 
-@pytest.mark.parametrize("slew,load,says", [(9.99 * PS, 5 * FF, "clock slew"),
-                                            (40.01 * PS, 5 * FF, "clock slew"),
-                                            (20 * PS, 0.99 * FF, "load"),
-                                            (20 * PS, 20.01 * FF, "load")])
+@pytest.mark.parametrize("slew,load,says", [
+    (9.99 * PS, 5 * FF, r"clock slew 9\.99 ps lies outside the characterised 10 to 40 ps"),
+    (40.01 * PS, 5 * FF, r"clock slew 40\.01 ps lies outside the characterised 10 to 40 ps"),
+    (20 * PS, 0.99 * FF, r"load 0\.99 fF lies outside the characterised 1 to 20 fF"),
+    (20 * PS, 20.01 * FF, r"load 20\.01 fF lies outside the characterised 1 to 20 fF")])
 def test_table_just_past_its_ends_raises(slew, load, says):
     t = calc.Tables(I1, I2, RISE, FALL)
     with pytest.raises(calc.CalcError, match=says):
@@ -287,6 +288,15 @@ def test_far_start_takes_the_tail_under_the_allowance():
         calc.far_start([[1e-13, 300 * PS], [1e-10, 4.1 * PS]], tcq0)
     with pytest.raises(calc.CalcError, match="at the knee already"):
         calc.far_start([[1e-13, 3 * PS], [1e-10, 1 * PS]], tcq0)
+
+
+def test_far_start_takes_a_node_exactly_at_the_allowance():
+    tcq0 = 200 * PS
+    allowance = calc.bound(tcq0) - calc.table_target(tcq0)
+    nodes = [[1e-13, 300 * PS], [1e-12, 4.1 * PS], [1e-11, allowance], [1e-10, 1 * PS]]
+    assert calc.far_start(nodes, tcq0) == 1e-11
+    nodes[2][1] = -allowance
+    assert calc.far_start(nodes, tcq0) == 1e-11
 
 
 def test_edge_refuses_garbled_data():
@@ -564,6 +574,12 @@ def test_a_load_of_exactly_zero_is_refused_as_such():
     m = model()
     with pytest.raises(calc.CalcError, match="load must be positive, not 0 fF"):
         calc.delay(m, "rise", delta=1e-15, load=0.0)
+
+
+def test_pushout_nodes_end_at_398_ps():
+    """The curve runs up to 10^-9.4 s (398.1 ps), where the tables take over."""
+    for knee in (3.3e-13, 1e-15):
+        assert calc.pushout_nodes(knee)[-1] == pytest.approx(398.107e-12, rel=1e-5)
 
 
 def test_pushout_nodes_start_past_the_knee():

@@ -45,9 +45,13 @@ def test_boundary_cannot_bracket():
         ct.boundary(check_at(-2e-9), 0.0, 20e-12, -1e-9, 1e-9, 0.3)
 
 
-def test_boundary_reference_must_hold():
-    with pytest.raises(ct.ConstraintError, match="reference"):
-        ct.boundary(check_at(0.0), 0.0, 1e-12, -1e-9, 1e-9, -0.1)
+@pytest.mark.parametrize("m_hi", [-0.1, 0.0])
+def test_boundary_reference_must_hold(m_hi):
+    with pytest.raises(ct.ConstraintError, match="does not hold at the reference offset"):
+        ct.boundary(check_at(0.0), 0.0, 1e-12, -1e-9, 1e-9, m_hi)
+    # just above 0 the search runs
+    x, _ = ct.boundary(check_at(0.0), 0.0, 1e-12, -1e-9, 1e-9, 1e-12)
+    assert abs(x) <= ct.RESOLUTION
 
 
 def test_boundary_run_limit():
@@ -193,6 +197,35 @@ def test_margin_bad_runs_fail():
     t = np.linspace(0, 3e-9, 30001)
     with pytest.raises(ct.ConstraintError, match="starting rail"):
         ct.margin(t, np.full_like(t, 1.2), st, 1.2, 0.5, None)
+
+
+def test_margin_takes_a_run_that_stops_exactly_at_the_limit():
+    st = made_stimulus("rise")
+    limit = st.tstop * (1 - 1e-9)
+    t = np.linspace(0, limit, 30001)
+    t[-1] = limit
+    m, d = ct.margin(t, ramp_out(t, 1.2e-9, 40e-12, True), st, 1.2, 0.5, None)
+    assert m > 0 and d[0] == pytest.approx(200e-12, abs=1e-15)
+    t[-1] = np.nextafter(limit, 0)
+    with pytest.raises(ct.ConstraintError, match="stopped"):
+        ct.margin(t, ramp_out(t, 1.2e-9, 40e-12, True), st, 1.2, 0.5, None)
+
+
+@pytest.mark.parametrize("name", sorted(ct.CHECKS))
+def test_reference_run_stops_settle_after_the_last_edge(name):
+    """At the reference offset the run goes SETTLE past the inputs' last edge: exactly where
+    the offset moves the last edge (hold, removal, the widths), further where the clock's own
+    edge is last (setup, recovery)."""
+    check = ct.CHECKS[name]
+    ref = ct.reference_offset(check, 31e-12, 31e-12)
+    st = ct.stimulus(check, ref, 31e-12, 31e-12, 1.2)
+    last = max(p[0] for w in (st.clock, st.data, st.clear) for p in w.points)
+    if name.startswith(("setup", "recovery")):
+        assert st.tstop > last + ct.SETTLE
+    else:
+        assert st.tstop == pytest.approx(last + ct.SETTLE, abs=1e-15)
+    if st.second:
+        assert st.second.tstop == st.tstop
 
 
 def test_table_record_round_trip(tmp_path):

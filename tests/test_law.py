@@ -180,6 +180,16 @@ def test_build_agreement_at_5_pct(which, ratio, agrees, order):
             law.build(TAU_M, 8.5 * PS, TCQ0, fits, 1 * NS)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_build_takes_exactly_5_pct(order):
+    """tau_s of 75 ps and 78.75 ps differ by exactly 5.0% in floating point: they agree."""
+    fits = [fit(0.4 * NS, 75 * PS), fit(0.6 * NS, 78.75 * PS)][::order]
+    tau_pct, tw_pct = law.agreement(fits, TAU_M, TCQ0)
+    assert tau_pct == 5.0 and tw_pct < 1e-9
+    g = law.build(TAU_M, 8.5 * PS, TCQ0, fits, 1 * NS)
+    assert g.tau_s == pytest.approx(76.875 * PS, rel=1e-12)
+
+
 @pytest.mark.parametrize("bad, says", [((0.6 * NS, -93 * PS, 1 * PS), "slave fit 2 tau_s"),
                                        ((0.6 * NS, 93 * PS, math.nan), "slave fit 2 tw_s"),
                                        ((0.6 * NS, 93 * PS), "slave fit 2: expected")])

@@ -131,6 +131,17 @@ def test_taylor_sum_against_plain_doubles():
     assert math.exp(logdomain.ln_step_error(math.log(0.5))) == pytest.approx(plain, rel=1e-12)
 
 
+@pytest.mark.parametrize("x", [1.5, 40.0, 200.0, 700.0])
+def test_taylor_sum_past_x_1_against_its_closed_form(x):
+    """Above x = 1 the alternating terms grow to about e^x before they fall; the sum is
+    e^-x - 1 + x, so eps = (x - 1 + e^-x) / (1 - e^-x), here in 400 digits."""
+    with mpmath.workdps(400):
+        xm = mpmath.mpf(x)
+        closed = (xm - 1 + mpmath.exp(-xm)) / (1 - mpmath.exp(-xm))
+        got = mtbf.taylor_error(math.log(x))
+        assert abs(got / closed - 1) < mpmath.mpf(10) ** -14
+
+
 @pytest.mark.parametrize("x", [logdomain.SERIES_BELOW * (1 - 1e-9), logdomain.SERIES_BELOW * (1 + 1e-9)])
 def test_series_switch_on_both_sides(x):
     with mpmath.workdps(40):

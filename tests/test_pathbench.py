@@ -115,3 +115,15 @@ def test_error_by_hand_and_point_sets():
         pb.compare({k: v for k, v in sim.items() if k != (1, "rise")}, timed)
     with pytest.raises(pb.PathBenchError, match="not positive"):
         pb.error_pct(0.19e-9, 0.0)
+
+
+@pytest.mark.parametrize("clock_slew, tmax", [(6 * PS, 2 * PS), (18.6 * PS, 3.1 * PS),
+                                              (300 * PS, 20 * PS)])
+def test_timestep_limit_is_a_tenth_of_the_clock_ramp_from_2_to_20_ps(clock_slew, tmax):
+    base = chain()
+    ch = pb.Chain(base.design, base.corner, base.header, base.netlists, 5e-9, 2.5e-9,
+                  clock_slew, 18.6 * PS, 5e-15, base.in_th, base.out_th, base.slew_lo,
+                  base.slew_hi)
+    line = next(x for x in ch.deck().splitlines() if x.startswith("tran "))
+    step, _, _, limit = line.split()[1:]
+    assert float(step) == float(limit) == pytest.approx(tmax, rel=1e-9)

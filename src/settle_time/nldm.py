@@ -81,8 +81,9 @@ class Point(Solver):
         return " ".join(f"{spice.num(balance.fs(t))} {spice.num(x)}" for t, x in pts)
 
     def d_pwl(self) -> str:
-        # D = 0 for the first edge, 1 for the second, 0 for the third; it moves a quarter
-        # period after each edge, while the clock is high and the master latch holds.
+        # D = 0 for the first edge, 1 for the second, 0 for the third. It moves a quarter
+        # period after each edge, at least 0.5 ns after CLK's 50% crossing and so past the hold
+        # time, but from a clock slew of 0.64 ns on still inside the clock's rising ramp.
         v, rd, P = self.vdd, self.rd, self.period
         e = self.edges()
         pts = [(0.0, 0.0), (e[0] + P / 4, 0.0), (e[0] + P / 4 + rd, v),
