@@ -1,12 +1,12 @@
-"""The eight operator mutants that survived the review's mutation score, each applied to a copy of
-the tree and run against the whole test suite:
+"""The operator mutants that survived the reviews' mutation scores, each applied to a copy of the
+tree and run against the whole test suite:
 
     PDK_ROOT=... .venv/bin/python probes/review_mutants.py [--jobs N] [-- PYTEST ARGS]
 
 Prints one line a mutant, killed (with the first test that failed) or survived, and exits 1
 when one survives that is not listed as equivalent. The keys are the
-review's (module and line at commit 62fc9d5); each mutation is found by its text, which must
-occur exactly once."""
+reviews' (module and line at commit 62fc9d5, and at a184801 for the fourth review's); each
+mutation is found by its text, which must occur exactly once."""
 import argparse
 import os
 import shutil
@@ -32,12 +32,34 @@ MUTANTS = [
     ("fit:86", "src/settle_time/fit.py", "range needs at least {MIN_FIT_POINTS + 1}",
      "range needs at least {MIN_FIT_POINTS - 1}"),
     ("mtbf:160", "src/settle_time/mtbf.py", "{s.knee * 1e15:.6g} fs", "{s.knee / 1e15:.6g} fs"),
+    # the fourth review's
+    ("calc:16", "src/settle_time/calc.py", "PUSH_TOP = 10 ** -9.4", "PUSH_TOP = 10 ** 9.4"),
+    ("nldm:457", "src/settle_time/nldm.py", "centres = [((idx1[i] + idx1[i + 1]) / 2,",
+     "centres = [((idx1[i] - idx1[i + 1]) / 2,"),
+    ("nldm:88", "src/settle_time/nldm.py", "(e[0] + P / 4, 0.0)", "(e[0] - P / 4, 0.0)"),
+    ("constraint:198", "src/settle_time/constraint.py", "tstop = t1 + ref + ramp_con / 2 + SETTLE",
+     "tstop = t1 + ref - ramp_con / 2 + SETTLE"),
+    ("pathbench:122", "src/settle_time/pathbench.py", "max(2e-12, min(20e-12, self.rc / 10))",
+     "min(2e-12, min(20e-12, self.rc / 10))"),
+    ("mtbf:204", "src/settle_time/mtbf.py", "digits += int(x_guess / LN10) + 1",
+     "digits += int(x_guess / LN10) - 1"),  # changes no figure, see EQUIVALENT
+    ("constraint:277", "src/settle_time/constraint.py", "if not m_hi > 0:", "if not m_hi >= 0:"),
+    ("constraint:229", "src/settle_time/constraint.py", "t[-1] < st.tstop * (1 - 1e-9)",
+     "t[-1] <= st.tstop * (1 - 1e-9)"),
+    ("law:211", "src/settle_time/law.py", "if tau_pct > AGREE_PCT or", "if tau_pct >= AGREE_PCT or"),
+    ("calc:78", "src/settle_time/calc.py", "if abs(p) > allowance:", "if abs(p) >= allowance:"),
+    ("calc:118", "src/settle_time/calc.py", "{i2[0] * 1e15:.4g} to {i2[-1] * 1e15:.4g} fF",
+     "{i2[0] * 1e15:.4g} to {i2[-1] / 1e15:.4g} fF"),
 ]
 
 # Mutants that no test can kill, with the reason the two sides agree.
 EQUIVALENT = {
     "law:104": "both segments give T_f at dt(T_f), the law being continuous there "
                "(tests/test_law.py::test_settling_at_the_meeting_point_is_the_same_from_either_segment)",
+    "mtbf:204": "two working digits fewer leave about 18 past the cancellation, and eps agrees with "
+                "its closed form within 1e-14 either way "
+                "(tests/test_mtbf.py::test_taylor_sum_past_x_1_against_its_closed_form); listed "
+                "on signoff/pending as plan:mutant:mtbf:204",
 }
 
 

@@ -78,8 +78,9 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
         with lock:
             bar.grow(n)
 
-    # the method's two edges, the pin capacitances, two pushout sessions, the check tables
-    plan(2 + 1 + 2 + len(constraint.CHECKS))
+    # the method's two edges, the pin capacitances' side states, two pushout sessions, the
+    # check tables
+    plan(2 + pincap.jobs(cell) + 2 + len(constraint.CHECKS))
 
     edges, setups = {}, {}
     for edge in ("rise", "fall"):
@@ -95,10 +96,7 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
                                  folder / "nldm" / f"data{cfg.data_slew * 1e12:g}ps", pool,
                                  progress=tick, plan=plan, data_slew=cfg.data_slew,
                                  thresholds=th)
-    # one pool slot for the pins, one after another: pincap's own pool of three would run
-    # beside the shared one and go past --jobs
-    pins = pool.submit(pincap.measure, cell, corner, folder / "pincap", netlist=Path(net),
-                       header=Path(header), workers=1)
+    pins = pincap.submit(cell, corner, folder / "pincap", Path(header), Path(net), pool)
     # the clear arcs, one for each clock level; the second reuses the first's runs where
     # their grids meet, so they go one after the other
     clear = []
@@ -109,8 +107,9 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
             clear.append({"when": when, "index_1": t.index_1, "index_2": t.index_2,
                           "values": t.values, "runs": t.runs,
                           "slowest": {f"{o} {i} {j}": v for (o, i, j), v in t.slowest.items()}})
-    caps = pincap.caps(pins.result())
-    tick(1)
+    pins = pincap.collect(pins)
+    caps = pincap.caps(pins)
+    tick(pincap.jobs(cell))
     res = {e: f.result() for e, f in edges.items()}
     tick(2)
     checks = {name: f.result() for name, f in checks.items()}
@@ -150,6 +149,8 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
                "tables": {o: {k: [list(row) for row in v] for k, v in kinds.items()}
                           for o, kinds in tables.values.items()},
                "caps": caps,
+               "cap_states": {p: {"rise": c.rise_state, "fall": c.fall_state}
+                              for p, c in pins.items()},
                "constraints": {n: {k: v for k, v in t.to_json().items() if k != "points"}
                                for n, t in checks.items()},
                "clear": [{**c, "values": {o: {k: [list(row) for row in v] for k, v in kinds.items()}

@@ -14,7 +14,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from . import constraint, kit
+from . import constraint, kit, pincap
 from .cells import Cell
 
 GENERATOR = "settle_time.liberty"
@@ -275,6 +275,11 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
             w(f"    {attr} : {num(meta[k] / scale)};")
         for k, attr in BALANCE.items():
             w(f"    {attr} : {meta[k] / tu:.17g};")
+    w(f"    /* Pin capacitance: charge over swing in the first {pincap.WINDOW * 1e9:g} ns of "
+      "each edge, the greatest over")
+    w("       the side states (every level of the other inputs and the held value, among them "
+      "a clear")
+    w("       of a held 1 and a clock edge that takes in a new value). */")
     w("    ff (IQ, IQN) {")
     for k in ("clear", "preset", "clocked_on", "next_state"):
         if k in cell.group:

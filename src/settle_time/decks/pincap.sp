@@ -1,10 +1,10 @@
-* settle_time input pin capacitance: {{cell}}, pin {{pin}}
-* Template of settle_time.pincap. The pin is driven by an ideal source: it starts at its quiet
-* level, goes to 0, then makes two pulses, each a linear ramp 0 -> vdd and back; the first pulse
-* sets the cell's state, the second is measured. Every other input is held at the quiet state
-* (one source each). The current of the pin's source is written at full precision;
-* settle_time.pincap integrates it over each edge of the second pulse (charge over swing), less
-* the steady current before the edge times the integration window (leakage is not charge).
+* settle_time input pin capacitance: {{cell}}, pin {{pin}}, {{state}}
+* Template of settle_time.pincap. Every input is driven by an ideal source. From their quiet
+* levels D goes to the held value and one clock pulse loads it; the clock, then the other inputs
+* go to the side state; the pin then leaves its quiet level and comes back, each a linear ramp.
+* The current of the pin's source is written at full precision; settle_time.pincap integrates
+* it over each of the pin's two edges (charge over swing), less the steady current before the
+* edge times the integration window (leakage is not charge).
 .include {{header}}
 .include {{netlist}}
 vsup vdd 0 {vdd}
