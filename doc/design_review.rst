@@ -298,3 +298,22 @@ Cases that the runs themselves raised, after the reviews, in the same form.
        other output's load. Each stage's tcq0 and so its settling time is off by the same few
        picoseconds, a factor e^(6 ps / tau) in MTBF at most, on the optimistic side.
      - ``path``, ``path_mixed``, ``probes/open_qn_chain.py``, reports/synchroniser_sta.md
+   * - B5
+     - RESET_B's capacitance was taken at one quiet state, pulsed up from its asserted level, so
+       the cell was always cleared already. The sign-off's comparison put it under every side
+       state: 3.768 fF for sg13g2_dfrbp_1 at tt against 4.317 to 4.695 fF.
+     - medium
+     - Every pin's rise and fall capacitance is the greatest over its side states (the other
+       inputs' levels and the held value). RESET_B's fall clearing a held 1 with CLK and D high
+       gives 4.696 fF at tt; the window (0.8 or 2.8 ns) moves it by less than 0.5%.
+     - ``tests/test_pincap.py::test_reset_b_fall_against_a_second_deck`` and
+       ``::test_greatest_takes_each_edge_from_its_own_state``, the sign-off's arcs check,
+       reports/pin_capacitance_states.md
+   * - B6
+     - The clock-to-Q decks move D a quarter period after each clock edge, which from a clock
+       slew of 0.64 ns on lies inside the clock's rising ramp (62% to 98% of it).
+     - low
+     - None yet: D still moves at least 0.5 ns after CLK's 50% crossing, against a hold of at
+       most 0.066 ns in the committed tt table, so no delay is known to be touched.
+     - ``plan:stimulus:data_in_clock_ramp``,
+       ``tests/test_nldm.py::test_data_moves_half_a_nanosecond_past_the_clock_edge``

@@ -250,6 +250,12 @@ the setup at the smallest transitions and checks it with a plain deck of its own
 delay is within 10% of its setup-met delay at the setup found and past it 1 ps less. The same
 file checks the committed hold, recovery, removal and the three pulse widths the same way.
 
+Each input's rise and fall capacitance is charge over swing, the greatest over its side
+states: every level of the other inputs and the value the flip-flop holds, a clear of a held 1
+and a clock edge that takes in a new value among them. RESET_B of sg13g2_dfrbp_1 takes its
+greatest fall clearing a 1 with CLK and D high, 4.696 fF at tt, where the one quiet state taken
+before gave 3.764 fF (reports/pin_capacitance_states.md, code of commit db1611d).
+
 ### Against the kit
 
 The sign-off compares every delay, slew and check table with the kit's shipped table of the same
@@ -421,13 +427,13 @@ Liberty at the corner. The configuration must state the downstream path and the 
 | `receiver_setup_ns` | or the receiving setup itself, with no receiver in the design |
 
 The embedded default states a 1 ns downstream delay into an sg13g2_dfrbp_1. With the code of
-commit c179895, `settle-time run examples/all_corners.toml` gave these figures for it
+commit db1611d, `settle-time run examples/all_corners.toml` gave these figures for it
 (reports/synchroniser_sta.md has the rest):
 
 | corner | stage 1 / stage 2 settling time, D rise (ps) | MTBF, first stage alone (s) | MTBF, two stages, exact (s) |
 |---|---|---|---|
 | tt | 4681.412 / 3681.412 | 1.102419e+26 | 3.657021e+51 |
-| ss | 4478.381 / 3478.381 | 6.001913e+10 | 2.224784e+24 |
+| ss | 4478.381 / 3478.381 | 6.001888e+10 | 2.224766e+24 |
 | ff | 4791.650 / 3791.650 | 5.322345e+50 | 5.508512e+95 |
 
 Per corner, `settle-time run` prints:
@@ -465,8 +471,8 @@ its Q, a probe's errors at tt fell to 0.80% to 0.93% (reports/synchroniser_sta.m
 
     src/settle_time/        kit, netlist, spice (runner), balance, fit, method, divergence, nldm,
                             constraint, pincap, liberty, table, law, logdomain, mtbf, calc, exact,
-                            units, config, design, sta, cli, bench, calcbench, shortbench,
-                            pathbench, report
+                            units, config, design, sta, flow (the run's steps), cli (parses,
+                            calls flow, prints), bench, calcbench, shortbench, pathbench, report
     src/settle_time/decks/  ngspice deck templates ({{placeholders}})
     examples/default.toml   the embedded default configuration
     examples/dfrbpq_2_tt.toml  the same for sg13g2_dfrbpq_2

@@ -3,9 +3,11 @@
 `settle-time run` writes the configured synchroniser as structural Verilog, maps it with Yosys
 on our Liberty, and reads each stage's settling time from OpenSTA's setup check, the slack
 Tc - tcq0(k) - setup(k+1). The figures below come from `settle-time run
-examples/all_corners.toml --out /tmp/allc2` and `settle-time run examples/mixed_chain.toml
---out /tmp/mixed` with the code of commit c179895 (2026-12-21, 20:30 UTC, reusing the run
-folders), whose ss and ff Liberty files came out byte for byte as committed. Both chains have
+examples/all_corners.toml --out build/rebuild` and `settle-time run examples/mixed_chain.toml
+--out build/mixed` with the code of commit db1611d (2026-12-21, 23:35 UTC, reusing the run
+folders), whose ss and ff Liberty files came out byte for byte as committed. The pin
+capacitances over the side states (reports/pin_capacitance_states.md) moved only the ss figures
+for D falling, by 1 fs. Both chains have
 Tc = 5 ns, a 2.5 ns high time, Td = 7.519 ns, 18.6 ps clock and data slews, 5 fF on each
 stage's Q, and 1 ns from the last stage's Q to an sg13g2_dfrbp_1 receiver.
 
@@ -15,15 +17,15 @@ The embedded default, two sg13g2_dfrbp_1:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| stage 1 settling time, D rise / fall (ps) | 4681.412 / 4704.197 | 4478.381 / 4520.014 | 4791.650 / 4810.243 |
-| stage 2 settling time, D rise / fall (ps) | 3681.412 / 3704.196 | 3478.381 / 3520.014 | 3791.650 / 3810.242 |
+| stage 1 settling time, D rise / fall (ps) | 4681.412 / 4704.197 | 4478.381 / 4520.013 | 4791.650 / 4810.243 |
+| stage 2 settling time, D rise / fall (ps) | 3681.412 / 3704.196 | 3478.381 / 3520.013 | 3791.650 / 3810.242 |
 | law measured to, D rise / fall (ps) | 1382.1 / 1375.6 | 2587.6 / 2628.5 | 761.5 / 774.6 |
-| MTBF, first stage alone (s) | 1.102419e+26 | 6.001913e+10 | 5.322345e+50 |
-| MTBF, two stages, exact (s) | 3.657021e+51 | 2.224784e+24 | 5.508512e+95 |
-| MTBF, two stages, truncated (s) | 3.657021e+51 | 2.224784e+24 | 5.508512e+95 |
+| MTBF, first stage alone (s) | 1.102419e+26 | 6.001888e+10 | 5.322345e+50 |
+| MTBF, two stages, exact (s) | 3.657021e+51 | 2.224766e+24 | 5.508512e+95 |
+| MTBF, two stages, truncated (s) | 3.657021e+51 | 2.224766e+24 | 5.508512e+95 |
 | relative truncation error | 1.5e-26 | 1.3e-14 | 5.0e-46 |
 
-The least MTBF is at ss, 2.224784e+24 s (log10 of years 16.848). The mixed chain
+The least MTBF is at ss, 2.224766e+24 s (log10 of years 16.848). The mixed chain
 (sg13g2_dfrbp_1, then sg13g2_dfrbpq_2) at tt settles 4678.994 / 4706.314 ps in its first stage
 and 3712.788 / 3720.353 ps in its second, and gives 1.093430e+26 s for the first stage alone and
 3.302207e+52 s for the chain. Its second stage settles 31 ps (D rising) and 16 ps (falling)
