@@ -493,23 +493,24 @@ clock-to-Q tables at tt into build/cases), prints `signoff/pending`, runs `signo
 and fails when it fails or when an accuracy row stands on the pending list. Last it draws the
 kit comparison's histograms from the sign-off's tables into build/report.
 
-Stage budgets on two cores, and the times measured at commit 869f5e4 on 2026-12-21 (20:33 to
-21:05 UTC) by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME:
+Stage budgets on two cores, and the times measured at commit 4851a9f on 2026-12-21 and 22
+(23:50 to 00:20 UTC) by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME:
 
 | stage | budget | measured |
 |---|---|---|
-| install (Debian packages only where missing; tools checked) | 2 min | 0 s |
-| tests (`make test`: venv, package, pytest with its ngspice, Yosys and OpenSTA runs) | 4 min | 123 s |
-| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances, method for both edges, pushout curves, nine check tables, two clear arcs, Liberty and calculator model, then the synchroniser through Yosys and OpenSTA and its MTBF; sg13g2_dfrbpq_2's clock-to-Q tables) | 18 min | 724 s |
-| signoff (arcs, logic, reference at tt, ss and ff, the method bench, the calculator's held-out points and the whole timed paths at each corner, the short bench of sg13g2_dfrbpq_2, faults) | 35 min | 1028 s |
+| install (Debian packages only where missing; tools checked) | 2 min | 1 s |
+| tests (`make test`: venv, package, pytest with its ngspice, Yosys and OpenSTA runs) | 4 min | 86 s |
+| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances at 20 side states, method for both edges, pushout curves, nine check tables, two clear arcs, Liberty and calculator model, then the synchroniser through Yosys and OpenSTA and its MTBF; sg13g2_dfrbpq_2's clock-to-Q tables) | 18 min | 646 s |
+| signoff (arcs, logic, reference at tt, ss and ff, the method bench, the calculator's held-out points and the whole timed paths at each corner, the short bench of sg13g2_dfrbpq_2, faults) | 35 min | 1017 s |
 | report (the kit comparison's histograms) | 1 min | 2 s |
-| whole | 60 min | 31 min |
+| whole | 60 min | 29 min |
 
 The nine check tables of sg13g2_dfrbp_1 take about 930 runs and the clear arcs 123, beside 246
-clock-to-Q points and 221 method runs. The same stage took 391 s without the checks and clear
-arcs in the CI run at commit 64b3926. The previous CI run, at commit d6807de, took 877 s to
-characterise and 1418 s to sign off with less to judge (no checks at ss and ff, no path
-benches).
+clock-to-Q points, 221 method runs and 20 pin capacitance runs. The run at commit 869f5e4, with
+one pin capacitance run a pin, took 123 s for the tests, 724 s to characterise and 1028 s to
+sign off. Characterising took 391 s without the checks and clear arcs in the CI run at commit
+64b3926. The CI run at commit d6807de took 877 s to characterise and 1418 s to sign off with
+less to judge (no checks at ss and ff, no path benches).
 
 Earlier runs on two cores took 248 s to 579 s to characterise and 1192 s to 1678 s to sign off
 (runs at commits 5c39658 to 62fc9d5, some with less to do). The cause of that spread was not
