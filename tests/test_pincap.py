@@ -164,8 +164,8 @@ def run_file(tmp_path, pin, s, cap, q_after=None, drop=None, stop=None, cap_fall
 
 @pytest.mark.parametrize("pin, name", [("RESET_B", "CLK=1 D=1 Q=1"), ("CLK", "D=1 RESET_B=1 Q=0")])
 def test_a_made_up_capacitor_gives_its_values(tmp_path, pin, name):
-    """By hand: a pin that takes 4 fF x 1.2 V on its rise and 3 fF x 1.2 V on its fall gives
-    4 fF and 3 fF, whether it starts high (RESET_B) or low (CLK). The sampled ramps' corners
+    """From Q = C V: a pin that takes 4 fF x 1.2 V on its rise and 3 fF x 1.2 V on its fall
+    gives 4 fF and 3 fF, whether it starts high (RESET_B) or low (CLK). The sampled ramps' corners
     cost about 0.1%."""
     s = state(pin, name)
     got = pincap.parse(run_file(tmp_path, pin, s, 4e-15, cap_fall=3e-15), CELL, TT, pin, s)

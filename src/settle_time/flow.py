@@ -96,7 +96,7 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
                                  folder / "nldm" / f"data{cfg.data_slew * 1e12:g}ps", pool,
                                  progress=tick, plan=plan, data_slew=cfg.data_slew,
                                  thresholds=th)
-    pins = pincap.submit(cell, corner, folder / "pincap", Path(header), Path(net), pool)
+    pin_runs = pincap.submit(cell, corner, folder / "pincap", Path(header), Path(net), pool)
     # the clear arcs, one for each clock level; the second reuses the first's runs where
     # their grids meet, so they go one after the other
     clear = []
@@ -107,7 +107,7 @@ def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar
             clear.append({"when": when, "index_1": t.index_1, "index_2": t.index_2,
                           "values": t.values, "runs": t.runs,
                           "slowest": {f"{o} {i} {j}": v for (o, i, j), v in t.slowest.items()}})
-    pins = pincap.collect(pins)
+    pins = pincap.collect(pin_runs)
     caps = pincap.caps(pins)
     tick(pincap.jobs(cell))
     res = {e: f.result() for e, f in edges.items()}

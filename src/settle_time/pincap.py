@@ -56,10 +56,6 @@ class PinCap:
     deck: str          # path of the deck that measured it
     state: str = ""
 
-    @property
-    def mean(self) -> float:
-        return 0.5 * (self.rise + self.fall)
-
 
 @dataclass
 class Pin:

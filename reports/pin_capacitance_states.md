@@ -59,7 +59,7 @@ with the code of commit db1611d, reusing the run folders of every other part:
 | sg13g2_dfrbpq_2, tt | 3.7683 (3.7726 / 3.7640) | 4.5673 (4.4396 / 4.6950) | CLK=0 D=1 Q=1 / CLK=1 D=1 Q=1 |
 
 CLK and D moved by less than 3e-5 of their value. The greatest fall at tt is checked against a
-deck written by hand on another timeline (`tests/test_pincap.py`,
+second deck with its own timeline (tests/cases/pincap_direct.sp, `tests/test_pincap.py`,
 `test_reset_b_fall_against_a_second_deck`), which gives 4.6959 fF; the next state's fall is
 2.1% lower, so a missed state fails the test's 0.5%.
 
