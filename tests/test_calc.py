@@ -544,7 +544,7 @@ def test_searcher_caches_and_refines_warm(monkeypatch, tmp_path):
         out.append(calc.balance.Record(0, "fixed", coarse, 0.0, dts[-1], "new", 1.2, None, 200 * PS))
         return out
 
-    monkeypatch.setattr(calc.balance, "search", search)
+    monkeypatch.setattr(calc.balance, "guided_search", search)
     monkeypatch.setattr(calc.balance, "offsets_session", offsets)
     s = calc.Searcher(m, tmp_path, "h", "n", {})
     c = calc.Conditions(20 * PS, 20 * PS, 12 * FF)
@@ -622,7 +622,7 @@ def test_searcher_leaves_a_bracket_already_at_the_resolution(monkeypatch, tmp_pa
                                            resolution / 2)
         return out
 
-    monkeypatch.setattr(calc.balance, "search", search)
+    monkeypatch.setattr(calc.balance, "guided_search", search)
     c = calc.Conditions(20 * PS, 20 * PS, 12 * FF)
     folder = tmp_path / "rise" / c.key()
     folder.mkdir(parents=True)

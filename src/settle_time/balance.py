@@ -9,10 +9,11 @@ missing crossing is expected and no clock-to-Q is asked of it. Every other missi
 from __future__ import annotations
 
 import math
+import dataclasses
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import exact, kit, spice
+from . import exact, guide, kit, spice
 from .cells import Cell
 
 RAIL_BAND = 0.10          # outcome must lie within 10% of a rail
@@ -39,11 +40,14 @@ TSTOP_TAUS = 32           # tstop = t2 + 0.6 ns + this many first taus (Q decide
                           # tcq0 + tau ln(Tw/delta), about 23 tau at 1e-21 s for Tw near 8 ps)
 
 
+PULSE_EDGE = 10e-12       # s, rise and fall of a re-balancing pulse's triangle
+
+
 class BalanceError(RuntimeError):
     pass
 
 
-class NotBracketed(BalanceError):
+class NotBracketed(BalanceError, guide.NotBracketed):
     """The first two runs of a search do not give the new and the old value."""
 
 
@@ -58,6 +62,14 @@ def end_time(t: float) -> float:
     whose steps from its last breakpoint land on tstop up to float noise took a last step of
     2.5e-24 s and stopped with "Timestep too small" at tstop."""
     return fs(t) + 0.5e-15
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """A re-balancing current pulse drawn from a storage node of the cell (a name in its
+    netlist), starting `at` seconds after CLK's 50% crossing of the deciding edge."""
+    node: str
+    at: float
 
 
 @dataclass
@@ -203,9 +215,15 @@ class Setup:
 
     def deck(self, *, tstop: float, mode: int = 0, fixed: list[tuple[float, float]] = (),
              n_bisect: int = 0, x_new: float = 0.0, x_keep: float = 0.0,
-             sweep: list[float] = (), coarse: float | None = None, tmax: float | None = None) -> str:
+             sweep: list[float] = (), coarse: float | None = None, tmax: float | None = None,
+             pulses: tuple = (), amps: list = ()) -> str:
+        """amps holds each fixed run's pulse amplitudes (A), one per pulse."""
         cell = self.cell
         fixed = list(fixed)
+        amps = [tuple(a) for a in amps]
+        if pulses and (n_bisect or sweep or len(amps) != len(fixed)
+                       or any(len(a) != len(pulses) for a in amps)):
+            raise BalanceError("a deck with pulses runs fixed runs only, each with an amplitude a pulse")
         if coarse is None:
             coarse = fixed[0][0] if fixed else self.coarse_for(0.0)
         from . import cells as cl, netlist as nl
@@ -214,7 +232,18 @@ class Setup:
         options = f"reltol={self.reltol!r} {self.extra_options}".strip()
         tmax = tmax or self.tmax
         # compose reads each value as an expression: a bare "-x" after a number subtracts
-        nums = lambda xs: " ".join(f"({float(x)!r})" for x in xs) if len(xs) else "0"
+        # a vector of one value is a scalar that ngspice will not index, so one gets a spare 0
+        nums = lambda xs: (" ".join(f"({float(x)!r})" for x in xs) + (" (0.0)" if len(xs) == 1 else "")
+                           if len(xs) else "0")
+        pulse_lines, values, alters = [], [], []
+        for i, pl in enumerate(pulses, 1):
+            t0 = fs(self.t_clk + pl.at)
+            corners = [(0, 0), (t0, 0), (t0 + PULSE_EDGE, 1), (t0 + 2 * PULSE_EDGE, 0)]
+            pulse_lines += [f"vpw{i} pw{i} 0 pwl({' '.join(f'{spice.num(u)} {spice.num(v)}' for u, v in corners)})",
+                            f"gpulse{i} xdut.{pl.node} 0 pw{i} 0 0"]
+            values.append(f"compose pa{i} values {nums([a[i - 1] for a in amps])}")
+            alters.append(f"  alter gpulse{i} gain = pa{i}[k]")
+        block = lambda lines: "".join(f"{x}\n" for x in lines)
         return spice.render(
             "balance.sp", cell=cell.name, edge=self.edge, header=self.header, netlist=self.netlist,
             coarse=spice.num(coarse), ties=ties, clk_pwl=self.clk_pwl(), d_old=spice.num(self.old_level),
@@ -228,7 +257,8 @@ class Setup:
             fixed_coarse=nums([c for c, _ in fixed]), fixed_fine=nums([x for _, x in fixed]),
             sweep=nums(list(sweep)), x_new=spice.num(x_new), x_keep=spice.num(x_keep),
             tstep=spice.num(tmax), tstop=spice.num(end_time(tstop)), tstart=spice.num(fs(self.t1 + self.rc + 0.3e-9)),
-            tmax=spice.num(tmax))
+            tmax=spice.num(tmax), pulses=block(pulse_lines), pulse_values=block(values),
+            pulse_alters=block(alters))
 
 
 @dataclass
@@ -398,7 +428,8 @@ def search(s: Setup, folder: Path, resolution: float = 1e-21, tstop_coarse: floa
         if not br.monotonic:
             raise BalanceError(f"coarse search {run.deck}: outcome not monotonic in dt above "
                                f"{COARSE_RES:g} s")
-        out.tau_first = first_tau(out.coarse, br)
+        # the law's own local tau where the path stopped on it: the bracket may still be wide
+        out.tau_first = got.tau if got.predicted is not None else first_tau(out.coarse, br)
         lo_dt, hi_dt = br.dt_keep - 5e-15, br.dt_new + 5e-15
     else:
         hi_dt, lo_dt = warm
@@ -455,3 +486,110 @@ def offsets_session(s: Setup, folder: Path, dts: list[float], tstop: float,
     for pos, i in enumerate(order):
         back[i] = recs[pos]
     return back
+
+
+# The law-guided search (settle_time.guide) on the data edge's two paths.
+COARSE_SPAN = 0.5         # the coarse path stops at a bracket of this share of the fine path's reach
+FINE_START = 10e-15       # s, the fine path starts this far either side of the coarse prediction
+GUIDED_LIMIT = 40         # runs a path of the guided search may take
+FINE_TRIES = 3
+
+
+def one_run(s: Setup, folder: Path, coarse: float, fine: float, tstop: float,
+            tmax: float | None = None, pulses: tuple = (), amps: tuple = ()) -> Record:
+    """One run in a session of its own: the model load is about a sixth of a run at tt."""
+    deck = s.deck(tstop=tstop, mode=0, fixed=[(coarse, fine)], coarse=coarse, tmax=tmax,
+                  pulses=pulses, amps=[amps] if pulses else ())
+    return parse_session(spice.run(deck, folder), s, 1, 0)[0]
+
+
+def _settling(s: Setup, r: Record) -> float | None:
+    return r.tres if r.tres is not None else r.tcq
+
+
+def guided_search(s: Setup, folder: Path, resolution: float = 1e-21, tstop_coarse: float = 3e-9,
+                  warm: tuple[float, float] | None = None, tmax: float | None = None,
+                  sweep: list[float] = SWEEP, tstop: float | None = None,
+                  coarse: float | None = None, name: str = "guided",
+                  limit: int = GUIDED_LIMIT) -> Search:
+    """Bracket dt_b to `resolution` s by the law-guided search: on the data ramp's start until
+    the bracket fits the fine path, then on the fine path from one start, so that every run that
+    sets the bracket shares one time grid. With warm = (dt_new, dt_keep) only the fine path runs,
+    from that bracket on the given coarse start. The floor sweep follows in one session."""
+    s = dataclasses.replace(s, nodes=tuple(dict.fromkeys(s.nodes + ((s.cell.storage,) if s.cell.storage else ()))))
+    out = Search()
+    root = folder / name
+    hints, tau_hint = (), None
+    if warm is None:
+        c_keep = s.coarse_for(s.dt_keep)
+        coarse_stop = max(s.t2 + tstop_coarse, c_keep + s.rd + 0.5e-9)
+
+        def coarse_run(x, how):
+            c = s.coarse_for(x)
+            r = one_run(s, root / f"coarse{len(out.coarse):02d}", c, 0.0, coarse_stop, tmax)
+            r.k, r.stage = len(out.coarse), how
+            out.coarse.append(r)
+            return guide.Step(r.dt, r.outcome, _settling(s, r), how, r)
+
+        got = guide.search(coarse_run, s.dt_new, s.dt_keep, COARSE_RES, limit,
+                           stop_width=COARSE_SPAN * s.fine_max,
+                           snap=lambda x: s.dt_of(s.coarse_for(x), 0.0), trust=COARSE_SPAN * s.fine_max)
+        br = bracket(out.coarse)
+        if not br.monotonic:
+            raise BalanceError(f"coarse path {root}: outcome not monotonic in dt above "
+                               f"{COARSE_RES:g} s")
+        # the law's own local tau where the path stopped on it: the bracket may still be wide
+        out.tau_first = got.tau if got.predicted is not None else first_tau(out.coarse, br)
+        hints = [(st.x, st.ts) for st in got.steps if st.outcome == "new"]
+        tau_hint = got.tau or out.tau_first
+        centre = got.predicted if got.predicted is not None else br.dt_b
+        # the nearest new run and its mirror about the prediction, at least FINE_START out
+        reach = max(FINE_START, br.dt_new - centre)
+        hi_dt, lo_dt = centre + reach, centre - reach
+    else:
+        hi_dt, lo_dt = warm
+        centre = 0.5 * (hi_dt + lo_dt)
+    c0 = coarse if coarse is not None else s.coarse_for(centre)
+    base = s.dt_of(c0, 0.0)
+    if max(abs(hi_dt - base), abs(lo_dt - base)) > s.fine_max:
+        raise BalanceError(f"fine bracket reaches {max(abs(hi_dt - base), abs(lo_dt - base)):.3g} s "
+                           f"from its coarse start, past the fine path's {s.fine_max:.3g} s")
+    if tstop is None:
+        if not out.tau_first:
+            raise BalanceError("no tstop: give it, or run the coarse path first")
+        tstop = s.t2 + 0.6e-9 + TSTOP_TAUS * out.tau_first
+    out.tstop = tstop
+
+    def fine_run(x, how):
+        if abs(x - base) > s.fine_max:
+            raise BalanceError(f"offset {x!r} s lies past the fine path's reach from {c0!r}")
+        r = one_run(s, root / f"fine{len(out.fine):02d}", c0, x - base, tstop, tmax)
+        r.k, r.stage = len(out.fine), how
+        out.fine.append(r)
+        return guide.Step(r.dt, r.outcome, _settling(s, r), how, r)
+
+    # The coarse path's prediction is good to its own time grid, and dt_b moves by a few fs
+    # between grids: a start that does not bracket widens fourfold, FINE_TRIES times at most.
+    for attempt in range(FINE_TRIES if warm is None else 1):
+        try:
+            guide.search(fine_run, hi_dt, lo_dt, resolution, limit - len(out.fine), hints=hints,
+                         tau_hint=tau_hint)
+            break
+        except guide.NotBracketed as e:
+            if attempt == (FINE_TRIES if warm is None else 1) - 1:
+                raise NotBracketed(f"{root}: {e}") from None
+            width = 4 * (hi_dt - centre)
+            hi_dt, lo_dt = centre + width, centre - width
+        except guide.GuideError as e:
+            raise BalanceError(f"{root}: {e}") from None
+    out.coarse_start = c0
+    if sweep:
+        mid = bracket(out.fine).dt_b
+        deck = s.deck(tstop=tstop, mode=0, coarse=c0, tmax=tmax,
+                      fixed=[(c0, mid + d - base) for d in sweep])
+        recs = parse_session(spice.run(deck, root / "sweep"), s, len(sweep), 0)
+        for r in recs:
+            r.k, r.stage = len(out.fine), "sweep"
+            out.fine.append(r)
+    out.bracket = bracket(out.fine)
+    return out

@@ -8,7 +8,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import balance, fit, kit, liberty, method, nldm, table
+from . import balance, fit, kit, liberty, method, nldm, pulse, table
 from .cells import Cell
 
 BOUND_PCT = 5.0           # the calculator's bound: 5% of tcq ...
@@ -49,6 +49,9 @@ class Edge:
     far: float                # s, the far region starts here
     coarse_start: float       # s, of the search that found dt_b (its runs' time grid)
     tstop: float              # s
+    # the master's curve past the floor with CLK held high (settle_time.pulse): the curve of
+    # settling time against ln(delta), its range, and each pulse's node, time, balance and scale
+    master_curve: dict | None = None
 
     def __post_init__(self):
         if self.edge not in ("rise", "fall"):
@@ -261,16 +264,16 @@ class Searcher:
         if state_file.is_file():
             state = json.loads(state_file.read_text())
         else:
-            srch = balance.search(s, folder, resolution=resolution, sweep=[])
+            srch = balance.guided_search(s, folder, resolution=resolution, sweep=[])
             state = {"coarse_start": srch.coarse_start, "tstop": srch.tstop,
                      "bracket": dataclasses.asdict(srch.bracket), "sessions": 1}
             runs += len(srch.coarse) + len(srch.fine)
         br = balance.Bracket(**state["bracket"])
         if br.floor > resolution:
             n = state["sessions"]
-            warm = balance.search(s, folder, resolution=resolution, sweep=[],
-                                  warm=(br.dt_new, br.dt_keep), coarse=state["coarse_start"],
-                                  tstop=state["tstop"], name=f"warm{n}")
+            warm = balance.guided_search(s, folder, resolution=resolution, sweep=[],
+                                         warm=(br.dt_new, br.dt_keep), coarse=state["coarse_start"],
+                                         tstop=state["tstop"], name=f"warm{n}")
             state["bracket"] = dataclasses.asdict(warm.bracket)
             state["sessions"] = n + 1
             runs += len(warm.fine)
@@ -446,8 +449,15 @@ def pushout_nodes(knee: float, top: float = PUSH_TOP) -> list[float]:
 
 def edge_from(r, pushout: list) -> Edge:
     """One edge's calculator data from the method's result (method.EdgeResult) and its curve."""
+    master = None
+    if r.deep and not pulse.Deep.from_json(r.deep).misses():
+        d = r.deep
+        master = {"clock": "held high", "curve": d["curve"], "tstop": d["tstop"],
+                  "deepest": d["deepest"], "switch": d["switch"],
+                  "knobs": [{k: kb[k] for k in ("index", "node", "at", "balance", "sign", "scale",
+                                                "floor", "ref_tres")} for kb in d["knobs"]]}
     return Edge(r.edge, r.dt_b, r.floor, r.tau, r.tw, r.knee, r.tcq_ref, r.q_offset, pushout,
-                far_start(pushout, r.tcq0), r.coarse_start, r.tstop)
+                far_start(pushout, r.tcq0), r.coarse_start, r.tstop, master)
 
 
 def measure_pushout(s: balance.Setup, folder: Path, dt_b: float, knee: float, tstop: float,

@@ -9,7 +9,7 @@ import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import balance, divergence, fit, nldm
+from . import balance, divergence, fit, nldm, pulse
 
 FIT_TOP = 3e-11           # s: the grid runs past the knee to here, where tcq is near tcq0
 FLOOR_FACTOR = 10.0       # the fit starts at this multiple of the resolution floor
@@ -49,6 +49,11 @@ class EdgeResult:
     # Q's offset from the law, at the fitted runs from delta_lo to the knee: [[delta, s]], Q's
     # clock-to-Q less the storage node's resolution time, each less its run with setup met
     q_offset: list | None = None
+    search_runs: int | None = None          # the law-guided search's runs to its bracket
+    sweep_runs: int | None = None           # and the floor sweep's about it
+    deep: dict | None = None                # the master's curve past the floor (pulse.Deep)
+    tau_deep_half: float | None = None      # s, its deepest decade's local tau at half the step
+    tau_deep_shift_pct: float | None = None
 
     def to_json(self) -> dict:
         return asdict(self)
@@ -102,15 +107,28 @@ def edge_result(edge: str, br: balance.Bracket, tcq0: float, pts: list,
                       tcq_ref=ref.tcq, tstop=tstop, coarse_start=coarse_start, q_offset=q_offset)
 
 
-def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False) -> EdgeResult:
+def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False,
+                      deep: bool = True) -> EdgeResult:
+    """The method on one edge; with deep, the master's curve past the floor as well, and with
+    converge, the searches again at half the maximum timestep."""
     folder.mkdir(parents=True, exist_ok=True)
     tcq0 = tcq0_of(s, folder)
-    srch = balance.search(s, folder, resolution=RESOLUTION)
+    srch = balance.guided_search(s, folder, resolution=RESOLUTION)
     br = srch.bracket
     pts, recs = fit_points(s, folder, br, srch.tstop, br.floor, srch.coarse_start, tcq0)
     div = divergence.master(s, folder, br.dt_b, srch.tstop, srch.coarse_start)
     runs = len(srch.coarse) + len(srch.fine) + len(recs) + div.runs + 1
     res = edge_result(s.edge, br, tcq0, pts, recs, div.tau, runs, srch.tstop, srch.coarse_start)
+    res.sweep_runs = sum(r.stage == "sweep" for r in srch.fine)
+    res.search_runs = len(srch.coarse) + len(srch.fine) - res.sweep_runs
+    law = None
+    if deep:
+        law = pulse.deep_law(s, folder / "deep", br.dt_b, srch.coarse_start, res.tau, res.tw,
+                             br.floor, res.knee,
+                             [(d, ts - tcq0, r.tcq, role) for (d, ts, role), r in zip(pts, recs)],
+                             RESOLUTION, FLOOR_FACTOR)
+        res.deep = law.to_json()
+        res.runs += law.runs
     if converge:
         half = s.tmax / 2
         # Warm start from dt_b +- 1 fs; where the halved timestep moved dt_b farther, the start
@@ -118,9 +136,10 @@ def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False) ->
         for k in range(WARM_TRIES):
             width = 1e-15 * 10 ** k
             try:
-                warm = balance.search(s, folder, resolution=RESOLUTION, tmax=half, sweep=[],
-                                      warm=(br.dt_b + width, br.dt_b - width), tstop=srch.tstop,
-                                      coarse=srch.coarse_start, name=f"warm{k}")
+                warm = balance.guided_search(s, folder, resolution=RESOLUTION, tmax=half, sweep=[],
+                                             warm=(br.dt_b + width, br.dt_b - width),
+                                             tstop=srch.tstop, coarse=srch.coarse_start,
+                                             name=f"warm{k}")
                 break
             except balance.NotBracketed:
                 if k == WARM_TRIES - 1:
@@ -136,6 +155,10 @@ def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False) ->
         res.dt_b_half = bw.dt_b
         res.warm_width = width
         res.runs += len(warm.fine) + len(hrecs)
+        if law is not None:
+            res.tau_deep_half = pulse.half_step(s, folder / "deep_half", law, bw.dt_b,
+                                                srch.coarse_start, half, RESOLUTION)
+            res.tau_deep_shift_pct = fit.shift_pct(law.tau_deep, res.tau_deep_half)
     (folder / "result.json").write_text(json.dumps(
         {"result": res.to_json(), "search": srch.to_json(),
          "points": [list(p) for p in pts], "divergence": div.to_json(),

@@ -9,6 +9,9 @@
 * Runs: the fixed list (fc, ff); then a bisection between xn (new value) and xk (old value)
 * on the coarse time (mode 1) or on the fine offset (mode 0); then the sweep sw about the
 * final bracket. Each run appends time, CLK, D and Q to runs.txt and prints k, c, x and vq.
+* Re-balancing pulses, where a search asks for them: a triangular current of 20 ps drawn from a
+* storage node of the latch, its amplitude set per run by alter (full double precision, as the
+* data edge's fine offset). Fixed runs only.
 * The options (settle_time.balance.Setup) hold every run of a session on one time grid.
 .include {{header}}
 .include {{netlist}}
@@ -22,7 +25,7 @@ vdat d0 0 pwl(0 {{d_new}} {{t_old}} {{d_new}} {{t_old_end}} {{d_old}} {tdc} {{d_
 * held on the rails as well moved the balance point about four times as far as the edge did.
 vwin w 0 pwl(0 0 {tdc} 0 {tdc+{{eps}}} 1 {tdc+{{d_ramp_in}}} 1 {tdc+{{d_ramp}}} 0)
 efine d d0 w 0 0
-xdut {{pins}} {{cell}}
+{{pulses}}xdut {{pins}} {{cell}}
 * every output carries the load (Q and, where the cell has it, Q_N)
 {{loads}}
 .options {{options}}
@@ -43,7 +46,7 @@ let nsw = {{n_sweep}}
 compose fc values {{fixed_coarse}}
 compose ff values {{fixed_fine}}
 compose sw values {{sweep}}
-let cur = {{coarse}}
+{{pulse_values}}let cur = {{coarse}}
 let xn = {{x_new}}
 let xk = {{x_keep}}
 let total = nfix + nbis + nsw
@@ -78,7 +81,7 @@ while k < total
   end
   let dv = x * dslope
   alter efine gain = dv
-  tran {{tstep}} {{tstop}} {{tstart}} {{tmax}}
+{{pulse_alters}}  tran {{tstep}} {{tstop}} {{tstart}} {{tmax}}
   let vq = v({{q}})[length(v({{q}})) - 1]
   let isnew = abs(vq - newv) lt vdd / 2
   print k
