@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from settle_time import balance, calc, cells, constraint, kit, liberty, method
+from settle_time import balance, calc, cells, constraint, kit, liberty, method, pulse
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -33,6 +33,13 @@ def rebuild(case_path, out) -> list[Path]:
         points = [tuple(p) for p in r["points"]]
         results[e] = method.edge_result(e, balance.Bracket(**r["bracket"]), r["tcq0"], points, recs,
                                         r["tau_div"], r["runs"], r["tstop"], r["coarse_start"])
+        if r.get("deep"):
+            # the master's curve again from its recorded runs, never from its recorded figures
+            d = pulse.Deep.from_json(r["deep"])
+            res = results[e]
+            results[e].deep = pulse.summarise(
+                res.tau, res.tw, d.knobs, d.points, d.overlap, method.FLOOR_FACTOR * res.floor,
+                res.knee, d.runs, d.tstop, d.switch).to_json()
         edges[e] = calc.edge_from(results[e], r["pushout"])
     cond = case["conditions"]
     meta = liberty.metastability(results, cond["clock_slew"], cond["data_slew"], cond["load"])

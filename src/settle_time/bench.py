@@ -14,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import balance, calcbench, cells as cl, config, flow, kit, liberty, method
+from . import balance, calc, calcbench, cells as cl, config, flow, kit, liberty, method, pulse
 
 
 def env(name: str, prog: str = "settle_time.bench") -> str:
@@ -54,17 +54,28 @@ def main(argv=None) -> int:
     hdr = kit.liberty_header(name)
     i1, i2 = flow.delay_grid(hdr)
 
+    # The master's curve past the floor is built, and half-step checked, at tt alone; at every
+    # corner the committed curve is run again at a few points at its committed knob values
+    # (design review DR25).
+    deep = name == "tt"
+    model = calc.read_model(calc.model_path(Path("liberty") / name / f"{cell.name}.lib"), cell.name)
+
     def edge(e: str, s: balance.Setup):
-        r = method.characterise_edge(s, folder / "method" / e, True)
-        return r, calcbench.edge_bench(s, r, tabs, folder / "calc" / e, th)
+        r = method.characterise_edge(s, folder / "method" / e, True, deep=deep)
+        got = model.edges[e]
+        if not got.master_curve:
+            raise SystemExit(f"settle_time.bench: the committed model at {name} has no master's "
+                             f"curve for data {e}")
+        again = pulse.recheck(s, folder / "recheck" / e, got.master_curve, got.dt_b, got.coarse_start)
+        return r, calcbench.edge_bench(s, r, tabs, folder / "calc" / e, th), again
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         tabs = calcbench.tables(cell, corner, i1, i2, header, netlist, folder / "calc" / "nldm",
                                 pool, cfg.data_slew, th)
         futs = {e: pool.submit(edge, e, s) for e, s in setups.items()}
         both = {e: f.result() for e, f in futs.items()}
-    res = {e: r for e, (r, _) in both.items()}
-    for e, (_, (pts, calc_runs)) in both.items():
+    res = {e: r for e, (r, _, _) in both.items()}
+    for e, (_, (pts, calc_runs), _) in both.items():
         for p in pts:
             print(f"# calc {e} {p.name} {p.conditions}: delta {p.delta:.4g} s, {p.region}, "
                   f"calculator {p.calc * 1e12:.4f} ps, run {p.sim * 1e12:.4f} ps")
@@ -92,6 +103,33 @@ def main(argv=None) -> int:
         print(f"tau_div_{e}_ps = {r.tau_div * 1e12:.6g}")
         print(f"div_err_{e}_pct = {r.div_err_pct:.6g}")
         print(f"runs_{e} = {r.runs}")
+        print(f"search_runs_{e} = {r.search_runs}")
+        print(f"sweep_runs_{e} = {r.sweep_runs}")
+    for e, r in res.items():
+        if r.deep:
+            d = r.deep
+            for k in d["knobs"]:
+                print(f"# pulse {k['index']} {e}: at {k['at'] * 1e12:.6g} ps, balance {k['balance']!r} A, "
+                      f"{k['search_runs']} search runs, scale {k['scale']:.6g} s/A, floor {k['floor']:.4g} s")
+            print(f"deep_heldout_err_{e}_of_bound_pct = {d['heldout_worst_pct']:.6g}")
+            print(f"deep_heldout_tau_err_{e}_pct = {d['heldout_tau_worst_pct']:.6g}")
+            print(f"deep_overlap_{e}_ps = {d['overlap_worst_ps']:.6g}")
+            print(f"deep_calibration_{e}_ppm = {d['agreement_worst'] * 1e6:.6g}")
+            # printed only: CI's rebuild runs no half-step search, and committed files must match it
+            print(f"deep_tau_shift_{e}_pct = {r.tau_deep_shift_pct:.6g}")
+            print(f"deep_tau_fit_range_{e}_ps = {d['tau_fit_range'] * 1e12:.6g}")
+            print(f"deep_tau_deepest_{e}_ps = {d['tau_deep'] * 1e12:.6g}")
+            print(f"deep_tau_deepest_half_{e}_ps = {r.tau_deep_half * 1e12:.6g}")
+            print(f"deep_delta_{e}_s = {d['deepest'][0]:.6g}")
+            print(f"deep_settling_{e}_ps = {d['deepest'][1] * 1e12:.6g}")
+            print(f"deep_miss_{e}_ps = {d['miss_ps']:.6g}")
+            print(f"deep_window_ratio_{e} = {d['window_ratio']:.6g}")
+            print(f"deep_runs_{e} = {d['runs']}")
+    for e, (_, _, again) in both.items():
+        print(f"committed_deep_heldout_err_{e}_of_bound_pct = {again['heldout_pct']:.6g}")
+        print(f"committed_deep_heldout_tau_err_{e}_pct = {again['heldout_tau_pct']:.6g}")
+        print(f"committed_deep_overlap_{e}_ps = {again['overlap_ps']:.6g}")
+        print(f"committed_deep_runs_{e} = {again['runs']}")
     return 0
 
 

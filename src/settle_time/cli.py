@@ -18,7 +18,7 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from . import calc, cells as cl, config, design, flow, kit, law, liberty, mtbf, netlist, spice, units
+from . import calc, cells as cl, config, design, flow, kit, law, liberty, mtbf, netlist, pulse, spice, units
 from .flow import EDGES, ChainResult, InputError, header_file, thresholds
 
 
@@ -33,6 +33,24 @@ def print_summary(s: dict) -> None:
         print(f"heldout_tau_err_{e}_pct = {r['heldout_err_pct']:.3f}")
         if s["calculator"]:
             print(f"far_{e}_ps = {s['calculator'][e]['far_ps']:.6g}")
+        print(f"search_runs_{e} = {r['search_runs']}")
+        d = r.get("deep")
+        if d:
+            # the master's curve past the floor, CLK held high
+            print(f"deep_delta_{e}_s = {d['deepest'][0]:.4g}")
+            print(f"deep_settling_{e}_ps = {d['deepest'][1] * 1e12:.2f}")
+            print(f"deep_tau_fit_range_{e}_ps = {d['tau_fit_range'] * 1e12:.3f}")
+            print(f"deep_tau_deepest_{e}_ps = {d['tau_deep'] * 1e12:.3f}")
+            print(f"deep_miss_{e}_ps = {d['miss_ps']:.2f}")
+            print(f"deep_window_ratio_{e} = {d['window_ratio']:.4g}")
+            print(f"deep_heldout_err_{e}_of_bound_pct = {d['heldout_worst_pct']:.3g}")
+            print(f"deep_overlap_{e}_ps = {d['overlap_worst_ps']:.3g}")
+            print(f"deep_calibration_{e}_ppm = {d['agreement_worst'] * 1e6:.3g}")
+            print(f"deep_runs_{e} = {d['runs']}")
+            missed = pulse.Deep.from_json(d).misses()
+            if missed:
+                print(f"NOTE: the master's curve (data {e}) missed its limits ({'; '.join(missed)}); "
+                      "it was left out of the calculator's model")
     for name, t in s["constraints"].items():
         print(f"constraint_runs_{name} = {t['runs']}")
     for c in s["clear"]:

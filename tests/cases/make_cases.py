@@ -8,8 +8,9 @@ dfrbp_1_tt_rise.json one recorded search of sg13g2_dfrbp_1 at tt, data rising, a
                      fresh setup-side points, tcq0, the bracket and the fit they gave.
 dfrbp_1_tt_model.json what settle-time run measures of sg13g2_dfrbp_1 at tt on the embedded
                      default, both data edges, as the inputs of the Liberty and the calculator's
-                     model: each edge's bracket, fit runs, divergence tau and pushout curve, the
-                     delay tables and the pin capacitances. tests/rebuild_case.py writes the
+                     model: each edge's bracket, fit runs, divergence tau, pushout curve and the
+                     master's curve past the floor (its knobs and runs), the delay tables and the
+                     pin capacitances. tests/rebuild_case.py writes the
                      two files from it without ngspice. Its runs go to build/runs, so a finished
                      `make run` is reused.
 dfrbpq_2_tt_tables.json  sg13g2_dfrbpq_2's clock-to-Q tables at tt, as `settle-time tables`
@@ -47,7 +48,7 @@ def recorded_case():
                       data_slew=cfg.data_slew, load=cfg.load, header=header, netlist=net,
                       **flow.thresholds(corner))
     folder = Path("build/cases/dfrbp_1_tt_rise")
-    res = method.characterise_edge(s, folder)
+    res = method.characterise_edge(s, folder, deep=False)
     data = json.loads((folder / "result.json").read_text())
     srch = data["search"]
     return {"note": NOTE, "cell": cell.name, "corner": corner.name, "edge": "rise",
@@ -78,7 +79,7 @@ def model_case(cell="sg13g2_dfrbp_1", tables_file=None):
         edges[e] = {"bracket": data["search"]["bracket"], "tcq0": r["tcq0"], "points": data["points"],
                     "fit_runs": data["fit_runs"], "tau_div": r["tau_div"], "runs": r["runs"],
                     "tstop": r["tstop"], "coarse_start": r["coarse_start"],
-                    "pushout": model["edges"][e]["pushout"]}
+                    "pushout": model["edges"][e]["pushout"], "deep": r["deep"]}
     nldm = summary["nldm"]
     case = {"note": NOTE, "cell": cell, "corner": corner, "run": summary["run"],
             "conditions": {"clock_slew": cfg.clock_slew, "data_slew": cfg.data_slew,
