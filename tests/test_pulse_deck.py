@@ -31,27 +31,29 @@ def test_pulses_draw_from_the_named_node_at_full_precision(deck):
     s, text = deck(fixed=[(setup().coarse_for(0.0), 1e-15)],
                    pulses=(balance.Pulse("net6", 0.84e-9), balance.Pulse("net6", 1.68e-9)),
                    amps=[(5.404555473572812e-10, -4.486291981752274e-10)])
-    t0 = balance.fs(s.t_clk + 0.84e-9)
-    assert f"vpw1 pw1 0 pwl(0.0 0.0 {t0!r} 0.0 {t0 + 10e-12!r} 1.0 {t0 + 20e-12!r} 0.0)" in text
-    assert "gpulse1 xdut.net6 0 pw1 0 0\n" in text and "gpulse2 xdut.net6 0 pw2 0 0\n" in text
+    t1, t2 = balance.fs(s.t_clk + 0.84e-9), balance.fs(s.t_clk + 1.68e-9)
+    assert (f"ipulse1 xdut.net6 0 pwl(0.0 0.0 {t1!r} 0.0 {t1 + 10e-12!r} 5.404555473572812e-10 "
+            f"{t1 + 20e-12!r} 0.0)\n") in text
+    assert (f"ipulse2 xdut.net6 0 pwl(0.0 0.0 {t2!r} 0.0 {t2 + 10e-12!r} -4.486291981752274e-10 "
+            f"{t2 + 20e-12!r} 0.0)\n") in text
     # one run: a spare value keeps the vector indexable
-    assert "compose pa1 values (5.404555473572812e-10) (0.0)\n" in text
-    assert "compose pa2 values (-4.486291981752274e-10) (0.0)\n" in text
-    assert "  alter gpulse1 gain = pa1[k]\n" in text and "  alter gpulse2 gain = pa2[k]\n" in text
+    assert "compose ff values (1e-15) (0.0)\n" in text
 
 
 def test_a_deck_without_pulses_has_none(deck):
     _, text = deck(fixed=[(setup().coarse_for(0.0), 0.0), (setup().coarse_for(0.0), 1e-15)])
-    assert "gpulse" not in text and "pw1" not in text and "pa1" not in text
+    assert "ipulse" not in text
 
 
 @pytest.mark.parametrize("kw", [
     dict(fixed=[(1e-9, 0.0)], pulses=(balance.Pulse("net6", 1e-9),), amps=[]),
     dict(fixed=[(1e-9, 0.0)], pulses=(balance.Pulse("net6", 1e-9),), amps=[(1e-9, 2e-9)]),
     dict(fixed=[(1e-9, 0.0)], pulses=(balance.Pulse("net6", 1e-9),), amps=[(1e-9,)], n_bisect=3),
+    dict(fixed=[(1e-9, 0.0), (1e-9, 1e-15)], pulses=(balance.Pulse("net6", 1e-9),),
+         amps=[(1e-9,), (2e-9,)]),
 ])
-def test_a_pulse_deck_runs_fixed_runs_with_one_amplitude_a_pulse(deck, kw):
-    with pytest.raises(balance.BalanceError, match="fixed runs only"):
+def test_a_pulse_deck_holds_one_run_with_an_amplitude_a_pulse(deck, kw):
+    with pytest.raises(balance.BalanceError, match="one fixed run"):
         deck(**kw)
 
 

@@ -217,13 +217,14 @@ class Setup:
              n_bisect: int = 0, x_new: float = 0.0, x_keep: float = 0.0,
              sweep: list[float] = (), coarse: float | None = None, tmax: float | None = None,
              pulses: tuple = (), amps: list = ()) -> str:
-        """amps holds each fixed run's pulse amplitudes (A), one per pulse."""
+        """amps holds the run's pulse amplitudes (A), one per pulse: a deck with pulses holds
+        one fixed run."""
         cell = self.cell
         fixed = list(fixed)
         amps = [tuple(a) for a in amps]
-        if pulses and (n_bisect or sweep or len(amps) != len(fixed)
-                       or any(len(a) != len(pulses) for a in amps)):
-            raise BalanceError("a deck with pulses runs fixed runs only, each with an amplitude a pulse")
+        if pulses and (n_bisect or sweep or len(fixed) != 1 or len(amps) != 1
+                       or len(amps[0]) != len(pulses)):
+            raise BalanceError("a deck with pulses holds one fixed run, with an amplitude a pulse")
         if coarse is None:
             coarse = fixed[0][0] if fixed else self.coarse_for(0.0)
         from . import cells as cl, netlist as nl
@@ -235,15 +236,15 @@ class Setup:
         # a vector of one value is a scalar that ngspice will not index, so one gets a spare 0
         nums = lambda xs: (" ".join(f"({float(x)!r})" for x in xs) + (" (0.0)" if len(xs) == 1 else "")
                            if len(xs) else "0")
-        pulse_lines, values, alters = [], [], []
+        # An independent source adds nothing to the circuit's matrix, so a run is the same as
+        # the search's to the last bit up to its pulse. A controlled source at zero gain changed
+        # the solution before it (reports/past_the_floor.md).
+        pulse_lines = []
         for i, pl in enumerate(pulses, 1):
             t0 = fs(self.t_clk + pl.at)
-            corners = [(0, 0), (t0, 0), (t0 + PULSE_EDGE, 1), (t0 + 2 * PULSE_EDGE, 0)]
-            pulse_lines += [f"vpw{i} pw{i} 0 pwl({' '.join(f'{spice.num(u)} {spice.num(v)}' for u, v in corners)})",
-                            f"gpulse{i} xdut.{pl.node} 0 pw{i} 0 0"]
-            values.append(f"compose pa{i} values {nums([a[i - 1] for a in amps])}")
-            alters.append(f"  alter gpulse{i} gain = pa{i}[k]")
-        block = lambda lines: "".join(f"{x}\n" for x in lines)
+            corners = [(0, 0), (t0, 0), (t0 + PULSE_EDGE, amps[0][i - 1]), (t0 + 2 * PULSE_EDGE, 0)]
+            pulse_lines.append(f"ipulse{i} xdut.{pl.node} 0 pwl("
+                               f"{' '.join(f'{spice.num(u)} {spice.num(v)}' for u, v in corners)})")
         return spice.render(
             "balance.sp", cell=cell.name, edge=self.edge, header=self.header, netlist=self.netlist,
             coarse=spice.num(coarse), ties=ties, clk_pwl=self.clk_pwl(), d_old=spice.num(self.old_level),
@@ -257,8 +258,7 @@ class Setup:
             fixed_coarse=nums([c for c, _ in fixed]), fixed_fine=nums([x for _, x in fixed]),
             sweep=nums(list(sweep)), x_new=spice.num(x_new), x_keep=spice.num(x_keep),
             tstep=spice.num(tmax), tstop=spice.num(end_time(tstop)), tstart=spice.num(fs(self.t1 + self.rc + 0.3e-9)),
-            tmax=spice.num(tmax), pulses=block(pulse_lines), pulse_values=block(values),
-            pulse_alters=block(alters))
+            tmax=spice.num(tmax), pulses="".join(f"{x}\n" for x in pulse_lines))
 
 
 @dataclass

@@ -18,7 +18,8 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from . import calc, cells as cl, config, design, flow, kit, law, liberty, mtbf, netlist, pulse, spice, units
+from . import (calc, cells as cl, config, design, flow, kit, law, liberty, mtbf, netlist, pulse,
+               spice, units)
 from .flow import EDGES, ChainResult, InputError, header_file, thresholds
 
 
@@ -132,7 +133,7 @@ def cmd_run(args) -> int:
 
 MASTER_ONLY = ("master latch's law only, setup-side window; optimistic past the clock's fall "
                "(the stage law at the clock high time is not built), and extrapolated past "
-               "law_measured (the master's curve past the floor is not built)")
+               "law_measured (MTBF does not read the master's curve past the floor yet)")
 
 
 def law_note(laws: list[str], high: float) -> str:

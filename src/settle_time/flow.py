@@ -6,8 +6,9 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import (__version__, balance, calc, cells as cl, config, constraint, design, divergence,
-               fit, kit, law, liberty, method, mtbf, netlist, nldm, pincap, spice, sta)
+from . import (__version__, balance, calc, cells as cl, config, constraint, curve, design,
+               divergence, fit, guide, kit, law, liberty, method, mtbf, netlist, nldm, pincap,
+               pulse, spice, sta)
 
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 EDGES = ("rise", "fall")
@@ -20,7 +21,8 @@ class InputError(ValueError):
 # A failed simulation or measurement: one line naming the deck or the figure, status 1.
 FAILED = (spice.SpiceError, balance.BalanceError, method.MethodError, fit.FitError,
           nldm.NldmError, netlist.NetlistError, divergence.DivergenceError, pincap.PincapError,
-          constraint.ConstraintError, sta.StaError)
+          constraint.ConstraintError, sta.StaError, pulse.PulseError, curve.CurveError,
+          guide.GuideError)
 
 
 header_file = kit.header_file

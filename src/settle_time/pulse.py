@@ -22,9 +22,9 @@ DEPTH_TAUS = 45.0         # the curve ends where the fitted law settles this man
 START_AMP = 1e-7          # A, the pulse search's first bracket (+-), widened tenfold if needed
 START_TRIES = 3
 LIMIT = 40                # runs a pulse's search may take
-OVERLAP_POINTS = 3        # the deepest lattice points of a knob that the next knob runs as well
+OVERLAP_POINTS = 3        # the highest lattice points two knobs share, run by both
 TSTOP_TAUS = 12.0         # runs stop this many fitted taus past the deepest settling
-OVERLAP_LIMIT = 1e-12     # s, clock-to-Q of two knobs at one equivalent delta
+OVERLAP_LIMIT = 1e-12     # s, settling time of two knobs at one equivalent delta
 
 
 class PulseError(RuntimeError):

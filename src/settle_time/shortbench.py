@@ -8,7 +8,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import balance, bench, calc, calcbench, cells as cl, divergence, flow, kit, liberty
+from . import (balance, bench, calc, calcbench, cells as cl, divergence, flow, kit, liberty,
+               pulse)
 
 # calcbench's held-out points that the short bench runs, one or two a region
 POINTS = ("law_low", "law_last", "pushout_mid", "nldm_first")
@@ -90,6 +91,7 @@ class EdgeFigures:
     tau_div: float            # s
     div_err_pct: float
     runs: int
+    deep: dict                # pulse.recheck's figures of the committed master's curve
 
 
 def run_edge(c: Committed, s: balance.Setup, folder: Path) -> EdgeFigures:
@@ -106,7 +108,10 @@ def run_edge(c: Committed, s: balance.Setup, folder: Path) -> EdgeFigures:
         out.append(calcbench.Point(name, c.model.char.key(), a.delta, a.region, a.tcq, sim))
     div = divergence.master(s, folder, dt_b, e.tstop, e.coarse_start)
     err = divergence.error_pct(c.meta[f"tau_{s.edge}"], div.tau)
-    return EdgeFigures(out, div.tau, err, len(pts) + div.runs)
+    if not e.master_curve:
+        raise ShortBenchError(f"{c.model.path}: no master's curve for data {s.edge}")
+    again = pulse.recheck(s, folder / "recheck", e.master_curve, dt_b, e.coarse_start)
+    return EdgeFigures(out, div.tau, err, len(pts) + div.runs + again["runs"], again)
 
 
 def env(name: str) -> str:
@@ -148,7 +153,7 @@ def main(argv=None) -> int:
             figures[edge] = run_edge(c, s, folder / edge)
         lines = {edge: calcbench.figures(edge, f.points, unseen=False)
                  for edge, f in figures.items()}
-    except flow.FAILED + (calcbench.CalcBenchError, calc.CalcError) as e:
+    except flow.FAILED + (calcbench.CalcBenchError, calc.CalcError, ShortBenchError) as e:
         print(f"settle_time.shortbench: {e}", file=sys.stderr)
         return 1
 
@@ -165,6 +170,9 @@ def main(argv=None) -> int:
         print(f"dt_b_{edge}_ps = {c.meta[f'dt_b_{edge}'] * 1e12:.9g}")
         print(f"tau_div_{edge}_ps = {f.tau_div * 1e12:.6g}")
         print(f"div_err_{edge}_pct = {f.div_err_pct:.6g}")
+        print(f"committed_deep_heldout_err_{edge}_of_bound_pct = {f.deep['heldout_pct']:.6g}")
+        print(f"committed_deep_heldout_tau_err_{edge}_pct = {f.deep['heldout_tau_pct']:.6g}")
+        print(f"committed_deep_overlap_{edge}_ps = {f.deep['overlap_ps']:.6g}")
         print(f"runs_{edge} = {f.runs}")
     return 0
 

@@ -10,8 +10,8 @@
 * on the coarse time (mode 1) or on the fine offset (mode 0); then the sweep sw about the
 * final bracket. Each run appends time, CLK, D and Q to runs.txt and prints k, c, x and vq.
 * Re-balancing pulses, where a search asks for them: a triangular current of 20 ps drawn from a
-* storage node of the latch, its amplitude set per run by alter (full double precision, as the
-* data edge's fine offset). Fixed runs only.
+* storage node of the latch by an independent source, its amplitude written as a number (full
+* double precision, unlike a parameter). Such a deck holds one run.
 * The options (settle_time.balance.Setup) hold every run of a session on one time grid.
 .include {{header}}
 .include {{netlist}}
@@ -46,7 +46,7 @@ let nsw = {{n_sweep}}
 compose fc values {{fixed_coarse}}
 compose ff values {{fixed_fine}}
 compose sw values {{sweep}}
-{{pulse_values}}let cur = {{coarse}}
+let cur = {{coarse}}
 let xn = {{x_new}}
 let xk = {{x_keep}}
 let total = nfix + nbis + nsw
@@ -81,7 +81,7 @@ while k < total
   end
   let dv = x * dslope
   alter efine gain = dv
-{{pulse_alters}}  tran {{tstep}} {{tstop}} {{tstart}} {{tmax}}
+  tran {{tstep}} {{tstop}} {{tstart}} {{tmax}}
   let vq = v({{q}})[length(v({{q}})) - 1]
   let isnew = abs(vq - newv) lt vdd / 2
   print k
