@@ -186,16 +186,27 @@ plan that is not built yet.
      - A time shift of the data edge resolves no deeper than about 3e-22 s at any solver
        tolerance, so the default clock's 4.8 ns of settling is out of reach.
      - high
-     - Re-balancing current pulses into a holding latch's storage node, each balanced and
-       calibrated against the previous knob. Not built.
-     - ``plan:review3:past_floor``
+     - Re-balancing current pulses into a master storage node (net6) with CLK held high, each
+       balanced by the law-guided search with the earlier knobs at theirs and calibrated
+       against the knob before it by two symmetric pairs of each (``settle_time.pulse``). Two
+       pulses an edge take the master's curve to 45 fitted taus at every corner. The slave's
+       side (a pulse after the fall) waits for the stage law.
+     - ``deep_heldout_rise``, ``deep_heldout_fall``, ``deep_overlap_rise``,
+       ``deep_overlap_fall``, ``deep_calibration_rise``, ``deep_calibration_fall`` and their
+       ``committed_deep_*`` rows at every corner, ``tests/test_guide.py``,
+       ``tests/test_pulse_calibration.py::test_ratio_by_hand``, run
+       ``reports/past_the_floor.md``, ``plan:review2:slave_tau``
    * - DR23
      - The master's local slope creeps from 63.8 to 65.0 ps and the slave's falls from 96 to
        81 ps, so a constant-tau law misses the deep window by a factor of 1.6.
      - high
      - The law becomes a measured curve with a local tau. The fit's constant tau stays as the
-       Liberty's headline figure. Not built.
-     - ``plan:review3:past_floor``, ``plan:review2:slave_tau``
+       Liberty's headline figure. Built for the master with CLK held high, and written to the
+       calculator's model with its miss reported. MTBF and the calculator read it once the
+       stage law at the configured high time is built.
+     - ``deep_heldout_tau_rise``, ``deep_heldout_tau_fall``,
+       ``tests/test_curve.py``, ``tests/test_pulse_deck.py::test_constant_law_miss_by_hand``,
+       run ``reports/past_the_floor.md``, ``plan:review2:slave_tau``
    * - DR24
      - On another host the rebuilt model's tau differed in the 16th digit, because
        ``np.linalg.lstsq`` picks its kernel by the CPU, and [[rebuilt]] failed.
@@ -210,15 +221,20 @@ plan that is not built yet.
      - The stage law at three corners needs about 1,400 runs beside CI's 38 minutes on two
        cores.
      - low
-     - The stage law is built and half-step-checked in CI for the tt sample only, and the ss
-       and ff laws are re-run at their committed knob values. Not built.
-     - ``plan:review3:past_floor``, ``plan:review2:slave_tau``
+     - The master's curve is built and half-step-checked in CI for the tt sample only, and the
+       committed ss and ff curves are run again at their committed knob values, two held-out
+       points and one overlap point a pulse. The stage law at H is not built.
+     - ``deep_tau_shift_rise``, ``deep_tau_shift_fall`` (tt), ``committed_deep_heldout_*``,
+       ``committed_deep_heldout_tau_*``, ``committed_deep_overlap_*`` (every corner), README
+       section "CI", ``plan:review2:slave_tau``
    * - DR26
      - A half-step figure written into the Liberty can never equal CI's rebuild, which runs no
        half-step search.
      - medium
-     - Half-step figures are printed by the sign-off bench only, dt_b's shift among them.
-     - method bench lines ``dt_b_half_shift_rise_as`` and ``dt_b_half_shift_fall_as``,
+     - Half-step figures are printed by the sign-off bench only, dt_b's shift and the master
+       curve's deepest local tau among them.
+     - method bench lines ``dt_b_half_shift_rise_as``, ``dt_b_half_shift_fall_as`` and
+       ``deep_tau_deepest_half_EDGE_ps``, ``deep_tau_shift_rise``, ``deep_tau_shift_fall``,
        ``tau_shift_rise``, ``tau_shift_fall``, the [[rebuilt]] entries of the tt Liberty and
        model
    * - DR27
@@ -232,8 +248,9 @@ plan that is not built yet.
      - With the curve linear between nodes the local tau jumps, and a two-stage MTBF drops by
        2.1% for 2 fs more settling.
      - medium
-     - A monotone cubic in T for ln dt, so that the local tau is continuous. Not built.
-     - ``plan:review2:slave_tau``
+     - A monotone cubic in T for ln dt, so that the local tau is continuous
+       (``settle_time.curve``). Built for the master's curve. MTBF does not read a curve yet.
+     - ``tests/test_curve.py``, ``plan:review2:slave_tau``
    * - DR29
      - dllrq_1's curve carried to Tc - tcq0 outlives its reopening, and the search cannot
        bracket.
@@ -317,3 +334,21 @@ Cases that the runs themselves raised, after the reviews, in the same form.
        most 0.066 ns in the committed tt table, so no delay is known to be touched.
      - ``plan:stimulus:data_in_clock_ramp``,
        ``tests/test_nldm.py::test_data_moves_half_a_nanosecond_past_the_clock_edge``
+   * - B7
+     - A pulse as a voltage-controlled current source, at zero gain, changed the solution from
+       the clock edge on (net5 by 0.4 uV 150 ps after it), so on sg13g2_dfrbpq_2 (tt, data
+       falling) the run at the search's dt_b left its metastable level about 700 ps sooner and
+       pulses of +-10 uA found the latch already decided.
+     - high
+     - The pulse is an independent current source with its amplitude written as a number, one
+       run a deck. It leaves the circuit's matrix alone, and the runs match the search's to the
+       last bit up to the pulse.
+     - ``tests/test_pulse_deck.py::test_pulses_draw_from_the_named_node_at_full_precision``,
+       ``deep_calibration_*``, ``deep_overlap_*``, reports/past_the_floor.md
+   * - B8
+     - Tw is only as good as the fitted tau: one 10 fs quantum of the data ramp's start (its
+       time grid) moved tau by up to 0.25% and Tw by up to 4.8%, and on one grid a dt_b
+       3e-22 s away moves Tw by 1.1%, because the fit starts ten floors above dt_b.
+     - medium
+     - None yet. The half-step check holds tau to 2%, and no check bounds Tw's spread.
+     - ``plan:review3:tw_grid``, reports/past_the_floor.md (``probes/guided_same_grid.py``)

@@ -106,7 +106,9 @@ checked by the short bench, `python -m settle_time.shortbench CELL`, which signo
 corner under the same SIGNOFF_* variables. It reads the committed Liberty and the calculator model beside it,
 and runs ngspice directly at four of the calculator bench's held-out offsets from the committed
 dt_b per data edge (`law_low`, `law_last`, `pushout_mid` and `nldm_first`, at the characterised
-slews and load) and the master latch's divergence pair at dt_b +- 1e-20 s. Every run uses the
+slews and load), the master latch's divergence pair at dt_b +- 1e-20 s, and the committed
+master's curve past the floor at its committed knob values (the method bench does the same for
+sg13g2_dfrbp_1 at every corner). Every run uses the
 time grid of the committed search and no balance point is searched again, so a dt_b that no
 longer holds for the netlist shows up as a run that keeps the old value, and the bench fails.
 
@@ -117,6 +119,7 @@ longer holds for the netlist shows up as a run that keeps the old value, and the
 | `div_err_EDGE_pct` | the committed tau against the divergence tau, in % of the latter |
 | `tau_EDGE_ps`, `tw_EDGE_ps`, `dt_b_EDGE_ps` | the committed law and balance point |
 | `tau_div_EDGE_ps` | the divergence tau |
+| `committed_deep_heldout_err_EDGE_of_bound_pct`, `committed_deep_heldout_tau_err_EDGE_pct`, `committed_deep_overlap_EDGE_ps` | the committed master's curve against fresh runs at its committed knob values: the two deepest held-out points of each pulse's part, their slope, and each pulse against the knob before it at its switch point |
 | `runs_EDGE` | ngspice runs of the edge |
 
 Where the cell has neither a committed Liberty nor a model at the corner, the bench prints one
@@ -138,15 +141,21 @@ divergence tau within 0.2 fs, because the four offsets hold the full bench's wor
   left unloaded, Q's rise at 96.6 ps and 23.4 fF came out 280.2 ps against signoff's 270.5 ps.
   The kit's tables agree slightly better with Q_N unloaded (median error of cell_rise 0.67%
   against 2.48%, reports/other_output_load_probe.md).
-- Balance: a coarse session moves the data ramp's start (ngspice keeps 6 significant digits of a
-  parameter: a 10 fs quantum) to a 20 fs bracket; a fine session moves the edge by a voltage
-  offset added on the linear ramp only (a unit window on the ramp times dV, so dt = dV / slope at
-  full double precision and the rails stay put; checked on every run from the measured crossings
-  to 1e-20 s) and bisects to 1e-21 s. An offset held on the rails too, as first built, moved the
-  balance point about four times as far as the edge itself, which scales Tw by that factor. A sweep about the final bracket measures
-  the floor: the width of the offsets where the outcome is not monotonic, or, where it is, the
-  finest bracket (an upper bound). The outcome is v(Q) at tstop within 10% of a rail; anything else
-  raises as undecided.
+- Balance: the law-guided search (`settle_time.guide`). On the setup side e^(-Ts/tau) is linear
+  in dt and vanishes at dt_b, so the three new runs nearest the balance give dt_b and the local
+  tau, and the next run goes at a hundredth of the predicted distance; keep runs bound it from
+  below, two runs close the last bracket about the prediction, and bisection closes whatever the
+  law leaves. The search first moves the data ramp's start (ngspice keeps 6 significant digits of
+  a parameter: a 10 fs quantum) until the law has landed a run where it said within 310 fs of
+  the prediction, then moves the edge by a voltage offset added on the linear ramp only (a unit
+  window on the ramp times dV, so dt = dV / slope at full double precision and the rails stay
+  put; checked on every run from the measured crossings to 1e-20 s) down to a 1e-21 s bracket.
+  Each run is a session of its own (a model load is about a sixth of a run at tt). An offset held
+  on the rails too, as first built, moved the balance point about four times as far as the edge
+  itself, which scales Tw by that factor. A sweep about the final bracket measures the floor: the
+  width of the offsets where the outcome is not monotonic, or, where it is, the finest bracket
+  (an upper bound). The outcome is v(Q) at tstop within 10% of a rail; anything else raises as
+  undecided.
 - Settling time: a run has resolved when the slave's storage node (net5, which Q buffers) is 25%
   of the swing past mid-rail toward the new value, and its settling time is that moment less the
   same moment in a run of the session with setup met. Q's own 50% crossing does not mark the
@@ -173,6 +182,60 @@ divergence tau within 0.2 fs, because the four offsets hold the full bench's wor
   behind this, `python -m settle_time.study`, is in reports/tolerance_study.md. One thread a run:
   every deck sets `num_threads=1`; without it one clock-to-Q run took 52.8 s against 4.6 s on two
   cores that other runs shared.
+
+### Past the floor
+
+A time shift of the data edge resolves no deeper than the floor, under 1e-21 s, which is about
+1.5 ns of settling at tt. Past it, the method re-balances the master latch with CLK held high.
+A triangular current pulse of 20 ps is drawn from the master's storage node net6, 13 fitted taus
+after CLK's 50% crossing, and its amplitude is searched like dt_b with the data edge held at
+dt_b. Before the pulse every run is the same to the last bit, so the pulse's balance cancels
+whatever the time shift left, and its own floor lies about e^13 deeper. A second pulse, 13 taus
+after the first, repeats the step. Each pulse's amplitude moves at full double precision
+(`alter` of a current source's gain), and the balance amplitudes are kept at full precision in
+the method's result and the calculator's model.
+
+A pulse's equivalent delta comes from its calibration against the knob before it: two symmetric
+pairs of each (the data edge at dt_b +- d and +- 2d, the pulse at its balance +- a and +- 2a),
+read on V(net6) - V(net4) four taus after the pulse has ended, when its fast modes have decayed.
+The pairs are sized so that they resolve four taus after the read, about 5 mV of deviation
+there. The ratio of the two knobs' sensitivities is the pulse's scale in seconds per ampere, and
+the two pairs' ratios must agree within 1e-3.
+
+Fresh runs on the fit's lattice (three points a decade are nodes, two held out) then carry the
+curve of settling time against ln(delta) from the fit's range down to 45 fitted taus of settling.
+Each pulse's runs start six taus after it ends, where its kick is still linear, and go down to
+ten times its floor. Where two knobs overlap, the three highest common lattice points are run by
+both, and the curve takes the later knob below them. The curve is a monotone cubic in the
+settling time (`settle_time.curve`), so its local tau is continuous. It goes into the method's
+`result.json` and, with each pulse's node, time, balance and scale, into the calculator's model
+(`master_curve`). The Liberty's tau and Tw stay the fit's.
+
+Figures of `settle-time run examples/all_corners.toml` with the code of commit ba2eb9f (reports/past_the_floor.md
+has the pulses, the held-out errors and the settings behind them):
+
+| corner | data | search runs | deepest delta (s) | its settling (ps) | local tau, fit's range (ps) | local tau, deepest decade (ps) | constant-tau miss (ps) | window ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | rise | 32 | 6.31e-31 | 2878.0 | 64.597 | 65.022 | -10.78 | 0.846 |
+| tt | fall | 28 | 6.31e-31 | 2898.8 | 64.457 | 64.981 | -12.79 | 0.820 |
+| ss | rise | 30 | 1.00e-30 | 5263.5 | 117.946 | 118.497 | -19.16 | 0.850 |
+| ss | fall | 29 | 2.51e-30 | 5190.0 | 117.355 | 118.392 | -29.71 | 0.776 |
+| ff | rise | 30 | 2.51e-31 | 1679.1 | 37.289 | 37.593 | -9.39 | 0.777 |
+| ff | fall | 27 | 6.31e-31 | 1655.5 | 37.253 | 37.600 | -9.52 | 0.774 |
+
+The search runs are the law-guided search's to a 1e-21 s bracket, against 46 for the bisection
+it replaced (the floor sweep's 12 come on top of both).
+
+The method bench builds the curve afresh at tt, and there also balances both pulses again at
+half the maximum timestep and runs the deepest decade's two end nodes, whose slope must move by
+under 2% (`deep_tau_shift_EDGE_pct`, printed only, as dt_b's shift is). Its other `deep_*`
+lines are the curve's held-out error, held-out local tau, overlap and calibration. At every
+corner it runs the committed curve again at its committed knob values, with no search
+(`committed_deep_*`), as the short bench does for sg13g2_dfrbpq_2.
+
+The constant-tau law of the fit misses the curve at its deepest point by the settling shown,
+and its window at the curve's settling time is the ratio shown times the curve's delta. The
+local tau creeps up by about 1% from the fit's range to the deepest decade.
 
 ### What dt_b is good for
 
@@ -277,19 +340,19 @@ narrow pulse on a slow ramp is a triangle here. The sign-off's own runs find the
 load, clock and data slew. It reads the Liberty file and the calculator model that
 `settle-time run` writes beside it (`liberty/CORNER/CELL.calc.json`):
 
-    settle-time delay --cell sg13g2_dfrbp_1 --corner tt --edge rise --dt 93.743277766ps \
+    settle-time delay --cell sg13g2_dfrbp_1 --corner tt --edge rise --dt 93.743264627ps \
                       --load 5fF --high 2.5ns
 
     cell = sg13g2_dfrbp_1
     corner = tt
     edge = rise
     region = law
-    tcq_ps = 768.2434
+    tcq_ps = 768.0663
     q_final = 1
     delta_s = 1e-15
-    dt_b_ps = 93.742277766
+    dt_b_ps = 93.742264627
     tcq0_ps = 188.2417
-    tw_ps = 12.6627
+    tw_ps = 12.6529
     balance = characterised
     runs = 0
 
@@ -306,10 +369,10 @@ written `--dt=-3ps`). The answer comes from one of three regions of delta = dt -
 tcq0 is the Liberty's cell_rise or cell_fall at the asked clock slew and load, interpolated as
 OpenSTA does (`tests/test_calc.py` holds it to OpenSTA's report_dcalc at three off-grid points).
 The law is fitted to the slave's storage node, and Q's 50% crossing comes earlier than the law
-puts it: by about 34 ps with data rising, and with data falling by 37 ps at the knee up to
-228 ps at 1e-20 s, because Q drifts across 50% while the latch is still undecided (the
-committed tt model, written by `settle-time run` on the embedded default on 2026-12-21). That
-offset is measured at the fit's runs and added. The pushout curve comes from 12 to 17 fresh
+puts it: by about 35 ps with data rising, and with data falling by 32 ps at the knee up to
+227 ps at 1e-20 s, because Q drifts across 50% while the latch is still undecided (the
+committed tt model, written by `settle-time run` on the embedded default at commit ba2eb9f). That
+offset is measured at the fit's runs and added. The pushout curve comes from 17 fresh
 runs an edge, from the
 knee up to 398 ps. The far region starts where the pushout stays under the bound less the
 tables' own error target (3% or 1.5 ps), so 100 ps (rise) and 63 ps (fall) at tt.
@@ -427,14 +490,14 @@ Liberty at the corner. The configuration must state the downstream path and the 
 | `receiver_setup_ns` | or the receiving setup itself, with no receiver in the design |
 
 The embedded default states a 1 ns downstream delay into an sg13g2_dfrbp_1. With the code of
-commit db1611d, `settle-time run examples/all_corners.toml` gave these figures for it
+commit ba2eb9f, `settle-time run examples/all_corners.toml` gave these figures for it
 (reports/synchroniser_sta.md has the rest):
 
 | corner | stage 1 / stage 2 settling time, D rise (ps) | MTBF, first stage alone (s) | MTBF, two stages, exact (s) |
 |---|---|---|---|
-| tt | 4681.412 / 3681.412 | 1.102419e+26 | 3.657021e+51 |
-| ss | 4478.381 / 3478.381 | 6.001888e+10 | 2.224766e+24 |
-| ff | 4791.650 / 3791.650 | 5.322345e+50 | 5.508512e+95 |
+| tt | 4681.412 / 3681.412 | 1.048695e+26 | 3.396011e+51 |
+| ss | 4478.381 / 3478.381 | 5.921635e+10 | 2.175049e+24 |
+| ff | 4791.650 / 3791.650 | 5.063193e+50 | 4.998585e+95 |
 
 Per corner, `settle-time run` prints:
 

@@ -19,13 +19,13 @@ The embedded default, two sg13g2_dfrbp_1:
 |---|---|---|---|
 | stage 1 settling time, D rise / fall (ps) | 4681.412 / 4704.197 | 4478.381 / 4520.013 | 4791.650 / 4810.243 |
 | stage 2 settling time, D rise / fall (ps) | 3681.412 / 3704.196 | 3478.381 / 3520.013 | 3791.650 / 3810.242 |
-| law measured to, D rise / fall (ps) | 1382.1 / 1375.6 | 2587.6 / 2628.5 | 761.5 / 774.6 |
-| MTBF, first stage alone (s) | 1.102419e+26 | 6.001888e+10 | 5.322345e+50 |
-| MTBF, two stages, exact (s) | 3.657021e+51 | 2.224766e+24 | 5.508512e+95 |
-| MTBF, two stages, truncated (s) | 3.657021e+51 | 2.224766e+24 | 5.508512e+95 |
-| relative truncation error | 1.5e-26 | 1.3e-14 | 5.0e-46 |
+| law measured to, D rise / fall (ps) | 1381.8 / 1375.9 | 2589.5 / 2573.7 | 778.7 / 774.7 |
+| MTBF, first stage alone (s) | 1.048695e+26 | 5.921635e+10 | 5.063193e+50 |
+| MTBF, two stages, exact (s) | 3.396011e+51 | 2.175049e+24 | 4.998585e+95 |
+| MTBF, two stages, truncated (s) | 3.396011e+51 | 2.175049e+24 | 4.998585e+95 |
+| relative truncation error | 1.5e-26 | 1.4e-14 | 5.2e-46 |
 
-The least MTBF is at ss, 2.224766e+24 s (log10 of years 16.848). The mixed chain
+The least MTBF is at ss, 2.175049e+24 s (log10 of years 16.838). The mixed chain
 (sg13g2_dfrbp_1, then sg13g2_dfrbpq_2) at tt settles 4678.994 / 4706.314 ps in its first stage
 and 3712.788 / 3720.353 ps in its second, and gives 1.093430e+26 s for the first stage alone and
 3.302207e+52 s for the chain. Its second stage settles 31 ps (D rising) and 16 ps (falling)
@@ -35,7 +35,8 @@ These MTBFs rest on two extrapolations, and both make them optimistic. Each stag
 master latch's law for the whole settling time, while the clock falls 2.5 ns after it rises and
 the slave then resolves with its own tau (`plan:review2:slave_tau`). The law is also measured
 only to the settling time in the "law measured to" row, where the balance search stops
-resolving, and the settling times here are 0.9 to 4.0 ns past it (`plan:review3:past_floor`).
+resolving, and the settling times here are 0.9 to 4.0 ns past it. The master's curve past the
+floor now reaches 45 fitted taus (reports/past_the_floor.md), but MTBF does not read it yet.
 Every MTBF line of `settle-time run` says so above its stage.
 
 ## Whole timed paths
