@@ -3,11 +3,9 @@
 `settle-time run` writes the configured synchroniser as structural Verilog, maps it with Yosys
 on our Liberty, and reads each stage's settling time from OpenSTA's setup check, the slack
 Tc - tcq0(k) - setup(k+1). The figures below come from `settle-time run
-examples/all_corners.toml --out build/rebuild` and `settle-time run examples/mixed_chain.toml
---out build/mixed` with the code of commit db1611d (2026-12-21, 23:35 UTC, reusing the run
-folders), whose ss and ff Liberty files came out byte for byte as committed. The pin
-capacitances over the side states (reports/pin_capacitance_states.md) moved only the ss figures
-for D falling, by 1 fs. Both chains have
+examples/all_corners.toml --out /tmp/char/lib_all` and `settle-time run examples/mixed_chain.toml
+--out build/mixed` with the code of commit ba2eb9f (2026-12-22), the runs that made the committed
+Liberty files of that commit's successor. Both chains have
 Tc = 5 ns, a 2.5 ns high time, Td = 7.519 ns, 18.6 ps clock and data slews, 5 fF on each
 stage's Q, and 1 ns from the last stage's Q to an sg13g2_dfrbp_1 receiver.
 
@@ -27,8 +25,8 @@ The embedded default, two sg13g2_dfrbp_1:
 
 The least MTBF is at ss, 2.175049e+24 s (log10 of years 16.838). The mixed chain
 (sg13g2_dfrbp_1, then sg13g2_dfrbpq_2) at tt settles 4678.994 / 4706.314 ps in its first stage
-and 3712.788 / 3720.353 ps in its second, and gives 1.093430e+26 s for the first stage alone and
-3.302207e+52 s for the chain. Its second stage settles 31 ps (D rising) and 16 ps (falling)
+and 3712.788 / 3720.353 ps in its second, and gives 1.042795e+26 s for the first stage alone and
+3.530599e+52 s for the chain. Its second stage settles 31 ps (D rising) and 16 ps (falling)
 longer than the default's, because sg13g2_dfrbpq_2's Q reaches the receiver sooner.
 
 These MTBFs rest on two extrapolations, and both make them optimistic. Each stage uses the
