@@ -191,9 +191,10 @@ A triangular current pulse of 20 ps is drawn from the master's storage node net6
 after CLK's 50% crossing, and its amplitude is searched like dt_b with the data edge held at
 dt_b. Before the pulse every run is the same to the last bit, so the pulse's balance cancels
 whatever the time shift left, and its own floor lies about e^13 deeper. A second pulse, 13 taus
-after the first, repeats the step. Each pulse's amplitude moves at full double precision
-(`alter` of a current source's gain), and the balance amplitudes are kept at full precision in
-the method's result and the calculator's model.
+after the first, repeats the step. The pulse is an independent current source whose amplitude
+is written into the deck as a number, so it moves at full double precision, one run a deck (a
+controlled source changed the solution before its pulse, design review B7). The balance
+amplitudes are kept at full precision in the method's result and the calculator's model.
 
 A pulse's equivalent delta comes from its calibration against the knob before it: two symmetric
 pairs of each (the data edge at dt_b +- d and +- 2d, the pulse at its balance +- a and +- 2a),
@@ -235,7 +236,7 @@ corner it runs the committed curve again at its committed knob values, with no s
 
 The constant-tau law of the fit misses the curve at its deepest point by the settling shown,
 and its window at the curve's settling time is the ratio shown times the curve's delta. The
-local tau creeps up by about 1% from the fit's range to the deepest decade.
+local tau creeps up by 0.5% to 0.9% from the fit's range to the deepest decade.
 
 ### What dt_b is good for
 
@@ -556,20 +557,28 @@ clock-to-Q tables at tt into build/cases), prints `signoff/pending`, runs `signo
 and fails when it fails or when an accuracy row stands on the pending list. Last it draws the
 kit comparison's histograms from the sign-off's tables into build/report.
 
-Stage budgets on two cores, and the times measured at commit 4851a9f on 2026-12-21 and 22
-(23:50 to 00:20 UTC) by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME:
+Stage budgets on two cores, and the times measured at commit d090ac3 on 2026-12-22 (03:11 to
+03:59 UTC) by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME:
 
 | stage | budget | measured |
 |---|---|---|
-| install (Debian packages only where missing; tools checked) | 2 min | 1 s |
-| tests (`make test`: venv, package, pytest with its ngspice, Yosys and OpenSTA runs) | 4 min | 86 s |
-| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances at 20 side states, method for both edges, pushout curves, nine check tables, two clear arcs, Liberty and calculator model, then the synchroniser through Yosys and OpenSTA and its MTBF; sg13g2_dfrbpq_2's clock-to-Q tables) | 18 min | 646 s |
-| signoff (arcs, logic, reference at tt, ss and ff, the method bench, the calculator's held-out points and the whole timed paths at each corner, the short bench of sg13g2_dfrbpq_2, faults) | 35 min | 1017 s |
-| report (the kit comparison's histograms) | 1 min | 2 s |
-| whole | 60 min | 29 min |
+| install (Debian packages only where missing; tools checked) | 2 min | 0 s |
+| tests (`make test`: venv, package, pytest with its ngspice, Yosys and OpenSTA runs) | 4 min | 130 s |
+| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances at 20 side states, method for both edges with the master's curve past the floor (two pulses an edge), pushout curves, nine check tables, two clear arcs, Liberty and calculator model, then the synchroniser through Yosys and OpenSTA and its MTBF; sg13g2_dfrbpq_2's clock-to-Q tables) | 18 min | 891 s |
+| signoff (arcs, logic, reference at tt, ss and ff, the method bench with the master's curve and its half-step check at tt and the committed curves run again at every corner, the calculator's held-out points and the whole timed paths at each corner, the short bench of sg13g2_dfrbpq_2, faults) | 35 min | 1598 s |
+| report (the kit comparison's histograms) | 1 min | 3 s |
+| whole | 60 min | 47 min |
+
+The master's curve takes about 103 runs an edge at tt (two pulse searches of about 10 runs,
+16 calibration runs, the lattice down to 45 taus), while the law-guided search takes 28 to 32
+runs an edge where the bisection took 46. The run at commit 4851a9f, before the curve, took 86 s for
+the tests, 646 s to characterise and 1017 s to sign off (29 minutes).
 
 The nine check tables of sg13g2_dfrbp_1 take about 930 runs and the clear arcs 123, beside 246
-clock-to-Q points, 221 method runs and 20 pin capacitance runs. The run at commit 869f5e4, with
+clock-to-Q points, 394 method runs (200 and 194 for the two edges, the curve's included) and 20
+pin capacitance runs. In the sign-off bench the method took 244 and 237 runs at tt (with the
+half-step checks and the committed curve run again), 153 and 135 at ss and 147 and 129 at ff.
+The run at commit 869f5e4, with
 one pin capacitance run a pin, took 123 s for the tests, 724 s to characterise and 1028 s to
 sign off. Characterising took 391 s without the checks and clear arcs in the CI run at commit
 64b3926. The CI run at commit d6807de took 877 s to characterise and 1418 s to sign off with

@@ -102,7 +102,7 @@ time grids and over dt_b's bracket stands on signoff/pending, because no check b
 | ff | fall | 482.2 | 964.5 | 3.419e-13 | 8.812e-19 | 1.72e-27 | 2.96e-33 | 2.2e-5 |
 
 Calibration is the worse of the two pulses' agreement between their pairs (limit 1e-3). Each
-pulse lowers the floor by about e^14, a little more than its 13 taus of lead.
+pulse lowers the floor by about e^13, the e-folds of its 13 taus of lead.
 
 The calibration read and the top of each pulse's range were chosen from
 `probes/pulse_settings.py` on the tt run, data rising (the run above). With the pairs resolving
@@ -131,7 +131,7 @@ data rising) and overlaps up to 2.5 ps (tt, data rising).
 The constant-tau miss is the fit's law, tau ln(Tw/delta), less the curve's settling at the
 deepest node: the law says the latch resolves 9 to 30 ps sooner. Its window at the curve's
 settling time is the window ratio times the curve's delta, so an MTBF from the constant-tau law
-at that settling would be 1.2 to 1.3 times the curve's. The local tau creeps up by 0.7% to 0.9%
+at that settling would be 1.2 to 1.3 times the curve's. The local tau creeps up by 0.5% to 0.9%
 from the fit's range to the deepest decade.
 
 | corner | data | held-out settling, worst share of bound | held-out local tau, worst | overlap, worst (ps) | runs |
@@ -151,11 +151,10 @@ settling time). Q's own clock-to-Q is not the overlap's measure: with data falli
 (3.5 ps at ff, data falling, in a first build), while the storage node's resolution does not
 move.
 
-The half-step check is in the method bench at tt alone. A run of the same steps outside
-signoff on this run's tt curve, data rising (the warm search at half the timestep, both pulses
-balanced again, the deepest decade's two nodes), moved the local tau over the deepest decade
-from 65.0210 to 65.0270 ps, 0.009% (with the first build's controlled source; the bench's figure
-for this build is in the CI run).
+The half-step check is in the method bench at tt alone. `signoff sim signoff/settle_time.toml
+method --corner tt` with the code of commit ba2eb9f (2026-12-22) moved the local tau over the
+deepest decade from 65.0218 to 65.0273 ps (0.008%, data rising) and from 64.9811 to 64.9049 ps
+(0.117%, falling), against the limit of 2%.
 
 ## What is not done
 
