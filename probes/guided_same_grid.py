@@ -14,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from settle_time import balance, cells, config, fit, flow, kit, liberty, method, netlist
+from settle_time import balance, config, fit, flow, kit, liberty, method
 
 ROOT = Path("build/probes/guided_same_grid")
 
@@ -30,13 +30,7 @@ def committed(commit: str, corner: str, edge: str) -> tuple[dict, dict]:
 
 
 def one(commit: str, corner_name: str, edge: str) -> str:
-    cfg = config.load(None)
-    corner = kit.corner(corner_name)
-    cell = cells.cell("sg13g2_dfrbp_1")
-    s = balance.Setup(cell=cell, corner=corner, edge=edge, clock_slew=cfg.clock_slew,
-                      data_slew=cfg.data_slew, load=cfg.load,
-                      header=str(flow.header_file(corner).resolve()),
-                      netlist=str(netlist.write(cell.name).resolve()), **flow.thresholds(corner))
+    s = flow.method_setup(config.load(None), "sg13g2_dfrbp_1", corner_name, edge)
     model, law = committed(commit, corner_name, edge)
     old = model["edges"][edge]
     folder = ROOT / f"{corner_name}_{edge}"

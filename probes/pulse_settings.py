@@ -12,7 +12,7 @@ import json
 import sys
 from pathlib import Path
 
-from settle_time import balance, cells, config, fit, flow, kit, netlist, pulse
+from settle_time import balance, config, fit, flow, pulse
 
 ROOT = Path("build/probes/pulse_settings")
 
@@ -20,13 +20,8 @@ ROOT = Path("build/probes/pulse_settings")
 def main(argv):
     corner_name, edge = (argv + ["tt", "rise"])[:2]
     cfg = config.load(None)
-    corner = kit.corner(corner_name)
-    cell = cells.cell("sg13g2_dfrbp_1")
-    s = balance.Setup(cell=cell, corner=corner, edge=edge, clock_slew=cfg.clock_slew,
-                      data_slew=cfg.data_slew, load=cfg.load,
-                      header=str(flow.header_file(corner).resolve()),
-                      netlist=str(netlist.write(cell.name).resolve()), **flow.thresholds(corner))
-    folder = Path("build/runs") / cell.name / corner_name / "method" / flow.conditions(cfg) / edge
+    s = flow.method_setup(cfg, "sg13g2_dfrbp_1", corner_name, edge)
+    folder = Path("build/runs") / s.cell.name / corner_name / "method" / flow.conditions(cfg) / edge
     data = json.loads((folder / "result.json").read_text())
     r = data["result"]
     deep = pulse.Deep.from_json(r["deep"])

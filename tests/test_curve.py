@@ -27,9 +27,9 @@ def straight_curve():
 
 
 def test_pchip_against_the_hand_calculation():
-    """Nodes at x = 0, 1, 3 and y = 0, -2, -5 in units of 100 ps and ln(delta) - 30. By hand the
-    slopes are -13/6 (end), -54/31 (weights 5 and 4 on the secants -2 and -1.5) and -7/6 (end),
-    and at x = 2 the cubic is -2711/744 with derivative -1133/744."""
+    """Nodes at x = 0, 1, 3 and y = 0, -2, -5 in units of 100 ps and ln(delta) - 30. In exact
+    fractions the slopes are -13/6 (end), -54/31 (weights 5 and 4 on the secants -2 and -1.5)
+    and -7/6 (end), and at x = 2 the cubic is -2711/744 with derivative -1133/744."""
     unit = 1e-10
     c = Curve.from_points([(exact.exp(-30 + y), unit + x * unit) for x, y in [(0, 0), (1, -2), (3, -5)]])
     assert [s * unit for s in c.slopes] == pytest.approx([-13 / 6, -54 / 31, -7 / 6], rel=1e-12)

@@ -433,20 +433,11 @@ def search(s: Setup, folder: Path, resolution: float = 1e-21, tstop_coarse: floa
         lo_dt, hi_dt = br.dt_keep - 5e-15, br.dt_new + 5e-15
     else:
         hi_dt, lo_dt = warm
-    mid = 0.5 * (lo_dt + hi_dt)
     # A warm start keeps the coarse start of the search it continues: moving the data ramp's
     # start by even 10 fs moves the solver's time grid, and dt_b with it, by more than the floor.
-    c0 = coarse if coarse is not None else s.coarse_for(mid)
-    base = s.dt_of(c0, 0.0)
+    c0, base = fine_start(s, hi_dt, lo_dt, 0.5 * (lo_dt + hi_dt), coarse)
     xn, xk = hi_dt - base, lo_dt - base
-    if max(abs(xn), abs(xk)) > s.fine_max:
-        raise BalanceError(f"fine bracket reaches {max(abs(xn), abs(xk)):.3g} s from its coarse start, "
-                           f"past the fine path's {s.fine_max:.3g} s")
-    if tstop is None:
-        if not out.tau_first:
-            raise BalanceError("no tstop: give it, or run the coarse session first")
-        tstop = s.t2 + 0.6e-9 + TSTOP_TAUS * out.tau_first
-    out.tstop = tstop
+    out.tstop = tstop = fine_tstop(s, tstop, out.tau_first)
     n = steps_for(abs(xn - xk), resolution)
     deck = s.deck(tstop=tstop, mode=0, coarse=c0, fixed=[(c0, xn), (c0, xk)], n_bisect=n,
                   x_new=xn, x_keep=xk, sweep=sweep, tmax=tmax)
@@ -456,6 +447,27 @@ def search(s: Setup, folder: Path, resolution: float = 1e-21, tstop_coarse: floa
     out.coarse_start = c0
     out.bracket = bracket(out.fine)
     return out
+
+
+def fine_start(s: Setup, hi_dt: float, lo_dt: float, centre: float,
+               coarse: float | None) -> tuple[float, float]:
+    """The fine path's coarse start (the given one, or the one nearest centre) and the offset it
+    gives with no fine part; both bracket ends must lie within the fine path's reach of it."""
+    c0 = coarse if coarse is not None else s.coarse_for(centre)
+    base = s.dt_of(c0, 0.0)
+    reach = max(abs(hi_dt - base), abs(lo_dt - base))
+    if reach > s.fine_max:
+        raise BalanceError(f"fine bracket reaches {reach:.3g} s from its coarse start, past the "
+                           f"fine path's {s.fine_max:.3g} s")
+    return c0, base
+
+
+def fine_tstop(s: Setup, tstop: float | None, tau_first: float) -> float:
+    if tstop is not None:
+        return tstop
+    if not tau_first:
+        raise BalanceError("no tstop: give it, or run the coarse path first")
+    return s.t2 + 0.6e-9 + TSTOP_TAUS * tau_first
 
 
 def _check_start(recs: list[Record], deck) -> None:
@@ -549,16 +561,8 @@ def guided_search(s: Setup, folder: Path, resolution: float = 1e-21, tstop_coars
     else:
         hi_dt, lo_dt = warm
         centre = 0.5 * (hi_dt + lo_dt)
-    c0 = coarse if coarse is not None else s.coarse_for(centre)
-    base = s.dt_of(c0, 0.0)
-    if max(abs(hi_dt - base), abs(lo_dt - base)) > s.fine_max:
-        raise BalanceError(f"fine bracket reaches {max(abs(hi_dt - base), abs(lo_dt - base)):.3g} s "
-                           f"from its coarse start, past the fine path's {s.fine_max:.3g} s")
-    if tstop is None:
-        if not out.tau_first:
-            raise BalanceError("no tstop: give it, or run the coarse path first")
-        tstop = s.t2 + 0.6e-9 + TSTOP_TAUS * out.tau_first
-    out.tstop = tstop
+    c0, base = fine_start(s, hi_dt, lo_dt, centre, coarse)
+    out.tstop = tstop = fine_tstop(s, tstop, out.tau_first)
 
     def fine_run(x, how):
         if abs(x - base) > s.fine_max:

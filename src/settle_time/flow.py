@@ -59,6 +59,17 @@ def conditions(cfg: config.Config) -> str:
             f"load{cfg.load * 1e15:g}fF")
 
 
+def method_setup(cfg: config.Config, cell_name: str, corner_name: str,
+                 edge: str) -> balance.Setup:
+    """One edge of the method on the project's own header and netlist, at the configured slews
+    and load."""
+    corner = kit.corner(corner_name)
+    return balance.Setup(cell=cl.cell(cell_name), corner=corner, edge=edge,
+                         clock_slew=cfg.clock_slew, data_slew=cfg.data_slew, load=cfg.load,
+                         header=str(header_file(corner).resolve()),
+                         netlist=str(netlist.write(cell_name).resolve()), **thresholds(corner))
+
+
 def characterise(cfg: config.Config, cell_name: str, corner_name: str, pool, bar,
                  out_root: Path = Path("liberty"), run_root: Path = Path("build/runs"),
                  write_lib: bool = True, label: str | None = None) -> dict:

@@ -63,7 +63,7 @@ class Point:
 
 @dataclass
 class Deep:
-    tau: float                # s, the fit's (the brief's law) that sets the pulses' times
+    tau: float                # s, the fit's constant tau, which sets the pulses' times
     tw: float
     knobs: list
     points: list              # the curve's points, each from the first knob whose range holds it

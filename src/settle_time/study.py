@@ -16,7 +16,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import balance, cells, config, flow, kit, netlist, spice
+from . import balance, config, flow, kit, spice
 
 VARIANTS = {
     # name: (reltol, further options, maximum timestep)
@@ -35,14 +35,7 @@ def slug(name: str) -> str:
 
 
 def study(corner_name: str, edge: str, root: Path, pool) -> list[dict]:
-    cfg = config.load(None)
-    corner = kit.corner(corner_name)
-    cell = cells.cell("sg13g2_dfrbp_1")
-    header = str(flow.header_file(corner).resolve())
-    net = str(netlist.write(cell.name).resolve())
-    base = balance.Setup(cell=cell, corner=corner, edge=edge, clock_slew=cfg.clock_slew,
-                         data_slew=cfg.data_slew, load=cfg.load, header=header, netlist=net,
-                         **flow.thresholds(corner))
+    base = flow.method_setup(config.load(None), "sg13g2_dfrbp_1", corner_name, edge)
     folder = root / f"{corner_name}_{edge}"
     first = balance.search(base, folder / "base")
     br = first.bracket
