@@ -180,8 +180,9 @@ plan that is not built yet.
      - With one tau_s the slave's window referred to the fall grows from 10.21 to 13.70 ps
        between H = 6 and 12 tau_m (tt, data rising), so no window carries between high times.
      - high
-     - The stage law is measured at the configured high time itself. Not built.
-     - run ``reports/slave_segment_probe.md``, ``plan:review2:slave_tau``
+     - The stage law is measured at the configured high time itself. Not built (B9).
+     - run ``reports/slave_segment_probe.md``, reports/stage_law_probe.md,
+       ``plan:review2:slave_tau``
    * - DR22
      - A time shift of the data edge resolves no deeper than about 3e-22 s at any solver
        tolerance, so the default clock's 4.8 ns of settling is out of reach.
@@ -352,3 +353,15 @@ Cases that the runs themselves raised, after the reviews, in the same form.
      - medium
      - None yet. The half-step check holds tau to 2%, and no check bounds Tw's spread.
      - ``plan:review3:tw_grid``, reports/past_the_floor.md (``probes/guided_same_grid.py``)
+   * - B9
+     - The stage law at H has no continuous reading across CLK's fall. With data rising the
+       storage node net5 dips by about 0.1 V when the slave closes, so its resolution jumps
+       by 85.5 ps at tt (144 ps at ss, 52 ps at ff), and with data falling at tt and ff Q
+       reaches the new value while the latch is still undecided, so its clock-to-Q stops
+       moving. The curve's held-out local tau missed by 46% and 69% across the fall at tt.
+     - high
+     - None yet. The design must choose a curve with a step at the fall (dt constant over the
+       gap) or failure read on Q on the side of its late transition (the keep side for data
+       falling at tt), and about 40 points a decade just after the fall. The stage law is not
+       built.
+     - ``plan:review2:slave_tau``, reports/stage_law_probe.md (``probes/fall_crossing.py``)

@@ -515,6 +515,10 @@ A comment line above each stage names its law, and every MTBF line ends with a c
 names the window and the laws it rests on. Today every stage uses the master latch's law with
 the setup side's window. That is optimistic past the clock's fall, until the stage law at
 the configured high time is built, and past `law_measured`, where the law is extrapolated.
+How optimistic was measured once at tt with data rising: past the fall the slave resolves with
+a local tau of 80.8 ps, and at 4.7 ns of settling on Q the master's law gives a window about
+1,200 times too small (reports/stage_law_probe.md). The same probe found that settling has no
+continuous reading across the fall yet, which is why the stage law is not built.
 
 ### Whole timed paths
 
