@@ -29,6 +29,18 @@ and 3712.788 / 3720.353 ps in its second, and gives 1.042795e+26 s for the first
 3.530599e+52 s for the chain. Its second stage settles 31 ps (D rising) and 16 ps (falling)
 longer than the default's, because sg13g2_dfrbpq_2's Q reaches the receiver sooner.
 
+At ss and ff the mixed chain comes from `settle-time run` on examples/mixed_chain.toml with its
+corners cut to ss and ff, with the code of commit b70c550 (2026-12-22, `--out build/mixed`).
+That run characterised both cells again at both corners, and its Liberty files and models equal
+the committed ones except for the run line of their comments.
+
+| figure | ss | ff |
+|---|---|---|
+| stage 1 settling time, D rise / fall (ps) | 4475.116 / 4523.015 | 4790.568 / 4811.631 |
+| stage 2 settling time, D rise / fall (ps) | 3527.664 / 3548.879 | 3810.730 / 3820.907 |
+| MTBF, first stage alone (s) | 5.904059e+10 | 5.042168e+50 |
+| MTBF, two stages, exact (s) | 6.459495e+24 | 6.815999e+97 |
+
 These MTBFs rest on two extrapolations, and both make them optimistic. Each stage uses the
 master latch's law for the whole settling time, while the clock falls 2.5 ns after it rises and
 the slave then resolves with its own tau (`plan:review2:slave_tau`). The law is also measured
