@@ -567,17 +567,17 @@ clock-to-Q tables at tt into build/cases), prints `signoff/pending`, runs `signo
 and fails when it fails or when an accuracy row stands on the pending list. Last it draws the
 kit comparison's histograms from the sign-off's tables into build/report.
 
-Stage budgets on two cores, and the times measured at commit d090ac3 on 2026-12-22 (03:11 to
-03:59 UTC) by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME:
+Stage budgets on two cores, and the times measured at commit 6442bf9 on 2026-12-22 (14:11 to
+14:50 UTC) by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME (SIGNOFF PASS):
 
 | stage | budget | measured |
 |---|---|---|
 | install (Debian packages only where missing; tools checked) | 2 min | 0 s |
-| tests (`make test`: venv, package, pytest with its ngspice, Yosys and OpenSTA runs) | 4 min | 130 s |
-| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances at 20 side states, method for both edges with the master's curve past the floor (two pulses an edge), pushout curves, nine check tables, two clear arcs, Liberty and calculator model, then the synchroniser through Yosys and OpenSTA and its MTBF; sg13g2_dfrbpq_2's clock-to-Q tables) | 18 min | 891 s |
-| signoff (arcs, logic, reference at tt, ss and ff, the method bench with the master's curve and its half-step check at tt and the committed curves run again at every corner, the calculator's held-out points and the whole timed paths at each corner, the short bench of sg13g2_dfrbpq_2, faults) | 35 min | 1598 s |
-| report (the kit comparison's histograms) | 1 min | 3 s |
-| whole | 60 min | 47 min |
+| tests (`make test`: venv, package, pytest with its ngspice, Yosys and OpenSTA runs) | 4 min | 84 s |
+| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances at 20 side states, method for both edges with the master's curve past the floor (two pulses an edge), pushout curves, nine check tables, two clear arcs, Liberty and calculator model, then the synchroniser through Yosys and OpenSTA and its MTBF; sg13g2_dfrbpq_2's clock-to-Q tables) | 18 min | 810 s |
+| signoff (arcs, logic, reference at tt, ss and ff, the method bench with the master's curve and its half-step check at tt and the committed curves run again at every corner, the calculator's held-out points and the whole timed paths at each corner, the short bench of sg13g2_dfrbpq_2 at tt, ss and ff, faults) | 35 min | 1403 s |
+| report (the kit comparison's histograms) | 1 min | 2 s |
+| whole | 60 min | 38 min |
 
 The master's curve takes about 103 runs an edge at tt (two pulse searches of about 10 runs,
 16 calibration runs, the lattice down to 45 taus), while the law-guided search takes 28 to 32
