@@ -45,7 +45,10 @@ def test_exp_just_below_and_past_the_double_range():
 def test_fsum_is_correctly_rounded_in_either_order():
     values = [1e16, 1.0, -1e16, 3e-17]
     assert exact.fsum(values) == exact.fsum(list(reversed(values))) == 1.0 + 3e-17
-    assert sum(values) != exact.fsum(values)      # plain left-to-right addition loses the 1
+    naive = 0.0
+    for v in values:
+        naive += v
+    assert naive != exact.fsum(values)      # plain left-to-right addition loses the 1
 
 
 def test_mean_of_nothing_fails():
