@@ -8,7 +8,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import balance, fit, kit, liberty, method, nldm, pulse, table
+from . import balance, exact, fit, kit, liberty, method, nldm, pulse, table
 from .cells import Cell
 
 BOUND_PCT = 5.0           # the calculator's bound: 5% of tcq ...
@@ -70,6 +70,11 @@ class Edge:
         d = [x for x, _ in self.pushout]
         if not (self.floor < self.knee and self.far <= d[-1]):
             raise CalcError(f"{self.edge}: floor, knee, the curve's nodes and far are out of order")
+        if self.master_curve is not None:
+            try:
+                pulse.committed_knobs(self.master_curve, self.edge)
+            except pulse.PulseError as e:
+                raise CalcError(str(e)) from None
 
 
 def far_start(pushout, tcq0: float) -> float:
@@ -318,7 +323,7 @@ class Searcher:
             logs.append((tres - state["ref_tres"]) / e.tau + math.log(d))
         if len(logs) < TW_POINTS:
             raise CalcError(f"{edge}: {len(logs)} runs for Tw; {TW_POINTS} are needed")
-        return math.exp(sum(logs) / len(logs))
+        return math.exp(exact.mean(logs))
 
 
 def _same(a: float, b: float) -> bool:
@@ -433,6 +438,8 @@ def read_model(path, cell: str | None = None) -> Model:
         tables = read_tables(lib, d["cell"])
         return Model(cl.cell(d["cell"]), kit.corner(d["corner"]), char, edges, tables,
                      d.get("run", ""), str(path))
+    except CalcError as e:
+        raise CalcError(f"{path}: {e}") from None
     except (KeyError, TypeError) as e:
         raise CalcError(f"{path}: not a calculator model ({e!r})") from None
     except json.JSONDecodeError as e:

@@ -143,14 +143,20 @@ def characterise(points: list[tuple[float, float, str]], tcq0: float) -> Fit:
     held = [(d, t) for d, t in held_pts if lo < d < k]
     if len(used) < MIN_FIT_POINTS:
         raise FitError(f"{len(used)} fitted points below the knee; at least {MIN_FIT_POINTS} needed")
-    if len(held) < 2:
-        raise FitError(f"{len(held)} held-out points below the knee; at least 2 needed")
     tau, tw = fit_law([d for d, _ in used], [t for _, t in used], tcq0)
-    _, bh = line([d for d, _ in held], [t for _, t in held])
-    tau_h = -bh
+    tau_h = heldout_tau(held, lo, k)
     err = abs(tau_h - tau) / tau * 100.0
     pts = [(d, t, r, (r == "fit" and lo <= d <= k)) for d, t, r in sorted(points)]
     return Fit(tau, tw, tcq0, k, used[0][0], tau_h, err, len(used), len(held), pts)
+
+
+def heldout_tau(points, lo: float, hi: float) -> float:
+    """tau from the slope of the held-out points (delta, tcq) with lo < delta < hi."""
+    held = sorted((d, t) for d, t in points if lo < d < hi)
+    if len(held) < 2:
+        raise FitError(f"{len(held)} held-out points below the knee; at least 2 needed")
+    _, b = line([d for d, _ in held], [t for _, t in held])
+    return -b
 
 
 def fit_in_range(points, lo: float, hi: float, tcq0: float) -> tuple[float, float]:

@@ -37,10 +37,6 @@ class EdgeResult:
     n_fit: int
     n_held: int
     runs: int
-    tau_half: float | None = None
-    tau_shift_pct: float | None = None
-    dt_b_half: float | None = None          # dt_b at half the maximum timestep
-    warm_width: float | None = None         # s, half-width of the warm start that bracketed it
     tau_div: float | None = None            # s, from the master latch's divergence
     div_err_pct: float | None = None        # fitted tau against it
     tcq_ref: float | None = None            # s, Q's clock-to-Q in the reference run
@@ -52,8 +48,6 @@ class EdgeResult:
     search_runs: int | None = None          # the law-guided search's runs to its bracket
     sweep_runs: int | None = None           # and the floor sweep's about it
     deep: dict | None = None                # the master's curve past the floor (pulse.Deep)
-    tau_deep_half: float | None = None      # s, its deepest decade's local tau at half the step
-    tau_deep_shift_pct: float | None = None
 
     def to_json(self) -> dict:
         return asdict(self)
@@ -107,10 +101,8 @@ def edge_result(edge: str, br: balance.Bracket, tcq0: float, pts: list,
                       tcq_ref=ref.tcq, tstop=tstop, coarse_start=coarse_start, q_offset=q_offset)
 
 
-def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False,
-                      deep: bool = True) -> EdgeResult:
-    """The method on one edge; with deep, the master's curve past the floor as well, and with
-    converge, the searches again at half the maximum timestep."""
+def characterise_edge(s: balance.Setup, folder: Path, deep: bool = True) -> EdgeResult:
+    """The method on one edge; with deep, the master's curve past the floor as well."""
     folder.mkdir(parents=True, exist_ok=True)
     tcq0 = tcq0_of(s, folder)
     srch = balance.guided_search(s, folder, resolution=RESOLUTION)
@@ -121,7 +113,6 @@ def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False,
     res = edge_result(s.edge, br, tcq0, pts, recs, div.tau, runs, srch.tstop, srch.coarse_start)
     res.sweep_runs = sum(r.stage == "sweep" for r in srch.fine)
     res.search_runs = len(srch.coarse) + len(srch.fine) - res.sweep_runs
-    law = None
     if deep:
         law = pulse.deep_law(s, folder / "deep", br.dt_b, srch.coarse_start, res.tau, res.tw,
                              br.floor, res.knee,
@@ -129,39 +120,49 @@ def characterise_edge(s: balance.Setup, folder: Path, converge: bool = False,
                              RESOLUTION, FLOOR_FACTOR)
         res.deep = law.to_json()
         res.runs += law.runs
-    if converge:
-        half = s.tmax / 2
-        # Warm start from dt_b +- 1 fs; where the halved timestep moved dt_b farther, the start
-        # widens tenfold, at most WARM_TRIES times, and the width that bracketed is reported.
-        for k in range(WARM_TRIES):
-            width = 1e-15 * 10 ** k
-            try:
-                warm = balance.guided_search(s, folder, resolution=RESOLUTION, tmax=half, sweep=[],
-                                             warm=(br.dt_b + width, br.dt_b - width),
-                                             tstop=srch.tstop, coarse=srch.coarse_start,
-                                             name=f"warm{k}")
-                break
-            except balance.NotBracketed:
-                if k == WARM_TRIES - 1:
-                    raise
-        bw = warm.bracket
-        if not bw.monotonic:
-            raise MethodError(f"{folder}/warm: outcome not monotonic at half the timestep")
-        hp, hrecs = fit_points(s, folder, bw, srch.tstop, br.floor, srch.coarse_start, tcq0,
-                               roles=("fit",), tmax=half, name="fit_half")
-        tau_h, _ = fit.fit_in_range([(d, t) for d, t, _ in hp], res.delta_lo, res.knee, tcq0)
-        res.tau_half = tau_h
-        res.tau_shift_pct = fit.shift_pct(res.tau, tau_h)
-        res.dt_b_half = bw.dt_b
-        res.warm_width = width
-        res.runs += len(warm.fine) + len(hrecs)
-        if law is not None:
-            res.tau_deep_half = pulse.half_step(s, folder / "deep_half", law, bw.dt_b,
-                                                srch.coarse_start, half, RESOLUTION)
-            res.tau_deep_shift_pct = fit.shift_pct(law.tau_deep, res.tau_deep_half)
     (folder / "result.json").write_text(json.dumps(
         {"result": res.to_json(), "search": srch.to_json(),
          "points": [list(p) for p in pts], "divergence": div.to_json(),
          "q_tcq": [[r.dt - br.dt_b, r.tcq] for r in recs[:-1]],
          "fit_runs": [asdict(r) for r in recs]}, indent=1))
     return res
+
+
+@dataclass
+class HalfStep:
+    """The search and the fit again at half the maximum timestep (the sign-off bench)."""
+    dt_b: float
+    floor: float
+    warm_width: float         # s, half-width of the warm start that bracketed dt_b
+    tau: float                # over the committed fit's range
+    tw: float
+    tau_heldout: float        # from the held-out points' slope in that range
+    runs: int
+
+
+def half_step(s: balance.Setup, folder: Path, dt_b: float, floor: float, delta_lo: float,
+              knee: float, tstop: float, coarse: float, tcq0: float) -> HalfStep:
+    """The balance search at half the maximum timestep, warm-started about a committed dt_b on
+    its time grid, and fresh runs on the committed fit's lattice (fitted and held out) about the
+    new balance; tau and Tw are fitted over the committed range delta_lo to knee."""
+    folder.mkdir(parents=True, exist_ok=True)
+    half = s.tmax / 2
+    # Warm start from dt_b +- 1 fs; where the halved timestep moved dt_b farther, the start
+    # widens tenfold, at most WARM_TRIES times, and the width that bracketed is reported.
+    for k in range(WARM_TRIES):
+        width = 1e-15 * 10 ** k
+        try:
+            warm = balance.guided_search(s, folder, resolution=RESOLUTION, tmax=half, sweep=[],
+                                         warm=(dt_b + width, dt_b - width), tstop=tstop,
+                                         coarse=coarse, name=f"warm{k}")
+            break
+        except balance.NotBracketed:
+            if k == WARM_TRIES - 1:
+                raise
+    bw = warm.bracket
+    if not bw.monotonic:
+        raise MethodError(f"{folder}/warm{k}: outcome not monotonic at half the timestep")
+    pts, recs = fit_points(s, folder, bw, tstop, floor, coarse, tcq0, tmax=half, name="fit_half")
+    tau, tw = fit.fit_in_range([(d, t) for d, t, role in pts if role == "fit"], delta_lo, knee, tcq0)
+    held = fit.heldout_tau([(d, t) for d, t, role in pts if role == "held"], delta_lo, knee)
+    return HalfStep(bw.dt_b, bw.floor, width, tau, tw, held, len(warm.fine) + len(recs))

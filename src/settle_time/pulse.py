@@ -5,6 +5,7 @@ before it, and the curve of settling time against ln(delta) that their runs give
 from __future__ import annotations
 
 import dataclasses
+import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -371,63 +372,170 @@ def constant_law_miss(tau: float, tw: float, delta: float, ts: float) -> tuple[f
     return (ts_law - ts) * 1e12, exact.exp((ts_law - ts) / tau)
 
 
-def half_step(s: balance.Setup, folder: Path, deep: Deep, dt_b: float, coarse: float,
-              tmax: float, resolution: float) -> float:
-    """The local tau over the curve's deepest decade at another maximum timestep: every pulse
-    re-balanced there (dt_b is the half-step search's), the full step's scales kept (a scale
-    moves ln delta alike at every point and leaves a slope alone), and the decade's two end
-    nodes run afresh."""
-    run = Runner(s, folder, dt_b, coarse, deep.tstop, tmax)
-    start = reference(run, [], "ref")
+def resolution(run: Runner, rec: balance.Record, block: dict) -> float:
+    """CLK to the storage node's resolution in a run, on either side. A run that kept the old
+    value resolved the other way, RESOLVED of the swing past mid-rail toward the old rail, so
+    that a run on the wrong side of a committed balance still gives a settling time to judge."""
+    if rec.outcome == "new":
+        return rec.tres
+    s = run.s
+    up = s.edge == "rise"
+    level = (0.5 - balance.RESOLVED * (1 if up else -1)) * s.vdd
+    t = block["time"]
+    t_clk = spice.first_crossing(t, block["v(clk)"], s.in_th * s.vdd, "rise", s.t2 - s.rc, "CLK",
+                                 run.folder)
+    node = s.cell.storage
+    return spice.first_crossing(t, block[f"v(xdut.{node})"], level, "fall" if up else "rise",
+                                t_clk, node, run.folder) - t_clk
+
+
+def settled(run: Runner, knobs: list, k: int, delta: float, name: str, ref_tres: float,
+            dt: float | None = None) -> tuple[float, str]:
+    """Settling time and outcome of a run of knob k (0 is the data edge, at dt) at an
+    equivalent delta, the knobs after it absent; either outcome gives a time."""
+    if k == 0:
+        rec, block = run((), (), dt=run.dt_b + delta, name=name)
+    else:
+        used = knobs[:k]
+        amps = [kb.balance for kb in used]
+        amps[-1] = used[-1].balance + used[-1].sign * delta / used[-1].scale
+        rec, block = run(tuple(x.pulse() for x in used), tuple(amps), name=name)
+    return resolution(run, rec, block) - ref_tres, rec.outcome
+
+
+KNOB_KEYS = ("index", "node", "at", "balance", "sign", "scale", "floor")
+MASTER_KEYS = ("curve", "tstop", "deepest", "switch", "knobs")
+
+
+def committed_knobs(master: dict, where: str = "the model") -> list[Knob]:
+    """The knobs of a committed master's curve, each with every value the runs need."""
+    missing = [k for k in MASTER_KEYS if k not in master]
+    if missing:
+        raise PulseError(f"{where}: the master's curve has no {', '.join(missing)}")
     knobs = []
-    for full in deep.knobs:
-        kb = find_balance(run, knobs, full.node, full.at, resolution * exact.exp(-full.index * PULSE_TAUS),
-                          start.tres, deep.tau, deep.tw, f"pulse{full.index}_")
-        kb.scale, kb.floor = full.scale, kb.bracket * full.scale
-        kb.ref_tres = reference(run, knobs + [kb], f"ref{full.index}_").tres
-        knobs.append(kb)
-    lo = deep.deepest[0]
-    pts = sorted((p for p in deep.points if p.role == "fit" and lattice_index(p.delta) in
-                  (lattice_index(lo), lattice_index(lo) + fit.PER_DECADE)), key=lambda p: p.delta)
-    if len(pts) != 2 or not all(p.knob for p in pts):
-        raise PulseError(f"{folder}: the deepest decade's two nodes are not both pulse runs")
-    ts = [knob_point(run, knobs, p.knob, p.delta, p.role, f"k{p.knob}_").ts for p in pts]
-    return (ts[0] - ts[1]) / exact.ln(pts[1].delta / pts[0].delta)
+    for i, k in enumerate(master["knobs"], start=1):
+        gone = [key for key in KNOB_KEYS if key not in k]
+        if gone:
+            raise PulseError(f"{where}: pulse {i} of the master's curve has no {', '.join(gone)}")
+        for key in KNOB_KEYS[2:]:
+            v = k[key]
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise PulseError(f"{where}: pulse {i}'s {key} is not a number: {v!r}")
+        if k["index"] != i:
+            raise PulseError(f"{where}: pulse {i} of the master's curve is numbered {k['index']!r}")
+        if k["sign"] not in (1, -1) or not k["scale"] > 0:
+            raise PulseError(f"{where}: pulse {i} has sign {k['sign']!r} and scale {k['scale']!r}")
+        knobs.append(Knob(i, k["node"], k["at"], k["balance"], k["sign"], 0.0, 0.0, True, 0,
+                          scale=k["scale"], floor=k["floor"]))
+    if len(master["switch"]) != len(knobs):
+        raise PulseError(f"{where}: {len(master['switch'])} switch points for {len(knobs)} pulses")
+    return knobs
 
 
-def recheck(s: balance.Setup, folder: Path, master: dict, dt_b: float, coarse: float,
-            per_knob: int = 2) -> dict:
-    """A committed curve against fresh runs at its committed knob values, with no search: for
-    each pulse, the deepest `per_knob` held-out lattice points of its part of the curve, and its
-    highest overlap point run by it and by the knob before it. Returns the worst held-out error
-    (share of its bound, %), the worst local tau from the held-out pair (%), the worst overlap
-    (ps) and the runs."""
-    law = cv.Curve.from_json(master["curve"])
-    knobs = [Knob(k["index"], k["node"], k["at"], k["balance"], k["sign"], 0.0, 0.0, True, 0,
-                  scale=k["scale"], floor=k["floor"]) for k in master["knobs"]]
-    switch = master["switch"]
+def knob_of(delta: float, switch: list) -> int:
+    """The knob whose part of the curve holds delta: 0 down to the first switch point, pulse k
+    from below switch k - 1 down to switch k."""
+    k = 0
+    for at in switch:
+        if delta < at * (1 - 1e-9):
+            k += 1
+    return k
+
+
+def _recheck(run: Runner, knobs: list, law: cv.Curve, switch: list, per_knob: int,
+             wrong: list) -> dict:
+    """Held-out points and the overlap of each pulse against a committed curve, on the knobs
+    given (their reference runs set)."""
     deepest = law.delta_at(law.ts[-1])
-    run = Runner(s, folder, dt_b, coarse, master["tstop"])
-    for kb in knobs:
-        kb.ref_tres = reference(run, knobs[:kb.index], f"ref{kb.index}_").tres
+    ref0 = reference(run, [], "ref0_").tres
     errors, taus, overlap = [], [], []
     for kb in knobs:
         top = switch[kb.index - 1]
         bottom = switch[kb.index] if kb.index < len(knobs) else deepest
         held = [g for g in fit.grid(bottom, top) if g.role == "held" and bottom < g.delta < top]
         if len(held) < per_knob:
-            raise PulseError(f"{folder}: pulse {kb.index}'s part of the curve holds {len(held)} "
+            raise PulseError(f"{run.folder}: pulse {kb.index}'s part of the curve holds {len(held)} "
                              f"held-out points, {per_knob} wanted")
-        pts = [knob_point(run, knobs, kb.index, g.delta, "held", f"k{kb.index}_")
-               for g in held[:per_knob]]
-        errors += cv.heldout_errors(law, [(p.delta, p.ts) for p in pts])
-        taus += cv.heldout_taus(law, [(p.delta, p.ts) for p in pts])
-        mine = knob_point(run, knobs, kb.index, top, "fit", f"k{kb.index}_")
-        if kb.index == 1:
-            rec, _ = run((), (), dt=dt_b + top, name="k0_")
-            other = rec.tres - reference(run, [], "ref0_").tres
-        else:
-            other = knob_point(run, knobs, kb.index - 1, top, "fit", f"k{kb.index - 1}_").ts
-        overlap.append(abs(mine.ts - other) * 1e12)
+        pts = []
+        for g in held[:per_knob]:
+            ts, outcome = settled(run, knobs, kb.index, g.delta, f"k{kb.index}_", kb.ref_tres)
+            if outcome != "new":
+                wrong.append((kb.index, g.delta, ts))
+            pts.append((g.delta, ts))
+        errors += cv.heldout_errors(law, pts)
+        taus += cv.heldout_taus(law, pts)
+        sides = []
+        for k in (kb.index, kb.index - 1):
+            ref = ref0 if k == 0 else knobs[k - 1].ref_tres
+            ts, outcome = settled(run, knobs, k, top, f"k{k}_", ref)
+            if outcome != "new":
+                wrong.append((k, top, ts))
+            sides.append(ts)
+        overlap.append(abs(sides[0] - sides[1]) * 1e12)
     return {"heldout_pct": max(e[4] for e in errors), "heldout_tau_pct": max(e[4] for e in taus),
-            "overlap_ps": max(overlap), "runs": run.count}
+            "overlap_ps": max(overlap)}
+
+
+def recheck(s: balance.Setup, folder: Path, master: dict, dt_b: float, coarse: float,
+            per_knob: int = 2) -> dict:
+    """A committed curve against fresh runs at its committed knob values, with no search: for
+    each pulse, the deepest `per_knob` held-out lattice points of its part of the curve, and its
+    highest overlap point run by it and by the knob before it. A run that falls on the old side
+    is judged by its settling time like any other and listed under `wrong`. Returns the worst
+    held-out error (share of its bound, %), the worst local tau from the held-out pair (%), the
+    worst overlap (ps) and the runs."""
+    knobs = committed_knobs(master, str(folder))
+    law = cv.Curve.from_json(master["curve"])
+    run = Runner(s, folder, dt_b, coarse, master["tstop"])
+    for kb in knobs:
+        kb.ref_tres = reference(run, knobs[:kb.index], f"ref{kb.index}_").tres
+    wrong = []
+    out = _recheck(run, knobs, law, master["switch"], per_knob, wrong)
+    return {**out, "wrong": wrong, "runs": run.count}
+
+
+def deepest_decade(law: cv.Curve) -> tuple[float, float]:
+    """The curve's two deepest nodes a decade apart (deltas, rising), and its local tau over them."""
+    nodes = {lattice_index(exact.exp(y)): exact.exp(y) for y in law.ln_delta}
+    i = min(nodes)
+    if i + fit.PER_DECADE not in nodes:
+        raise PulseError(f"the curve has no node a decade above its deepest, {nodes[i]:.3g} s")
+    return nodes[i], nodes[i + fit.PER_DECADE]
+
+
+def half_step(s: balance.Setup, folder: Path, master: dict, tau: float, tw: float, dt_b: float,
+              coarse: float, tmax: float, resolution_s: float, per_knob: int = 2) -> dict:
+    """A committed curve at another maximum timestep: every pulse balanced there again (dt_b is
+    the half-step search's) and calibrated against the knob before it, then the held-out
+    points and overlaps of recheck and the deepest decade's two end nodes on those knobs,
+    against the committed curve. tau and Tw are the committed fit's, which place the pulses'
+    searches."""
+    committed = committed_knobs(master, str(folder))
+    law = cv.Curve.from_json(master["curve"])
+    run = Runner(s, folder, dt_b, coarse, master["tstop"], tmax)
+    start = reference(run, [], "ref")
+    knobs = []
+    for full in committed:
+        kb = find_balance(run, knobs, full.node, full.at,
+                          resolution_s * exact.exp(-full.index * PULSE_TAUS), start.tres, tau, tw,
+                          f"pulse{full.index}_")
+        calibrate(run, knobs, kb, start.tres, tau, tw)
+        kb.ref_tres = reference(run, knobs + [kb], f"ref{full.index}_").tres
+        knobs.append(kb)
+    wrong = []
+    out = _recheck(run, knobs, law, master["switch"], per_knob, wrong)
+    lo, hi = deepest_decade(law)
+    ts = []
+    for d in (lo, hi):
+        k = knob_of(d, master["switch"])
+        if k == 0:
+            raise PulseError(f"{folder}: the deepest decade's node at {d:.3g} s is not a pulse run")
+        t, outcome = settled(run, knobs, k, d, f"k{k}_", knobs[k - 1].ref_tres)
+        if outcome != "new":
+            wrong.append((k, d, t))
+        ts.append(t)
+    tau_half = (ts[0] - ts[1]) / exact.ln(hi / lo)
+    tau_deep = (law.ts_at(lo) - law.ts_at(hi)) / exact.ln(hi / lo)
+    return {**out, "agreement_worst": max(k.agreement for k in knobs), "tau_deep": tau_deep,
+            "tau_deep_half": tau_half, "tau_shift_pct": fit.shift_pct(tau_deep, tau_half),
+            "knobs": [asdict(k) for k in knobs], "wrong": wrong, "runs": run.count}
