@@ -5,8 +5,9 @@ tree and run against the whole test suite:
 
 Prints one line a mutant, killed (with the first test that failed) or survived, and exits 1
 when one survives that is not listed as equivalent. The keys are the
-reviews' (module and line at commit 62fc9d5, and at a184801 for the fourth review's); each
-mutation is found by its text, which must occur exactly once."""
+reviews' (module and line at commit 62fc9d5, at a184801 for the fourth review's and at 368f77b
+for the fifth's, with a suffix where one line holds more than one); each mutation is found by
+its text, which must occur exactly once."""
 import argparse
 import os
 import shutil
@@ -50,6 +51,31 @@ MUTANTS = [
     ("calc:78", "src/settle_time/calc.py", "if abs(p) > allowance:", "if abs(p) >= allowance:"),
     ("calc:118", "src/settle_time/calc.py", "{i2[0] * 1e15:.4g} to {i2[-1] * 1e15:.4g} fF",
      "{i2[0] * 1e15:.4g} to {i2[-1] / 1e15:.4g} fF"),
+    # the fifth review's
+    ("calc:67", "src/settle_time/calc.py", "any(b <= a for a, b in zip(d, d[1:]))",
+     "any(b < a for a, b in zip(d, d[1:]))"),
+    ("fit:89", "src/settle_time/fit.py", "any(not b > a for a, b in zip(d, d[1:]))",
+     "any(not b >= a for a, b in zip(d, d[1:]))"),
+    ("law:211:tw", "src/settle_time/law.py", "or tw_pct > AGREE_PCT:", "or tw_pct >= AGREE_PCT:"),
+    ("pulse:328", "src/settle_time/pulse.py", "p.delta >= switch * (1 - 1e-9)]",
+     "p.delta >= switch * (1 + 1e-9)]"),
+    ("nldm:356", "src/settle_time/nldm.py", "if t_in > s.asserted + p.ramp:",
+     "if t_in >= s.asserted + p.ramp:"),
+    ("curve:67:ln_delta", "src/settle_time/curve.py", "{ln_delta[k + 1]!r} at",
+     "{ln_delta[k - 1]!r} at"),
+    ("curve:67:ts", "src/settle_time/curve.py", '{ts[k + 1]!r} s")', '{ts[k - 1]!r} s")'),
+    ("flow:134:a", "src/settle_time/flow.py", 'lib_path = out_root / corner.name / f"{cell.name}.lib"',
+     'lib_path = out_root * corner.name / f"{cell.name}.lib"'),
+    ("flow:134:b", "src/settle_time/flow.py", 'lib_path = out_root / corner.name / f"{cell.name}.lib"',
+     'lib_path = out_root / corner.name * f"{cell.name}.lib"'),
+    ("flow:139:a", "src/settle_time/flow.py", 'folder / "method" / conditions(cfg) / e, r.dt_b',
+     'folder * "method" / conditions(cfg) / e, r.dt_b'),
+    ("flow:139:b", "src/settle_time/flow.py", 'folder / "method" / conditions(cfg) / e, r.dt_b',
+     'folder / "method" * conditions(cfg) / e, r.dt_b'),
+    ("flow:139:c", "src/settle_time/flow.py", 'folder / "method" / conditions(cfg) / e, r.dt_b',
+     'folder / "method" / conditions(cfg) * e, r.dt_b'),
+    ("pulse:230", "src/settle_time/pulse.py", "knob.balance + sgn * knob.sign * m",
+     "knob.balance + sgn / knob.sign * m"),  # changes no figure, see EQUIVALENT
 ]
 
 # Mutants that no test can kill, with the reason the two sides agree.
@@ -60,6 +86,9 @@ EQUIVALENT = {
                 "its closed form within 1e-14 either way "
                 "(tests/test_mtbf.py::test_taylor_sum_past_x_1_against_its_closed_form); listed "
                 "on signoff/pending as plan:mutant:mtbf:204",
+    "pulse:230": "a knob's sign is +1 or -1 (pulse.find_balance), and x * 1 and x / 1, x * -1 "
+                 "and x / -1 are the same float, so every calibration run's amplitude is the "
+                 "same bit for bit; listed on signoff/pending as plan:mutant:pulse:230",
 }
 
 

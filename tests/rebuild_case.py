@@ -18,16 +18,20 @@ from settle_time import balance, calc, cells, constraint, kit, liberty, method, 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def rebuild(case_path, out) -> list[Path]:
+def load_case(case_path) -> dict:
+    """A recorded case, with the delay tables of the record it names where it names one."""
     case = json.loads(Path(case_path).read_text())
     if "tables_file" in case:
         tables = json.loads((ROOT / case["tables_file"]).read_text())
         if (tables["cell"], tables["corner"]) != (case["cell"], case["corner"]):
             raise SystemExit(f"{case['tables_file']} holds {tables['cell']} at {tables['corner']}")
         case.update({k: tables[k] for k in ("index_1", "index_2", "tables")})
-    cell = cells.cell(case["cell"])
-    corner = kit.corner(case["corner"])
-    results, edges = {}, {}
+    return case
+
+
+def edge_results(case: dict) -> dict:
+    """Each edge's method result from the case's runs, as method.characterise_edge returns it."""
+    results = {}
     for e, r in case["edges"].items():
         recs = [balance.Record(**x) for x in r["fit_runs"]]
         points = [tuple(p) for p in r["points"]]
@@ -40,7 +44,18 @@ def rebuild(case_path, out) -> list[Path]:
             results[e].deep = pulse.summarise(
                 res.tau, res.tw, d.knobs, d.points, d.overlap, method.FLOOR_FACTOR * res.floor,
                 res.knee, d.runs, d.tstop, d.switch).to_json()
-        edges[e] = calc.edge_from(results[e], r["pushout"])
+    return results
+
+
+def rebuild(case_path, out) -> list[Path]:
+    return write_case(load_case(case_path), out)
+
+
+def write_case(case: dict, out) -> list[Path]:
+    cell = cells.cell(case["cell"])
+    corner = kit.corner(case["corner"])
+    results = edge_results(case)
+    edges = {e: calc.edge_from(results[e], case["edges"][e]["pushout"]) for e in results}
     cond = case["conditions"]
     meta = liberty.metastability(results, cond["clock_slew"], cond["data_slew"], cond["load"])
     lib = Path(out) / case["corner"] / f"{cell.name}.lib"

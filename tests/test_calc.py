@@ -308,6 +308,18 @@ def test_edge_refuses_garbled_data():
         edge(offset=[[1e-20, 1.0]])
 
 
+@pytest.mark.parametrize("name", ["offset", "pushout"])
+@pytest.mark.parametrize("at", [0, 1])
+def test_edge_refuses_equal_neighbouring_offsets(name, at):
+    """Node at + 1 moved onto node at fails; one ulp above it, the curve rises and passes."""
+    nodes = [list(n) for n in getattr(edge(), name)]
+    nodes[at + 1][0] = nodes[at][0]
+    with pytest.raises(calc.CalcError, match=f"the {name} curve needs two or more nodes at rising"):
+        edge(**{name: nodes})
+    nodes[at + 1][0] = math.nextafter(nodes[at][0], 1.0)
+    assert getattr(edge(**{name: nodes}), name)[at + 1][0] > nodes[at][0]
+
+
 # -- the committed model ---------------------------------------------------------------------
 
 @pytest.fixture(scope="module")

@@ -64,6 +64,22 @@ def test_a_point_that_does_not_fall_raises(order):
         Curve.from_points(pts)
 
 
+@pytest.mark.parametrize("at, what", [(0, "ts"), (1, "ts"), (2, "ts"), (1, "ln_delta")])
+def test_a_stored_curve_that_does_not_fall_names_the_pair(at, what):
+    """Four stored nodes, every value distinct, node at + 1 no later (or no deeper) than node
+    at: the message gives both nodes of that pair and no other."""
+    ts, ln_delta = [10e-12, 20e-12, 30e-12, 40e-12], [-28.0, -30.0, -32.0, -34.0]
+    if what == "ts":
+        ts[at + 1] = ts[at] - 1e-12
+    else:
+        ln_delta[at + 1] = ln_delta[at] + 0.5
+    data = dict(ts=ts, ln_delta=ln_delta, slopes=[-1e11] * 4)
+    with pytest.raises(CurveError) as e:
+        Curve.from_json(data)
+    assert str(e.value) == (f"the curve must fall strictly: ln delta {ln_delta[at]!r} at ts "
+                            f"{ts[at]!r} s, then {ln_delta[at + 1]!r} at {ts[at + 1]!r} s")
+
+
 def test_missing_and_garbled_input_raises():
     pts = [(1e-12, 10e-12), (1e-13, 20e-12), (1e-14, 30e-12)]
     with pytest.raises(CurveError, match="2 points: the curve needs at least 3"):

@@ -81,6 +81,26 @@ def test_too_few_points_raise():
         fit.characterise(pts, TCQ0)
 
 
+@pytest.mark.parametrize("at", [0, 2, 3])
+def test_law_range_refuses_equal_neighbouring_deltas(at):
+    """Delta at + 1 moved onto delta at fails; 1e-12 above it (ln delta apart by 1e-12) the
+    deltas rise, and on the law the range is all of them."""
+    d = [1e-20, 1e-19, 1e-18, 1e-17, 1e-16]
+    t = fit.law(d, TAU, TW, TCQ0)
+    d[at + 1] = d[at]
+    with pytest.raises(fit.FitError, match="offsets must be positive and rise strictly"):
+        fit.law_range(d, t)
+    d[at + 1] = d[at] * (1 + 1e-12)
+    assert fit.law_range(d, fit.law(d, TAU, TW, TCQ0)) == (d[0], d[-1])
+
+
+def test_law_range_refuses_deltas_one_ulp_apart():
+    d = [1e-20, 1e-19, 1e-18, 1e-17, 1e-16]
+    d[2] = math.nextafter(d[1], 1.0)
+    with pytest.raises(fit.FitError, match="logarithms are equal"):
+        fit.law_range(d, fit.law(d, TAU, TW, TCQ0))
+
+
 def test_missing_or_garbled_point_raises():
     pts = law_points()
     pts[3] = (pts[3][0], None, pts[3][2])

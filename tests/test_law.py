@@ -190,6 +190,27 @@ def test_build_takes_exactly_5_pct(order):
     assert g.tau_s == pytest.approx(76.875 * PS, rel=1e-12)
 
 
+PAST_5 = math.nextafter(5.0, 6.0)
+
+
+@pytest.mark.parametrize("pcts, agrees", [((0.0, 5.0), True), ((5.0, 5.0), True),
+                                          ((0.0, PAST_5), False), ((PAST_5, 0.0), False),
+                                          ((5.0, PAST_5), False), ((PAST_5, 5.0), False)])
+def test_build_takes_tw_sf_at_exactly_5_pct(monkeypatch, pcts, agrees):
+    """tau_s and Tw_sf apart by exactly 5.0% agree, one ulp past it either fails. No two fits
+    with windows of picoseconds give Tw_sf exactly 5.0% apart (ln Tw_sf lies near -25, so the
+    two differ by a multiple of 2^-48, and no such multiple gives 5.0), so the agreement that
+    build reads is replaced by the figures here."""
+    fits = [fit(0.4 * NS, 93 * PS), fit(0.6 * NS, 93 * PS)]
+    monkeypatch.setattr(law, "agreement", lambda f, tau_m, tcq0: pcts)
+    if agrees:
+        g = law.build(TAU_M, 8.5 * PS, TCQ0, fits, 1 * NS)
+        assert g.tw_sf == pytest.approx(TW_SF, rel=1e-12)
+    else:
+        with pytest.raises(LawError, match=r"disagree: .*both must agree within 5%"):
+            law.build(TAU_M, 8.5 * PS, TCQ0, fits, 1 * NS)
+
+
 @pytest.mark.parametrize("bad, says", [((0.6 * NS, -93 * PS, 1 * PS), "slave fit 2 tau_s"),
                                        ((0.6 * NS, 93 * PS, math.nan), "slave fit 2 tw_s"),
                                        ((0.6 * NS, 93 * PS), "slave fit 2: expected")])

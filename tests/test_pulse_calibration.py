@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from settle_time import fit, pulse
+from settle_time import balance, fit, pulse
 
 PER_SECOND, PER_AMP = 2e17, 6e4      # V/s of the data edge, V/A of the pulse, at the read
 
@@ -160,3 +160,48 @@ def test_curve_limits(name, inside, past, says):
     assert deep_with(**{name: inside}).misses() == []
     (reason,) = deep_with(**{name: past}).misses()
     assert says in reason
+
+
+# -- which runs of the data edge the curve takes, deep_law with its runs replaced
+
+TAU, TW = 64.5e-12, 12.7e-12
+TRES = 2 * balance.PULSE_EDGE + 4 * TAU       # knob 1's runs start at Tw e^-15, knob 2's at e^-28
+
+
+def fake_deep_law(monkeypatch, fit_points):
+    """deep_law on fit_points with no simulation: knob k's floor 1e-26 and 1e-33 s, each of its
+    runs at its own delta; summarise gives back its arguments."""
+    floors = {1: 1e-26, 2: 1e-33}
+    monkeypatch.setattr(pulse, "Runner", lambda s, folder, dt_b, coarse, tstop:
+                        SimpleNamespace(s=s, folder=folder, count=0))
+    monkeypatch.setattr(pulse, "reference", lambda run, knobs, name: SimpleNamespace(tres=TRES))
+    monkeypatch.setattr(pulse, "find_balance", lambda run, knobs, node, at, *rest: pulse.Knob(
+        len(knobs) + 1, node, at, 0.0, 1, 1e-13, 1e-9, True, 20, floor=floors[len(knobs) + 1]))
+    monkeypatch.setattr(pulse, "calibrate", lambda *a: None)
+    monkeypatch.setattr(pulse, "knob_point", lambda run, knobs, k, delta, role, name:
+                        pulse.Point(delta, TAU * math.log(TW / delta), 0.0, role, k))
+    monkeypatch.setattr(pulse, "summarise", lambda *a: a)
+    s = SimpleNamespace(t_clk=1e-9, cell=SimpleNamespace(master=("m", "mb")))
+    args = pulse.deep_law(s, Path("deep"), 0.0, 0.0, TAU, TW, 1e-20, 2e-16, fit_points, 1e-21, 10.0)
+    return args[3], args[9]
+
+
+def test_a_data_edge_run_at_the_switch_stays_on_its_side(monkeypatch):
+    """Knob 1 takes the curve below its switch point, the lowest lattice point it shares with the
+    data edge; the data edge keeps its runs from the switch up, within 1e-9 of it for a lattice
+    point's rounding. A run exactly there, one at switch * (1 - 1e-9), and one an ulp above the
+    switch stay the data edge's; one an ulp below switch * (1 - 1e-9) goes."""
+    lattice = [(g.delta, TAU * math.log(TW / g.delta), 0.0, g.role) for g in fit.grid(1e-19, 2e-16)]
+    _, (switch, _) = fake_deep_law(monkeypatch, lattice)
+    assert switch in [d for d, *_ in lattice]
+    edge = switch * (1 - 1e-9)
+    extra = [(d, TAU * math.log(TW / d), 0.0, "held")
+             for d in (edge, math.nextafter(edge, 0.0), math.nextafter(switch, 1.0))]
+    points, _ = fake_deep_law(monkeypatch, lattice + extra)
+
+    data_edge = sorted(p.delta for p in points if p.knob == 0)
+    assert data_edge == sorted([d for d, *_ in lattice if d >= switch]
+                               + [edge, math.nextafter(switch, 1.0)])
+    assert data_edge[0] == edge
+    assert max(p.delta for p in points if p.knob == 1) < edge
+    assert [p.knob for p in points if p.delta == switch] == [0]

@@ -2,6 +2,7 @@
 seconds of ngspice against a direct deck written here."""
 import hashlib
 import json
+import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -40,16 +41,24 @@ def point(cell=DFRBP):
     return nldm.ResetPoint(cell, TT, SLEW, LOAD, "header.sp", "netlist.sp", **flow.thresholds(TT))
 
 
-def waves(p, delays, width=20e-12, stuck=None):
+def waves(p, delays, width=20e-12, stuck=None, clear_at=None):
     """RESET_B, Q and Q_N of a run where, in each side state, both outputs cross their
     threshold delays[state] after RESET_B does, each a linear ramp of the given width. Q stays
-    high in the state named stuck."""
+    high in the state named stuck. In a state named in clear_at, RESET_B falls instead from
+    VDD 1 ps before that time to 0 V 1 ps after it, through a sample at its threshold there."""
     vdd = p.vdd
     tq, vq, tr, vr = [0.0], [0.0], [0.0], [0.0]
     for s in p.segments():
         mid = s.asserted + p.ramp / 2 + delays[s.state]
-        tr += [s.release, s.release + 1e-12, s.asserted, s.asserted + p.ramp]
-        vr += [0.0, vdd, vdd, 0.0]
+        tr += [s.release, s.release + 1e-12]
+        vr += [0.0, vdd]
+        if clear_at and s.state in clear_at:
+            at = clear_at[s.state]
+            tr += [at - 1e-12, at, at + 1e-12]
+            vr += [vdd, p.in_th * vdd, 0.0]
+        else:
+            tr += [s.asserted, s.asserted + p.ramp]
+            vr += [vdd, 0.0]
         tq += [s.clock + 5e-12, s.clock + 25e-12, mid - width / 2, mid + width / 2]
         vq += [0.0, vdd, vdd, vdd if s.state == stuck else 0.0]
     t = np.linspace(0.0, p.tstop(), 400001)
@@ -100,6 +109,27 @@ def test_output_not_loaded_before_the_clear_fails():
     block["v(q_n)"] = np.maximum(block["v(q_n)"], 1.01 * nldm.RAIL * p.vdd)
     with pytest.raises(nldm.NldmError, match="Q_N is not at its rail before"):
         nldm.reset_values(p, block, "synthetic.sp")
+
+
+@pytest.mark.parametrize("state", ["CLK=0 D=0", "CLK=1 D=1"])
+def test_clear_arriving_at_the_end_of_its_ramp_and_just_past(state):
+    """RESET_B crossing its threshold exactly at its placed fall's end is read; one ulp later
+    the run fails, as it does when the crossing comes past the end by a picosecond."""
+    p = point()
+    s = next(x for x in p.segments() if x.state == state)
+    end = s.asserted + p.ramp
+    for at, fails in ((end, False), (math.nextafter(end, 1.0), True), (end + 1e-12, True)):
+        block = waves(p, DELAYS, clear_at={state: at})
+        t_in = spice.first_crossing(block["time"], block["v(reset_b)"], p.in_th * p.vdd, "fall",
+                                    s.asserted, "RESET_B")
+        assert t_in == at
+        if fails:
+            with pytest.raises(nldm.NldmError, match=f"RESET_B fall of {state} not where it was"):
+                nldm.reset_values(p, block, "synthetic.sp")
+        else:
+            got = nldm.reset_values(p, block, "synthetic.sp")
+            # Q crosses where waves put it, half a ramp past asserted, so end less that
+            assert got[state]["Q"][0] == pytest.approx(DELAYS[state] - p.ramp / 2, rel=1e-6)
 
 
 def test_missing_output_column_fails():

@@ -89,6 +89,8 @@ def law_range(delta, tcq) -> tuple[float, float]:
     if any(not b > a for a, b in zip(d, d[1:])) or not d[0] > 0:
         raise FitError("law range: offsets must be positive and rise strictly")
     ln_d = [exact.ln(x) for x in d]
+    if any(not b > a for a, b in zip(ln_d, ln_d[1:])):
+        raise FitError("law range: offsets so close that their logarithms are equal")
     s = [-(t[i + 1] - t[i]) / (ln_d[i + 1] - ln_d[i]) for i in range(len(d) - 1)]
     ref = statistics.median(sorted(s)[len(s) // 2:])
     if not ref > 0:
