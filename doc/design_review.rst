@@ -1,9 +1,10 @@
 Design review
 =============
 
-The table holds every case raised in *settle-time: design review of the architecture*: the
-first review (DR1-DR11), the "Second review" (DR12-DR15, its cases 1 to 4), the "Review of
-the changed plan" (DR16-DR20) and the "Review after the slave probe" (DR21-DR29). Each row gives the failing case, its severity, the fix or the
+The table holds every case raised in *settle-time: design review of the architecture*: the first
+review (DR1-DR11), the "Second review" (DR12-DR15, its cases 1 to 4), the "Review of the changed
+plan" (DR16-DR20), the "Review after the slave probe" (DR21-DR29) and the "Review after the
+stage-law probe" (DR30-DR40). Each row gives the failing case, its severity, the fix or the
 reason there is none yet, and what covers it. Severity is high where the case would put an MTBF
 or a delay off by a factor, medium where it would put a figure off by a few percent or leave it
 unchecked or unproduced, and low where it costs only run time. The last column names pytest
@@ -259,6 +260,122 @@ plan that is not built yet.
      - A latch's curve ends at its closed time less tcq0, and a run still undecided at the
        reopening counts as past the stage's depth. Latches are not characterised yet.
      - ``plan:cell:sg13g2_dlhq_1``, ``plan:cell:sg13g2_dllrq_1``
+   * - DR30
+     - With data rising the slave's storage node dips about 0.1 V as the slave closes, so its
+       crossing jumps by 85.5 ps (tt), 144 ps (ss) and 52 ps (ff) between runs 0.025 decade
+       apart, and a curve read there missed its held-out local tau by 46% and 69% at tt.
+     - high
+     - The stage law is read on Q, whose crossing stays smooth across the fall. A jump that
+       remains is a step, found by bisection in delta, with the window flat over its gap. Not
+       built: the stage law is the next issue after the corners.
+     - ``plan:review2:slave_tau``
+   * - DR31
+     - With data falling at tt and ff, Q falls to the new value at 1352.6 ps (tt) in every run,
+       because the slave's metastable level lies under the switching point of Q's buffer. A
+       setup-side law read on Q then has no late transition, so its window is zero and the
+       MTBF infinite, while runs that resolve to the old value send Q back up late.
+     - high
+     - Failure is Q's last crossing of the receiving threshold. Both sides are run, and the
+       window is the sum of the two sides' windows. Not built.
+     - ``plan:review2:slave_tau``
+   * - DR32
+     - Within a few tenths of a decade of the fall the local tau swings (Q with data rising at
+       tt: 64, 57, then 121 ps), so a lattice of 0.2 decade cannot hold the held-out local tau
+       to 5%.
+     - medium
+     - About 40 runs a decade in the hand-over zone, a sparse lattice where the local tau
+       barely moves, and nodes and a held-out point at each configured stage's settling time.
+       Not built.
+     - ``plan:review2:slave_tau``
+   * - DR33
+     - CI on a clean clone of 368f77b (two cores, empty HOME) took 41 min 16 s, the method
+       bench 18 min at tt and 15 at ss side by side and 8.6 at ff, and sg13g2_dfrbpq_2's
+       short bench 5.7 min over its three corners. The bench re-derives at tt what the
+       characterise stage built minutes before, and at ss and ff what is committed, so four
+       more cells and the stage law would take CI past 60 minutes.
+     - low
+     - Every cell and corner gets the same bench (``settle_time.bench``): direct runs at the
+       committed (at tt: CI's rebuilt) model's held-out offsets from its dt_b, the divergence
+       pair, a floor sweep about the committed dt_b, and the master's curve re-run at its
+       committed knob values with no search. The unseen slews and load (the calculator's own
+       fresh search) run at every corner of sg13g2_dfrbp_1 and at tt of each other cell
+       (``plan:bench:unseen``). The half-step check is a warm balance search and fit at half
+       the maximum timestep, at every corner of sg13g2_dfrbp_1 and at tt of each other cell,
+       and a row computed from a re-derivation now compares the half-step figure with the
+       committed one; the curve's deepest decade is half-step-checked at tt only. The CI
+       budget of 30 minutes is not met (the README's stage table).
+     - the [[spec]] rows of ``signoff/settle_time.toml`` for the ``method`` and
+       ``short_dfrbpq_2`` benches, ``tests/test_bench.py::test_a_dt_b_one_step_off_fails_the_heldout_rows_on_a_value``
+       and ``::test_a_knob_without_a_value_fails_with_its_name``, the CI run named in the
+       README's stage table; the half-step Tw misses the 1% of ``committed_law_rise``,
+       ``committed_law_fall`` and ``committed_law_rise_dfrbpq_2`` (rows of ``signoff/pending``)
+       (section "CI")
+   * - DR34
+     - A test asserted that built-in ``sum()`` loses the 1 in [1e16, 1.0, -1e16, 3e-17], which
+       Python 3.12's compensated sum no longer does, so ``make test`` failed on a clean clone
+       under the machine's Debian python3 (3.13.5). CI passed only because the PATH put an
+       older Python first.
+     - medium
+     - No test relies on the interpreter's float summation: the test compares with an
+       explicit left-to-right loop. The test stage of ``.ci/run`` also runs the suite under
+       the machine's Debian ``/usr/bin/python3`` where it is another version than the PATH's
+       first python3.
+     - ``tests/test_exact.py::test_fsum_is_correctly_rounded_in_either_order``, ``.ci/run``
+       (test stage)
+   * - DR35
+     - At tt with data falling, every new-side run still undecided at about 1.35 ns puts Q's
+       crossing at the same time, and with data rising the keep side's Q never crosses. About
+       20 of the 28 decades of one side would hold runs with one settling time: no monotone
+       curve, held-out slopes of zero and rows that cannot run.
+     - medium
+     - A side ends where neighbouring last crossings agree within 0.1 ps or vanish, its window
+       is zero past that, one run a decade confirms it, and each side's rows cover its own
+       range. Not built.
+     - ``plan:review2:slave_tau``
+   * - DR36
+     - A hand-over zone from 0.2 decade before the fall to 0.5 ns after it takes 80 to 116 runs
+       a side at tt, 324 to 414 runs an edge with the knobs, and about 550 more for the
+       bench's re-runs at three corners: CI at least 73 minutes on two cores.
+     - low
+     - A zone of 0.3 decade either side of the fall, refined only where a held-out local tau
+       misses. At ss and ff only the configured settling times are re-run, with one
+       calibration pair a knob, and the default clock is shorter (DR39). Not built.
+     - ``plan:review2:slave_tau``
+   * - DR37
+     - At 1 GHz, tt, two stages with stage 1 at 0.70 ns, the bracket rule inside a gap made
+       the exact window exceed the linear one: a truncation error of about 18 against a
+       Taylor remainder of 2e-5, and MTBF falling 19 times as Ts_1 moved 20 ps into the gap.
+     - high
+     - Inside a gap the window and the local tau are read at the gap's far edge for both
+       windows, and tests put Ts_1 inside a gap and at both its edges. Not built.
+     - ``plan:review2:slave_tau``
+   * - DR38
+     - At ff the deepest decade lies about 113 e-folds down through 5 to 8 pulses. At half the
+       timestep the committed dt_b and pulse amplitudes are out of balance by at least
+       1e-21 s, so no deep local tau can be read without searching every knob again (250 to
+       750 runs).
+     - low
+     - DR25 stands. The stage law's deepest decade is half-step-checked in CI at tt only, and
+       ss and ff keep the figure of the run that built their law. Not built.
+     - ``plan:review2:slave_tau``
+   * - DR39
+     - The embedded default (Tc 5 ns, H 2.5 ns) needs 66, 33 and 113 e-folds at tt, ss and ff,
+       so 3 to 4 pulses at tt, and the stage law of both edges at tt alone would take about
+       17 minutes of CI on two cores.
+     - low
+     - The embedded default moves to a 2 ns clock (H 1 ns): about 28 e-folds at tt (one
+       pulse), 14 at ss (none) and 50 at ff. Not built: the default is still a 5 ns clock
+       (``clock_period_ns = 5.0`` in ``examples/default.toml``).
+     - ``plan:review2:slave_tau``
+   * - DR40
+     - At mos_ss, 1.08 V and -40 C (sg13g2_dfrbp_1, CLK held high) the local tau is 255, 271
+       and 291 ps over 1e-12 to 1e-15 s, against the committed 118 ps at ss and 125 C, so the
+       kit's slow corner is not metastability's worst case: about a factor of 1,500 in MTBF
+       at 1.5 ns of settling from the exponent alone.
+     - high
+     - Corners at the user's VDD and temperature, with a committed ss corner at 1.08 V and
+       -40 C and the worst over every configured corner. Not built.
+     - ``plan:corners:user``
 
 Cases found while building
 --------------------------

@@ -31,10 +31,7 @@ they need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and ngspice, Yos
                  # Tw per data edge, then the synchroniser's settling times and MTBF
     make test    # the project's own tests
 
-`settle-time tables --cell CELL --corner CORNER --out FILE.json` writes a cell's clock-to-Q tables
-alone as a JSON record (CI's sample of sg13g2_dfrbpq_2), and
-`python -m settle_time.report [SIGNOFF_DIR]` draws the kit comparison's error histograms from a
-finished sign-off (see "Against the kit").
+Signing off also needs the `signoff` tool (see "Sign-off").
 
 `make run` is `settle-time run [CONFIG] [--out DIR] [--jobs N]`; an interrupted run resumes from
 its run folders in `build/runs` (a run whose deck is unchanged and that finished is not run
@@ -42,21 +39,22 @@ again). `SETTLE_TIME_JOBS` or `--jobs` sets how many ngspice runs go at once (de
 process may use); each run takes one thread. Progress goes to stderr, as a bar on a terminal and
 as a line every 50 jobs otherwise, with the total so far (`ngspice jobs: 150 of 281 done`). A job
 is one clock-to-Q point, one edge's metastability method, one pushout session or a cell's pin
-capacitances. The total grows as the tables are refined and as each cell and corner starts. On
-two cores, `settle-time run` on the embedded default took 448 s with no run folders to reuse,
-and `make test` 74 s including the venv (the characterise and tests stages of the CI run at
-commit d02c679).
+capacitances. The total grows as the tables are refined and as each cell and corner starts. The
+CI section's stage table has the times of `make test` and of characterising the CI sample on two
+cores.
 
-The committed ss and ff files came from `settle-time run examples/all_corners.toml`, which
-characterises the same cell at tt, ss and ff. Its first run, with the code of commit 4894b1b,
-took 12 min 38 s at `--jobs 6` on an eight-core host from empty run folders (2026-12-21, 13:40
-UTC). The run that wrote the present ss and ff files, with the code of commit d6807de, reused
-that run's method, delay-table and pin-capacitance runs and added the checks and clear arcs,
-4 min 43 s at ss and 4 min 47 s at ff at `--jobs 4` (2026-12-21, 20:02 to 20:12 UTC). Their
-metastability attributes, delay tables and calculator models came out byte for byte as before.
-The tt files came from `settle-time run` on the embedded default. CI rebuilds only the tt
-sample. signoff judges the ss and ff files as committed, and the sign-off bench compares their
-tau and Tw with its own at each corner.
+`settle-time run` prints, per cell, corner and data edge:
+
+| line | meaning |
+|---|---|
+| `tau_EDGE_ps`, `tw_EDGE_ps` | the law Ts = tau ln(Tw / delta), from the fit |
+| `dt_b_EDGE_ps` | the balance point, t(CLK 50%) - t(D 50%) where Q's final value flips (see "What dt_b is good for") |
+| `floor_EDGE_as` | the resolution floor of the balance search, in attoseconds (1 as = 1e-18 s) |
+| `law_from_EDGE_as` | the least offset from dt_b that the fit used |
+| `heldout_tau_err_EDGE_pct` | tau from the held-out points' slope against the fit, in % (at most 5) |
+| `far_EDGE_ps` | the offset from dt_b where the calculator's far region (the table alone) starts |
+| `liberty` | the Liberty file written |
+| `calculator` | the calculator's model written beside it (`settle-time delay` reads it) |
 
 Run folders are named by what their decks take from the configuration
 (`method/clock18.6ps_data18.6ps_load5fF/rise`, `nldm/data18.6ps`), so a run at other slews or
@@ -74,271 +72,16 @@ loads adds folders beside the finished ones. `build/` holds:
 | `build/sta/CORNER` | the synchroniser's Verilog, Yosys's mapped netlist and log, OpenSTA's log and reports |
 | `build/signoff` | signoff's own folders and report |
 
-`settle-time run` prints, per cell, corner and data edge:
+`settle-time tables --cell CELL --corner CORNER --out FILE.json` writes a cell's clock-to-Q tables
+alone as a JSON record (CI's sample of sg13g2_dfrbpq_2), and
+`python -m settle_time.report [SIGNOFF_DIR]` draws the kit comparison's error histograms from a
+finished sign-off (see "Against the kit").
 
-| line | meaning |
-|---|---|
-| `tau_EDGE_ps`, `tw_EDGE_ps` | the law Ts = tau ln(Tw / delta), from the fit |
-| `dt_b_EDGE_ps` | the balance point, t(CLK 50%) - t(D 50%) where Q's final value flips (see "What dt_b is good for") |
-| `floor_EDGE_as` | the resolution floor of the balance search, in attoseconds (1 as = 1e-18 s) |
-| `law_from_EDGE_as` | the least offset from dt_b that the fit used |
-| `heldout_tau_err_EDGE_pct` | tau from the held-out points' slope against the fit, in % (at most 5) |
-| `far_EDGE_ps` | the offset from dt_b where the calculator's far region (the table alone) starts |
-| `liberty` | the Liberty file written |
-| `calculator` | the calculator's model written beside it (`settle-time delay` reads it) |
-
-## Sign-off
-
-The project needs the `signoff` tool. `signoff run signoff/settle_time.toml` is the project's
-sign-off: it re-simulates the Liberty's arcs and capacitances, compares them with the kit's
-tables, runs the metastability bench and the whole-timed-path benches at every corner against
-the [[spec]] rows, checks that the
-committed Liberty equals the one CI rebuilds, and plants the project's faults. Its last line is
-the verdict: **only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that
-failed stands on `signoff/pending`; nothing is released while that list holds a row.
-
-The locked specification is `signoff/settle_time.limits.toml`, a copy of the shared lock
-(`rsync -rl --exclude pending ../shared/lock/ .` from the project's root).
-
-### The short bench
-
-The full method bench runs on the CI sample alone. A committed cell and corner outside it is
-checked by the short bench, `python -m settle_time.shortbench CELL`, which signoff runs once a
-corner under the same SIGNOFF_* variables. It reads the committed Liberty and the calculator model beside it,
-and runs ngspice directly at four of the calculator bench's held-out offsets from the committed
-dt_b per data edge (`law_low`, `law_last`, `pushout_mid` and `nldm_first`, at the characterised
-slews and load), the master latch's divergence pair at dt_b +- 1e-20 s, and the committed
-master's curve past the floor at its committed knob values (the method bench does the same for
-sg13g2_dfrbp_1 at every corner). Every run uses the
-time grid of the committed search and no balance point is searched again, so a dt_b that no
-longer holds for the netlist shows up as a run that keeps the old value, and the bench fails.
-
-| line | meaning |
-|---|---|
-| `calc_err_EDGE_of_bound_pct` | the calculator's worst error at the four points, as a share of its bound |
-| `calc_err_EDGE_REGION_ps`, `calc_err_EDGE_REGION_pct` | its worst error in each region |
-| `div_err_EDGE_pct` | the committed tau against the divergence tau, in % of the latter |
-| `tau_EDGE_ps`, `tw_EDGE_ps`, `dt_b_EDGE_ps` | the committed law and balance point |
-| `tau_div_EDGE_ps` | the divergence tau |
-| `committed_deep_heldout_err_EDGE_of_bound_pct`, `committed_deep_heldout_tau_err_EDGE_pct`, `committed_deep_overlap_EDGE_ps` | the committed master's curve against fresh runs at its committed knob values: the two deepest held-out points of each pulse's part, their slope, and each pulse against the knob before it at its switch point |
-| `runs_EDGE` | ngspice runs of the edge |
-
-Where the cell has neither a committed Liberty nor a model at the corner, the bench prints one
-comment line and no figures, and the cell stands on `signoff/pending` there. One file without
-the other, an unreadable one, a model whose law, dt_b or conditions differ from its Liberty's,
-and any failed run end the bench with status 1. Its 12 runs of sg13g2_dfrbpq_2 at tt took
-16.7 s on one core (2026-12-21, under the project's own tt header). Run on sg13g2_dfrbp_1 at tt
-under a header written as signoff writes it, it gave the full bench's worst errors of the
-calculator (12.18% and 36.65% of the bound, from the CI run at commit d02c679) and its
-divergence tau within 0.2 fs, because the four offsets hold the full bench's worst points.
-On sg13g2_dfrbpq_2 at ss and ff (`signoff sim signoff/settle_time.toml short_dfrbpq_2 --corner
-ss`, and ff, on 2026-12-22 with the files of the commit that added those corners) the
-calculator's worst error was 32.4% and 43.3% of its bound at ss (data rising, falling) and 35.1%
-and 42.1% at ff, and the committed tau lay within 0.47% of the divergence tau.
-
-## The method (sg13g2_dfrbp_1)
-
-- Offsets: dt = t(CLK 50%) - t(D 50%), thresholds from the shipped Liberty's header; dt > 0 means
-  the data came first. Each run clocks the new value in, then the old one, then moves D to the new
-  value near the deciding edge, so every run reaches that edge through the same switching history.
-- Loads: every output of the cell carries the same load, Q_N as well as Q, in the method's decks
-  and in the clock-to-Q tables, because signoff's direct runs load both outputs so. With Q_N
-  left unloaded, Q's rise at 96.6 ps and 23.4 fF came out 280.2 ps against signoff's 270.5 ps.
-  The kit's tables agree slightly better with Q_N unloaded (median error of cell_rise 0.67%
-  against 2.48%, reports/other_output_load_probe.md).
-- Balance: the law-guided search (`settle_time.guide`). On the setup side e^(-Ts/tau) is linear
-  in dt and vanishes at dt_b, so the three new runs nearest the balance give dt_b and the local
-  tau, and the next run goes at a hundredth of the predicted distance; keep runs bound it from
-  below, two runs close the last bracket about the prediction, and bisection closes whatever the
-  law leaves. The search first moves the data ramp's start (ngspice keeps 6 significant digits of
-  a parameter: a 10 fs quantum) until the law has landed a run where it said within 310 fs of
-  the prediction, then moves the edge by a voltage offset added on the linear ramp only (a unit
-  window on the ramp times dV, so dt = dV / slope at full double precision and the rails stay
-  put; checked on every run from the measured crossings to 1e-20 s) down to a 1e-21 s bracket.
-  Each run is a session of its own (a model load is about a sixth of a run at tt). An offset held
-  on the rails too, as first built, moved the balance point about four times as far as the edge
-  itself, which scales Tw by that factor. A sweep about the final bracket measures the floor: the
-  width of the offsets where the outcome is not monotonic, or, where it is, the finest bracket
-  (an upper bound). The outcome is v(Q) at tstop within 10% of a rail; anything else raises as
-  undecided.
-- Settling time: a run has resolved when the slave's storage node (net5, which Q buffers) is 25%
-  of the swing past mid-rail toward the new value, and its settling time is that moment less the
-  same moment in a run of the session with setup met. Q's own 50% crossing does not mark the
-  resolution. With data falling the output inverters read the new value while the latch still
-  sits at its metastable level, so Q drifts across 50% early and the slope of Q's clock-to-Q
-  against ln(delta) falls toward the floor, where the storage node's keeps the master's tau.
-  Each run's Q clock-to-Q is kept beside it in the method's `result.json` (`q_tcq`).
-- Fit: fresh runs at five offsets a decade above the balance point, from ten times the floor to
-  30 ps; three a decade fitted, two (midpoints in ln delta) held out. Least squares of the
-  settling time against ln(delta) below the knee gives tau and Tw. tau from the held-out points'
-  own slope must lie within 5% of the fit.
-- Divergence: two runs at dt_b +- 1e-20 s with the clock held high give the master latch's tau
-  from its two storage nodes (net6, net4): half the difference of their V1 - V2 grows as
-  e^(t/tau), fitted between 1 mV and 100 mV. One run's V1 - V2 is not straight, because the two
-  nodes balance 7 to 20 mV apart. The fitted tau must lie within 10% of it.
-- Convergence (sign-off bench only): the search again at half the maximum timestep, warm-started
-  from dt_b +- 1 fs (widened tenfold, at most three times, where that does not bracket), and the
-  fit again; tau must move by under 2%. The bench prints how far dt_b moved
-  (`dt_b_half_shift_EDGE_as`); no committed file carries it, because CI's rebuild runs no
-  half-step search.
-- Solver: every run of a session on one fixed time grid (steps of 2 ps less 1 as, the truncation
-  check loosened with trtol) with ngspice's default Newton tolerance, so that neighbouring runs
-  differ only by their offset; the timestep's own error is checked by halving it. The study
-  behind this, `python -m settle_time.study`, is in reports/tolerance_study.md. One thread a run:
-  every deck sets `num_threads=1`; without it one clock-to-Q run took 52.8 s against 4.6 s on two
-  cores that other runs shared.
-
-### Past the floor
-
-A time shift of the data edge resolves no deeper than the floor, under 1e-21 s, which is about
-1.5 ns of settling at tt. Past it, the method re-balances the master latch with CLK held high.
-A triangular current pulse of 20 ps is drawn from the master's storage node net6, 13 fitted taus
-after CLK's 50% crossing, and its amplitude is searched like dt_b with the data edge held at
-dt_b. Before the pulse every run is the same to the last bit, so the pulse's balance cancels
-whatever the time shift left, and its own floor lies about e^13 deeper. A second pulse, 13 taus
-after the first, repeats the step. The pulse is an independent current source whose amplitude
-is written into the deck as a number, so it moves at full double precision, one run a deck (a
-controlled source changed the solution before its pulse, design review B7). The balance
-amplitudes are kept at full precision in the method's result and the calculator's model.
-
-A pulse's equivalent delta comes from its calibration against the knob before it: two symmetric
-pairs of each (the data edge at dt_b +- d and +- 2d, the pulse at its balance +- a and +- 2a),
-read on V(net6) - V(net4) four taus after the pulse has ended, when its fast modes have decayed.
-The pairs are sized so that they resolve four taus after the read, about 5 mV of deviation
-there. The ratio of the two knobs' sensitivities is the pulse's scale in seconds per ampere, and
-the two pairs' ratios must agree within 1e-3.
-
-Fresh runs on the fit's lattice (three points a decade are nodes, two held out) then carry the
-curve of settling time against ln(delta) from the fit's range down to 45 fitted taus of settling.
-Each pulse's runs start six taus after it ends, where its kick is still linear, and go down to
-ten times its floor. Where two knobs overlap, the three highest common lattice points are run by
-both, and the curve takes the later knob below them. The curve is a monotone cubic in the
-settling time (`settle_time.curve`), so its local tau is continuous. It goes into the method's
-`result.json` and, with each pulse's node, time, balance and scale, into the calculator's model
-(`master_curve`). The Liberty's tau and Tw stay the fit's.
-
-Figures of `settle-time run examples/all_corners.toml` with the code of commit ba2eb9f (reports/past_the_floor.md
-has the pulses, the held-out errors and the settings behind them):
-
-| corner | data | search runs | deepest delta (s) | its settling (ps) | local tau, fit's range (ps) | local tau, deepest decade (ps) | constant-tau miss (ps) | window ratio |
-|---|---|---|---|---|---|---|---|---|
-| tt | rise | 32 | 6.31e-31 | 2878.0 | 64.597 | 65.022 | -10.78 | 0.846 |
-| tt | fall | 28 | 6.31e-31 | 2898.8 | 64.457 | 64.981 | -12.79 | 0.820 |
-| ss | rise | 30 | 1.00e-30 | 5263.5 | 117.946 | 118.497 | -19.16 | 0.850 |
-| ss | fall | 29 | 2.51e-30 | 5190.0 | 117.355 | 118.392 | -29.71 | 0.776 |
-| ff | rise | 30 | 2.51e-31 | 1679.1 | 37.289 | 37.593 | -9.39 | 0.777 |
-| ff | fall | 27 | 6.31e-31 | 1655.5 | 37.253 | 37.600 | -9.52 | 0.774 |
-
-The search runs are the law-guided search's to a 1e-21 s bracket, against 46 for the bisection
-it replaced (the floor sweep's 12 come on top of both).
-
-The method bench builds the curve afresh at tt, and there also balances both pulses again at
-half the maximum timestep and runs the deepest decade's two end nodes, whose slope must move by
-under 2% (`deep_tau_shift_EDGE_pct`, printed only, as dt_b's shift is). Its other `deep_*`
-lines are the curve's held-out error, held-out local tau, overlap and calibration. At every
-corner it runs the committed curve again at its committed knob values, with no search
-(`committed_deep_*`), as the short bench does for sg13g2_dfrbpq_2.
-
-The constant-tau law of the fit misses the curve at its deepest point by the settling shown,
-and its window at the curve's settling time is the ratio shown times the curve's delta. The
-local tau creeps up by 0.5% to 0.9% from the fit's range to the deepest decade.
-
-### What dt_b is good for
-
-dt_b is the balance point on the time grid of the project's own decks. Offsets from it are good
-to the balance search's floor (under 1e-21 s), and the law, the calculator and the fit all work
-in those offsets, measured in the same sessions. The value of dt_b itself is not good to that
-digit. It moves by femtoseconds with the solver's timestep, which the sign-off bench prints as
-`dt_b_half_shift_EDGE_as`, and a testbench with other sources and solver settings finds its
-own. In the bench of the CI run at commit d02c679, halving the maximum timestep moved dt_b by
--8.06 fs (data rising) and -1.49 fs (falling) at tt, -31.3 fs and +1.13 fs at ss, and -7.80 fs
-and -0.68 fs at ff. So dt_b's 17 digits place the law for these decks and the calculator's model, and a setup
-time or a comparison with another simulator should not be read from them.
-
-### The same bits on every host
-
-CI runs on whichever machine comes next, and [[rebuilt]] compares the committed Liberty and
-model with CI's rebuild byte for byte. So every figure of those files that is computed from the
-runs goes through `settle_time.exact`: logarithms and exponentials in mpmath at double
-precision, sums with `math.fsum`, and the fit's least squares in closed form over those sums.
-numpy's BLAS and LAPACK and glibc's `log`, `exp` and `pow` pick their kernels by the CPU and
-differ in the last bit between kernels (reports/host_bits.md). `tests/test_host_bits.py`
-rebuilds the tt Liberty and model from a recorded case (`tests/cases/dfrbp_1_tt_model.json`)
-under OpenBLAS's Prescott kernel, under numpy with its SIMD targets off and under glibc with its
-FMA and AVX2 variants off, and requires the same bytes as by default.
-
-## Checks and clear arcs
-
-Each cell's Liberty carries the checks of the kit's constraint template (a 4 x 4 grid of
-the constrained pin's and the clock's transitions, 18.6 ps to 2.51 ns) and the clear arcs of
-RESET_B on the delay template's grid. `settle_time.constraint` searches each check table in one
-ngspice session. The session is ngspice in pipe mode with the circuit and models loaded once,
-and each run sets the three inputs' waveforms with `alter` before its transient.
-
-| check | Liberty | offset searched | holds when |
-|---|---|---|---|
-| setup, D rise and fall | `setup_rising` on D | t(CLK) - t(D) | Q takes the new value at most 10% later than with setup met by far, and stays |
-| hold, D rise and fall | `hold_rising` on D | t(D) - t(CLK) | Q takes the old value at most 10% later than with D moving long after, and stays |
-| recovery | `recovery_rising` on RESET_B | t(CLK) - t(RESET_B rise) | Q takes D = 1 at most 10% later than with the release long before |
-| removal | `removal_rising` on RESET_B | t(RESET_B rise) - t(CLK) | Q, cleared, moves by at most 10% of the swing through the clock edge |
-| clock high and low pulse | `min_pulse_width` on CLK | pulse width | Q takes a 1, and then a 0, at most 10% late and keeps it |
-| clear pulse | `min_pulse_width` on RESET_B | pulse width | Q clears at most 10% late and stays cleared, with CLK low and again with CLK high |
-
-Times are 50% crossings, both outputs carry 1 fF, and every other input edge is a fast 10 ps
-ramp placed long before. A point starts from its neighbours' values (the left neighbour moved by
-the row above's step, or a straight line along the row), brackets its value by doubling steps,
-and closes the bracket by regula falsi with a bisection whenever a step has not halved it. The
-table value is the passing end of a final bracket of 0.1 ps, or 0.1% of the longer ramp where
-that is more. A point that cannot be bracketed within the offsets searched, or that takes more
-than 24 runs, raises. The sessions run at reltol 1e-4 with a 5 ps timestep limit
-(reports/constraint_tolerance.md). `settle-time run` prints the runs of each table
-(`constraint_runs_CHECK`).
-
-The clear arcs come from one run per grid point in which RESET_B falls in each of the four side
-states of CLK and D. The slower state's output slew jumps where the slower clock level changes,
-so the Liberty carries one arc for each clock level (`when : "CLK"` and `when : "!CLK"`), each
-from the slower D level with that run's own slew (reports/reset_arcs_probe.md).
-
-At the smallest transitions (18.6 ps on both pins), from `settle-time run` and
-`settle-time run examples/dfrbpq_2_tt.toml` with the code of commit e0807e7 (2026-12-21, 17:49
-to 17:53 UTC, `--jobs 3` each, side by side on six cores of an eight-core host, 4 min 4 s and
-3 min 55 s):
-
-| figure (ps) | sg13g2_dfrbp_1 | sg13g2_dfrbpq_2 |
-|---|---|---|
-| setup, D rise / fall | 120.09 / 119.08 | 122.50 / 116.97 |
-| hold, D rise / fall | -42.34 / -20.98 | -47.29 / -20.85 |
-| recovery / removal | 128.20 / -100.45 | 130.56 / -98.17 |
-| CLK high / low pulse | 108.97 / 148.88 | 82.78 / 146.76 |
-| RESET_B low pulse | 112.79 | 109.96 |
-| runs, all nine check tables | 934 | 933 |
-| runs, clear arcs | 123 | 85 |
-
-Two tests hold the definitions to second simulations. `tests/test_constraint_sim.py` searches
-the setup at the smallest transitions and checks it with a plain deck of its own sources: Q's
-delay is within 10% of its setup-met delay at the setup found and past it 1 ps less. The same
-file checks the committed hold, recovery, removal and the three pulse widths the same way.
-
-Each input's rise and fall capacitance is charge over swing, the greatest over its side
-states: every level of the other inputs and the value the flip-flop holds, a clear of a held 1
-and a clock edge that takes in a new value among them. RESET_B of sg13g2_dfrbp_1 takes its
-greatest fall clearing a 1 with CLK and D high, 4.696 fF at tt, where the one quiet state taken
-before gave 3.764 fF (reports/pin_capacitance_states.md, code of commit db1611d).
-
-### Against the kit
-
-The sign-off compares every delay, slew and check table with the kit's shipped table of the same
-corner, and bounds the medians at 25%. `python -m settle_time.report` reads the sign-off's
-comparison and writes histograms and per-cell medians to build/report. In the sign-off run on
-the tree of commit e0807e7 the checks were 5.04% from the kit's at the median, setup 3.7%
-(sg13g2_dfrbp_1) and 4.4% (sg13g2_dfrbpq_2), hold 9.8% and 10.9%, and the delays and slews
-2.94% at tt (reports/kit_median_tt.md). In the run on the tree of commit c179895 the checks
-were 5.56% at ss and 6.21% at ff, and the delays and slews 2.30% and 2.66%
-(reports/kit_median_ss_ff.md). The pulse widths are 69% under the kit's at the median at tt.
-The kit's widths at the larger transitions sit at 0.99 of the full ramp, the floor of a pulse
-that reaches the rail, while ours are the least width at which the cell still works, so a
-narrow pulse on a slow ramp is a triangle here. The sign-off's own runs find the cell working at
-5% over each of our widths and failing at 30% under it.
+The committed ss and ff files of sg13g2_dfrbp_1 came from
+`settle-time run examples/all_corners.toml`, which characterises the same cell at tt, ss and ff,
+and the tt files from `settle-time run` on the embedded default, both with the code of commit
+ba2eb9f. CI rebuilds only the tt sample. signoff judges the ss and ff files as committed, and
+the sign-off bench runs ngspice again at their committed figures (see "The sign-off bench").
 
 ## The clock-to-Q calculator
 
@@ -395,10 +138,11 @@ law's least fitted offset, a slew or load outside the tables, and a settling tim
 past the clock's fall when `--high` is given (the slave segment is not built,
 `plan:review2:slave_tau`).
 
-The bound is 5% of tcq or 2 ps, whichever is larger. The sign-off bench builds the calculator
-at every corner and runs ngspice at 11 held-out offsets an edge, none fitted and none a node of
-a curve: in each region, in the last interval before each change of region, and at an unseen
-clock slew, data slew and load together (30 ps, 27 ps, 12 fF). Its worst error per edge, as a
+The bound is 5% of tcq or 2 ps, whichever is larger. The sign-off bench reads the committed
+calculator model at every corner and runs ngspice at 11 held-out offsets an edge, none fitted
+and none a node of a curve: in each region, in the last interval before each change of region,
+and at an unseen clock slew, data slew and load together (30 ps, 27 ps, 12 fF), where the
+calculator runs its own fresh search as it would for a user. Its worst error per edge, as a
 share of the bound, is a [[spec]] row (`calc_rise`, `calc_fall`, at most 100%). Farther out, a
 probe at tt with a 500 ps data or clock slew or a 100 fF load stayed within 67% of the bound
 (reports/calc_range_probe.md).
@@ -525,6 +269,278 @@ a local tau of 80.8 ps, and at 4.7 ns of settling on Q the master's law gives a 
 1,200 times too small (reports/stage_law_probe.md). The same probe found that settling has no
 continuous reading across the fall yet, which is why the stage law is not built.
 
+## The method (sg13g2_dfrbp_1)
+
+- Offsets: dt = t(CLK 50%) - t(D 50%), thresholds from the shipped Liberty's header; dt > 0 means
+  the data came first. Each run clocks the new value in, then the old one, then moves D to the new
+  value near the deciding edge, so every run reaches that edge through the same switching history.
+- Loads: every output of the cell carries the same load, Q_N as well as Q, in the method's decks
+  and in the clock-to-Q tables, because signoff's direct runs load both outputs so. With Q_N
+  left unloaded, Q's rise at 96.6 ps and 23.4 fF came out 280.2 ps against signoff's 270.5 ps.
+  The kit's tables agree slightly better with Q_N unloaded (median error of cell_rise 0.67%
+  against 2.48%, reports/other_output_load_probe.md).
+- Balance: the law-guided search (`settle_time.guide`). On the setup side e^(-Ts/tau) is linear
+  in dt and vanishes at dt_b, so the three new runs nearest the balance give dt_b and the local
+  tau, and the next run goes at a hundredth of the predicted distance; keep runs bound it from
+  below, two runs close the last bracket about the prediction, and bisection closes whatever the
+  law leaves. The search first moves the data ramp's start (ngspice keeps 6 significant digits of
+  a parameter: a 10 fs quantum) until the law has landed a run where it said within 310 fs of
+  the prediction, then moves the edge by a voltage offset added on the linear ramp only (a unit
+  window on the ramp times dV, so dt = dV / slope at full double precision and the rails stay
+  put; checked on every run from the measured crossings to 1e-20 s) down to a 1e-21 s bracket.
+  Each run is a session of its own (a model load is about a sixth of a run at tt). An offset held
+  on the rails too, as first built, moved the balance point about four times as far as the edge
+  itself, which scales Tw by that factor. A sweep about the final bracket measures the floor: the
+  width of the offsets where the outcome is not monotonic, or, where it is, the finest bracket
+  (an upper bound). The outcome is v(Q) at tstop within 10% of a rail; anything else raises as
+  undecided.
+- Settling time: a run has resolved when the slave's storage node (net5, which Q buffers) is 25%
+  of the swing past mid-rail toward the new value, and its settling time is that moment less the
+  same moment in a run of the session with setup met. Q's own 50% crossing does not mark the
+  resolution. With data falling the output inverters read the new value while the latch still
+  sits at its metastable level, so Q drifts across 50% early and the slope of Q's clock-to-Q
+  against ln(delta) falls toward the floor, where the storage node's keeps the master's tau.
+  Each run's Q clock-to-Q is kept beside it in the method's `result.json` (`q_tcq`).
+- Fit: fresh runs at five offsets a decade above the balance point, from ten times the floor to
+  30 ps; three a decade fitted, two (midpoints in ln delta) held out. Least squares of the
+  settling time against ln(delta) below the knee gives tau and Tw. tau from the held-out points'
+  own slope must lie within 5% of the fit.
+- Divergence: two runs at dt_b +- 1e-20 s with the clock held high give the master latch's tau
+  from its two storage nodes (net6, net4): half the difference of their V1 - V2 grows as
+  e^(t/tau), fitted between 1 mV and 100 mV. One run's V1 - V2 is not straight, because the two
+  nodes balance 7 to 20 mV apart. The fitted tau must lie within 10% of it.
+- Convergence (sign-off bench only): the search again at half the maximum timestep, warm-started
+  from the committed dt_b +- 1 fs (widened tenfold, at most three times, where that does not
+  bracket), and the fit again over the committed range; tau must lie within 2% of the committed
+  one. The bench prints how far dt_b moved (`dt_b_half_shift_EDGE_as`); no committed file
+  carries it, because CI's rebuild runs no half-step search.
+- Solver: every run of a session on one fixed time grid (steps of 2 ps less 1 as, the truncation
+  check loosened with trtol) with ngspice's default Newton tolerance, so that neighbouring runs
+  differ only by their offset; the timestep's own error is checked by halving it. The study
+  behind this, `python -m settle_time.study`, is in reports/tolerance_study.md. One thread a run:
+  every deck sets `num_threads=1`; without it one clock-to-Q run took 52.8 s against 4.6 s on two
+  cores that other runs shared.
+
+### Past the floor
+
+A time shift of the data edge resolves no deeper than the floor, under 1e-21 s, which is about
+1.5 ns of settling at tt. Past it, the method re-balances the master latch with CLK held high.
+A triangular current pulse of 20 ps is drawn from the master's storage node net6, 13 fitted taus
+after CLK's 50% crossing, and its amplitude is searched like dt_b with the data edge held at
+dt_b. Before the pulse every run is the same to the last bit, so the pulse's balance cancels
+whatever the time shift left, and its own floor lies about e^13 deeper. A second pulse, 13 taus
+after the first, repeats the step. The pulse is an independent current source whose amplitude
+is written into the deck as a number, so it moves at full double precision, one run a deck (a
+controlled source changed the solution before its pulse, design review B7). The balance
+amplitudes are kept at full precision in the method's result and the calculator's model.
+
+A pulse's equivalent delta comes from its calibration against the knob before it: two symmetric
+pairs of each (the data edge at dt_b +- d and +- 2d, the pulse at its balance +- a and +- 2a),
+read on V(net6) - V(net4) four taus after the pulse has ended, when its fast modes have decayed.
+The pairs are sized so that they resolve four taus after the read, about 5 mV of deviation
+there. The ratio of the two knobs' sensitivities is the pulse's scale in seconds per ampere, and
+the two pairs' ratios must agree within 1e-3.
+
+Fresh runs on the fit's lattice (three points a decade are nodes, two held out) then carry the
+curve of settling time against ln(delta) from the fit's range down to 45 fitted taus of settling.
+Each pulse's runs start six taus after it ends, where its kick is still linear, and go down to
+ten times its floor. Where two knobs overlap, the three highest common lattice points are run by
+both, and the curve takes the later knob below them. The curve is a monotone cubic in the
+settling time (`settle_time.curve`), so its local tau is continuous. It goes into the method's
+`result.json` and, with each pulse's node, time, balance and scale, into the calculator's model
+(`master_curve`). The Liberty's tau and Tw stay the fit's.
+
+Figures of `settle-time run examples/all_corners.toml` with the code of commit ba2eb9f (reports/past_the_floor.md
+has the pulses, the held-out errors and the settings behind them):
+
+| corner | data | search runs | deepest delta (s) | its settling (ps) | local tau, fit's range (ps) | local tau, deepest decade (ps) | constant-tau miss (ps) | window ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | rise | 32 | 6.31e-31 | 2878.0 | 64.597 | 65.022 | -10.78 | 0.846 |
+| tt | fall | 28 | 6.31e-31 | 2898.8 | 64.457 | 64.981 | -12.79 | 0.820 |
+| ss | rise | 30 | 1.00e-30 | 5263.5 | 117.946 | 118.497 | -19.16 | 0.850 |
+| ss | fall | 29 | 2.51e-30 | 5190.0 | 117.355 | 118.392 | -29.71 | 0.776 |
+| ff | rise | 30 | 2.51e-31 | 1679.1 | 37.289 | 37.593 | -9.39 | 0.777 |
+| ff | fall | 27 | 6.31e-31 | 1655.5 | 37.253 | 37.600 | -9.52 | 0.774 |
+
+The search runs are the law-guided search's to a 1e-21 s bracket, against 46 for the bisection
+it replaced (the floor sweep's 12 come on top of both).
+
+At every corner the sign-off bench runs the committed curve again at its committed knob values,
+with no search (`committed_deep_*`). At tt it also balances and calibrates both pulses again at
+half the maximum timestep and runs the committed curve's held-out points, overlaps and deepest
+decade there (`deep_*`). The deepest decade's slope must lie within 2% of the committed
+curve's.
+
+The constant-tau law of the fit misses the curve at its deepest point by the settling shown,
+and its window at the curve's settling time is the ratio shown times the curve's delta. The
+local tau creeps up by 0.5% to 0.9% from the fit's range to the deepest decade.
+
+### What dt_b is good for
+
+dt_b is the balance point on the time grid of the project's own decks. Offsets from it are good
+to the balance search's floor (under 1e-21 s), and the law, the calculator and the fit all work
+in those offsets, measured in the same sessions. The value of dt_b itself is not good to that
+digit. It moves by femtoseconds with the solver's timestep, which the sign-off bench prints as
+`dt_b_half_shift_EDGE_as`, and a testbench with other sources and solver settings finds its
+own. In the bench of the CI run at commit d02c679, halving the maximum timestep moved dt_b by
+-8.06 fs (data rising) and -1.49 fs (falling) at tt, -31.3 fs and +1.13 fs at ss, and -7.80 fs
+and -0.68 fs at ff. So dt_b's 17 digits place the law for these decks and the calculator's model, and a setup
+time or a comparison with another simulator should not be read from them.
+
+### The same bits on every host
+
+CI runs on whichever machine comes next, and [[rebuilt]] compares the committed Liberty and
+model with CI's rebuild byte for byte. So every figure of those files that is computed from the
+runs goes through `settle_time.exact`: logarithms and exponentials in mpmath at double
+precision, sums with `math.fsum`, and the fit's least squares in closed form over those sums.
+numpy's BLAS and LAPACK and glibc's `log`, `exp` and `pow` pick their kernels by the CPU and
+differ in the last bit between kernels (reports/host_bits.md). `tests/test_host_bits.py`
+rebuilds the tt Liberty and model from a recorded case (`tests/cases/dfrbp_1_tt_model.json`)
+under OpenBLAS's Prescott kernel, under numpy with its SIMD targets off and under glibc with its
+FMA and AVX2 variants off, and requires the same bytes as by default.
+
+## Checks and clear arcs
+
+Each cell's Liberty carries the checks of the kit's constraint template (a 4 x 4 grid of
+the constrained pin's and the clock's transitions, 18.6 ps to 2.51 ns) and the clear arcs of
+RESET_B on the delay template's grid. `settle_time.constraint` searches each check table in one
+ngspice session. The session is ngspice in pipe mode with the circuit and models loaded once,
+and each run sets the three inputs' waveforms with `alter` before its transient.
+
+| check | Liberty | offset searched | holds when |
+|---|---|---|---|
+| setup, D rise and fall | `setup_rising` on D | t(CLK) - t(D) | Q takes the new value at most 10% later than with setup met by far, and stays |
+| hold, D rise and fall | `hold_rising` on D | t(D) - t(CLK) | Q takes the old value at most 10% later than with D moving long after, and stays |
+| recovery | `recovery_rising` on RESET_B | t(CLK) - t(RESET_B rise) | Q takes D = 1 at most 10% later than with the release long before |
+| removal | `removal_rising` on RESET_B | t(RESET_B rise) - t(CLK) | Q, cleared, moves by at most 10% of the swing through the clock edge |
+| clock high and low pulse | `min_pulse_width` on CLK | pulse width | Q takes a 1, and then a 0, at most 10% late and keeps it |
+| clear pulse | `min_pulse_width` on RESET_B | pulse width | Q clears at most 10% late and stays cleared, with CLK low and again with CLK high |
+
+Times are 50% crossings, both outputs carry 1 fF, and every other input edge is a fast 10 ps
+ramp placed long before. A point starts from its neighbours' values (the left neighbour moved by
+the row above's step, or a straight line along the row), brackets its value by doubling steps,
+and closes the bracket by regula falsi with a bisection whenever a step has not halved it. The
+table value is the passing end of a final bracket of 0.1 ps, or 0.1% of the longer ramp where
+that is more. A point that cannot be bracketed within the offsets searched, or that takes more
+than 24 runs, raises. The sessions run at reltol 1e-4 with a 5 ps timestep limit
+(reports/constraint_tolerance.md). `settle-time run` prints the runs of each table
+(`constraint_runs_CHECK`).
+
+The clear arcs come from one run per grid point in which RESET_B falls in each of the four side
+states of CLK and D. The slower state's output slew jumps where the slower clock level changes,
+so the Liberty carries one arc for each clock level (`when : "CLK"` and `when : "!CLK"`), each
+from the slower D level with that run's own slew (reports/reset_arcs_probe.md).
+
+At the smallest transitions (18.6 ps on both pins), from `settle-time run` and
+`settle-time run examples/dfrbpq_2_tt.toml` with the code of commit e0807e7 (2026-12-21, 17:49
+to 17:53 UTC):
+
+| figure (ps) | sg13g2_dfrbp_1 | sg13g2_dfrbpq_2 |
+|---|---|---|
+| setup, D rise / fall | 120.09 / 119.08 | 122.50 / 116.97 |
+| hold, D rise / fall | -42.34 / -20.98 | -47.29 / -20.85 |
+| recovery / removal | 128.20 / -100.45 | 130.56 / -98.17 |
+| CLK high / low pulse | 108.97 / 148.88 | 82.78 / 146.76 |
+| RESET_B low pulse | 112.79 | 109.96 |
+| runs, all nine check tables | 934 | 933 |
+| runs, clear arcs | 123 | 85 |
+
+Two tests hold the definitions to second simulations. `tests/test_constraint_sim.py` searches
+the setup at the smallest transitions and checks it with a plain deck of its own sources: Q's
+delay is within 10% of its setup-met delay at the setup found and past it 1 ps less. The same
+file checks the committed hold, recovery, removal and the three pulse widths the same way.
+
+Each input's rise and fall capacitance is charge over swing, the greatest over its side
+states: every level of the other inputs and the value the flip-flop holds, a clear of a held 1
+and a clock edge that takes in a new value among them. RESET_B of sg13g2_dfrbp_1 takes its
+greatest fall clearing a 1 with CLK and D high, 4.696 fF at tt, where the one quiet state taken
+before gave 3.764 fF (reports/pin_capacitance_states.md, code of commit db1611d).
+
+### Against the kit
+
+The sign-off compares every delay, slew and check table with the kit's shipped table of the same
+corner, and bounds the medians at 25%. `python -m settle_time.report` reads the sign-off's
+comparison and writes histograms and per-cell medians to build/report. In the sign-off run on
+the tree of commit e0807e7 the checks were 5.04% from the kit's at the median, setup 3.7%
+(sg13g2_dfrbp_1) and 4.4% (sg13g2_dfrbpq_2), hold 9.8% and 10.9%, and the delays and slews
+2.94% at tt (reports/kit_median_tt.md). In the run on the tree of commit c179895 the checks
+were 5.56% at ss and 6.21% at ff, and the delays and slews 2.30% and 2.66%
+(reports/kit_median_ss_ff.md). The pulse widths are 69% under the kit's at the median at tt.
+The kit's widths at the larger transitions sit at 0.99 of the full ramp, the floor of a pulse
+that reaches the rail, while ours are the least width at which the cell still works, so a
+narrow pulse on a slow ramp is a triangle here. The sign-off's own runs find the cell working at
+5% over each of our widths and failing at 30% under it.
+
+## Sign-off
+
+The project needs the `signoff` tool. `signoff run signoff/settle_time.toml` is the project's
+sign-off: it re-simulates the Liberty's arcs and capacitances, compares them with the kit's
+tables, runs the metastability bench and the whole-timed-path benches at every corner against
+the [[spec]] rows, checks that the
+committed Liberty equals the one CI rebuilds, and plants the project's faults. Its last line is
+the verdict: **only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that
+failed stands on `signoff/pending`; nothing is released while that list holds a row.
+
+The locked specification is `signoff/settle_time.limits.toml`, a copy of the shared lock
+(`rsync -rl --exclude pending ../shared/lock/ .` from the project's root).
+
+### The sign-off bench
+
+Every committed cell and corner gets the same bench, `python -m settle_time.bench CELL`, which
+signoff runs once a corner under its SIGNOFF_* variables (its header and the cell netlist). The
+bench reads the committed Liberty and the calculator model beside it and re-derives nothing.
+Every run is a direct run at a committed value, on the time grid of the committed search:
+
+- the calculator's 8 held-out offsets from the committed dt_b per data edge at the
+  characterised slews and load, and with `--unseen` 3 more at an unseen clock slew, data slew
+  and load (where the calculator searches afresh);
+- the master latch's divergence pair at dt_b +- 1e-20 s;
+- the floor sweep, 12 offsets from 1e-21 s to 1e-17 s either side of the committed dt_b, whose
+  outcome must step once from keep to new;
+- the committed master's curve at its committed knob values: the two deepest held-out points of
+  each pulse's part and each pulse against the knob before it at its switch point.
+
+A dt_b that no longer holds for the netlist shows up as runs on the wrong side. A curve's run
+that keeps the old value is judged by its own settling time (the storage node's resolution
+toward the old rail), so it fails its row on a value; the bench prints it as a comment line.
+
+Three options add the convergence check and choose the files:
+
+| option | what it adds |
+|---|---|
+| `--unseen CORNER ...` | the calculator's held-out points at the unseen conditions, after its own fresh balance search there (about 30 runs an edge) |
+| `--half-step CORNER ...` | the balance search again at half the maximum timestep, warm-started from the committed dt_b, and the fit's runs (fitted and held out) about its balance: tau, Tw and the held-out slope against the committed figures |
+| `--deep-half CORNER ...` | the master's curve at half the timestep: each pulse balanced and calibrated again, then its held-out points, overlaps and deepest decade against the committed curve |
+| `--rebuilt CORNER ...` | read the Liberty and model that CI's characterise stage has just written in build/liberty instead of liberty/ |
+
+signoff runs sg13g2_dfrbp_1 with `--unseen tt ss ff --half-step tt ss ff --deep-half tt
+--rebuilt tt` (the `method` bench) and every other cell with `--unseen tt --half-step tt`. The
+unseen conditions of the other cells at ss and ff are left out for CI's time and stand on
+`signoff/pending` (`plan:bench:unseen`). The half-step check is there for the
+method's convergence, not for a cell's figures, so it runs at every corner of one cell, and the
+curve's half step needs every pulse searched again, so it runs at tt alone (design review DR25,
+DR38).
+
+| line | meaning |
+|---|---|
+| `calc_err_EDGE_of_bound_pct` | the calculator's worst error at the held-out points, as a share of its bound |
+| `calc_err_EDGE_REGION_ps`, `calc_err_EDGE_REGION_pct` | its worst error in each region (law, pushout, nldm) and at the unseen conditions |
+| `div_err_EDGE_pct` | the committed tau against the divergence tau, in % of the latter |
+| `tau_EDGE_ps`, `tw_EDGE_ps`, `dt_b_EDGE_ps` | the committed law and balance point |
+| `tau_div_EDGE_ps` | the divergence tau |
+| `floor_EDGE_as` | the floor sweep's finest bracket, or the width where its outcome is not monotonic |
+| `committed_deep_heldout_err_EDGE_of_bound_pct`, `committed_deep_heldout_tau_err_EDGE_pct`, `committed_deep_overlap_EDGE_ps` | the committed master's curve against its runs at the committed knob values |
+| `tau_shift_EDGE_pct`, `heldout_tau_err_EDGE_pct`, `committed_law_EDGE_diff_pct` | at half the timestep: tau, the held-out slope, and the larger of tau's and Tw's differences, each against the committed figure |
+| `dt_b_half_shift_EDGE_as`, `floor_half_EDGE_as` | dt_b's move at half the timestep, and that search's last bracket |
+| `deep_heldout_err_EDGE_of_bound_pct`, `deep_heldout_tau_err_EDGE_pct`, `deep_overlap_EDGE_ps`, `deep_calibration_EDGE_ppm`, `deep_tau_shift_EDGE_pct` | the committed curve against runs at half the timestep |
+| `runs_EDGE`, `bench_s` | ngspice runs of the edge, and the bench's seconds |
+
+Where the cell has neither a committed Liberty nor a model at the corner, the bench prints one
+comment line and no figures, and the cell stands on `signoff/pending` there. One file without
+the other, an unreadable one, a model whose law, dt_b or conditions differ from its Liberty's,
+a knob of the curve without its balance or scale, and any failed run end the bench with status
+1.
+
 ### Whole timed paths
 
 The sign-off bench `python -m settle_time.pathbench CELL [CONFIG]` checks OpenSTA's arrivals
@@ -545,7 +561,7 @@ its Q, a probe's errors at tt fell to 0.80% to 0.93% (reports/synchroniser_sta.m
     src/settle_time/        kit, netlist, spice (runner), balance, fit, method, divergence, nldm,
                             constraint, pincap, liberty, table, law, logdomain, mtbf, calc, exact,
                             units, config, design, sta, flow (the run's steps), cli (parses,
-                            calls flow, prints), bench, calcbench, shortbench, pathbench, report
+                            calls flow, prints), bench, calcbench, pathbench, report
     src/settle_time/decks/  ngspice deck templates ({{placeholders}})
     examples/default.toml   the embedded default configuration
     examples/dfrbpq_2_tt.toml  the same for sg13g2_dfrbpq_2 at tt
@@ -561,12 +577,15 @@ its Q, a probe's errors at tt fell to 0.80% to 0.93% (reports/synchroniser_sta.m
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, characterises the fixed sample afresh
+`.ci/run` installs what it uses, runs `make test` (and again under the machine's Debian
+`/usr/bin/python3`, in a venv of its own in build/venv-debian, where that is another version
+than the first `python3` on the PATH), characterises the fixed sample afresh
 (sg13g2_dfrbp_1 at tt into build/liberty, with its checks and clear arcs, and sg13g2_dfrbpq_2's
 clock-to-Q tables at tt into build/cases), prints `signoff/pending`, runs `signoff run` whole
 and fails when it fails or when an accuracy row stands on the pending list. Last it draws the
 kit comparison's histograms from the sign-off's tables into build/report.
 
+<!-- stage table: rewritten with issue 29 -->
 Stage budgets on two cores, and the times measured at commit 6442bf9 on 2026-12-22 (14:11 to
 14:50 UTC) by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME (SIGNOFF PASS):
 
@@ -581,24 +600,27 @@ Stage budgets on two cores, and the times measured at commit 6442bf9 on 2026-12-
 
 The master's curve takes about 103 runs an edge at tt (two pulse searches of about 10 runs,
 16 calibration runs, the lattice down to 45 taus), while the law-guided search takes 28 to 32
-runs an edge where the bisection took 46. The run at commit 4851a9f, before the curve, took 86 s for
-the tests, 646 s to characterise and 1017 s to sign off (29 minutes).
+runs an edge where the bisection took 46.
 
 The nine check tables of sg13g2_dfrbp_1 take about 930 runs and the clear arcs 123, beside 246
 clock-to-Q points, 394 method runs (200 and 194 for the two edges, the curve's included) and 20
-pin capacitance runs. In the sign-off bench the method took 244 and 237 runs at tt (with the
-half-step checks and the committed curve run again), 153 and 135 at ss and 147 and 129 at ff.
-The run at commit 869f5e4, with
-one pin capacitance run a pin, took 123 s for the tests, 724 s to characterise and 1028 s to
-sign off. Characterising took 391 s without the checks and clear arcs in the CI run at commit
-64b3926. The CI run at commit d6807de took 877 s to characterise and 1418 s to sign off with
-less to judge (no checks at ss and ff, no path benches).
+pin capacitance runs.
 
-Earlier runs on two cores took 248 s to 579 s to characterise and 1192 s to 1678 s to sign off
-(runs at commits 5c39658 to 62fc9d5, some with less to do). The cause of that spread was not
-looked into.
+The sign-off bench took these runs an edge (rise, fall) in `signoff sim` runs of the `method`
+and `short_dfrbpq_2` benches, one corner at a time, on the working tree that became commit
+3746933 (2026-12-22, an eight-core host shared with other work):
 
-signoff runs the bench's corners side by side, two edges each, so the bench's six ngspice
-processes share the two cores; its `minutes` (55) allows for that. The calculator's part of
-the bench took 66 runs (rise) and 61 (fall) at tt, in a run of the bench outside signoff with
-the code of commit 48fdaf7.
+| cell, corner | runs (rise, fall) | of which at half the timestep | bench time |
+|---|---|---|---|
+| sg13g2_dfrbp_1, tt | 184, 187 | 116, 122 (63, 62 for the search and fit, 53, 60 for the curve) | 391 s |
+| sg13g2_dfrbp_1, ss | 149, 132 | 77, 61 | 380 s |
+| sg13g2_dfrbp_1, ff | 140, 126 | 71, 57 | 265 s |
+| sg13g2_dfrbpq_2, tt | 126, 124 | 59, 62 | 414 s |
+
+The fresh search at the unseen conditions takes about 30 runs an edge, the floor sweep 12, the
+committed curve 11, the held-out points 8 to 11 and the divergence pair 2. signoff runs the
+bench's corners side by side, two edges each, so on two cores six ngspice processes share them;
+the `method` bench's `minutes` (40) allows for that.
+
+The times of earlier CI runs, and of earlier runs of `settle-time run` outside CI, are in
+reports/ci_history.md.
