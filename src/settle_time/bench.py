@@ -3,6 +3,7 @@ CELL [--unseen CORNER ...] [--half-step CORNER ...] [--deep-half CORNER ...] [--
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import os
 import shutil
@@ -142,8 +143,7 @@ def heldout_points(c: Committed, s: balance.Setup, folder: Path, th: dict,
     u = calc.Conditions(calcbench.UNSEEN_CLOCK_SLEW, calcbench.UNSEEN_DATA_SLEW,
                         calcbench.UNSEEN_LOAD)
     bal = searcher(s.edge, u, calc.SEARCH_RES)
-    su = balance.Setup(cell=s.cell, corner=s.corner, edge=s.edge, clock_slew=u.clock_slew,
-                       data_slew=u.data_slew, load=u.load, header=s.header, netlist=s.netlist, **th)
+    su = dataclasses.replace(s, clock_slew=u.clock_slew, data_slew=u.data_slew, load=u.load)
     upts = calcbench.unseen_points(e)
     dts = [bal.dt_b + d * bal.tw / e.tw for _, d in upts]
     sims = calcbench.direct(su, folder, dts, bal.tstop, bal.coarse_start, "heldout_unseen")

@@ -446,7 +446,7 @@ def read_model(path, cell: str | None = None) -> Model:
         raise CalcError(f"{path}: not JSON ({e})") from None
 
 
-# -- the pushout curve, measured by settle-time run and by the bench -------------------------
+# -- the pushout curve, measured by settle-time run ------------------------------------------
 
 def pushout_nodes(knee: float, top: float = PUSH_TOP) -> list[float]:
     """The curve's nodes: the knee, then the fit's lattice (fit.PER_DECADE a decade) from

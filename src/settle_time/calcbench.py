@@ -1,18 +1,14 @@
 """The calculator against direct ngspice runs at held-out offsets, for the sign-off bench.
 
-Held-out offsets lie half a lattice step off the fit's grid and the curves' nodes. The tables
-are those of the template's first two clock slews and loads, refined as settle-time run refines
-its own, because ss and ff have no Liberty yet.
+Held-out offsets lie half a lattice step off the fit's grid and the curves' nodes.
 """
 from __future__ import annotations
 
-import dataclasses
 import math
-from concurrent.futures import Executor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import balance, calc, fit, nldm
+from . import balance, calc, fit
 
 HALF = 10 ** (0.5 / fit.PER_DECADE)     # half a lattice step of the fit's grid
 
@@ -90,49 +86,9 @@ def direct(s: balance.Setup, folder: Path, dts: list[float], tstop: float, coars
     return out
 
 
-def tables(cell, corner, i1, i2, header, netlist, folder, pool: Executor, data_slew,
-           thresholds) -> calc.Tables:
-    t = nldm.refined_tables(cell, corner, i1[:2], i2[:2], header, netlist, folder, pool,
-                            data_slew=data_slew, thresholds=thresholds)
-    v = t.values[cell.q]
-    return calc.Tables(list(t.index_1), list(t.index_2), v["cell_rise"].tolist(),
-                       v["cell_fall"].tolist())
-
-
-def edge_bench(s: balance.Setup, r, model_tables: calc.Tables, folder: Path,
-               thresholds: dict) -> tuple[list[Point], int]:
-    """The calculator of one edge, built from the method's result r (method.EdgeResult), against
-    direct runs; returns the points and the ngspice runs made here."""
-    curve = calc.measure_pushout(s, folder, r.dt_b, r.knee, r.tstop, r.coarse_start)
-    e = calc.edge_from(r, curve)
-    char = calc.Conditions(s.clock_slew, s.data_slew, s.load)
-    model = calc.Model(s.cell, s.corner, char, {s.edge: e}, model_tables)
-    out = []
-    # the deck's layout holds offsets up to its run with setup met
-    pts = points(e, 0.9 * (s.dt_new - e.dt_b))
-    sims = direct(s, folder, [e.dt_b + d for _, d in pts], e.tstop, e.coarse_start, "heldout")
-    for (name, d), sim in zip(pts, sims):
-        a = calc.delay(model, s.edge, e.dt_b + d)
-        out.append(Point(name, char.key(), a.delta, a.region, a.tcq, sim))
-    # unseen data slew and load: the calculator searches afresh, the runs use its dt_b
-    searcher = calc.Searcher(model, folder / "search", s.header, s.netlist, thresholds)
-    c = calc.Conditions(UNSEEN_CLOCK_SLEW, UNSEEN_DATA_SLEW, UNSEEN_LOAD)
-    bal = searcher(s.edge, c, calc.SEARCH_RES)
-    su = dataclasses.replace(s, clock_slew=c.clock_slew, data_slew=c.data_slew, load=c.load)
-    upts = unseen_points(e)
-    dts = [bal.dt_b + d * bal.tw / e.tw for _, d in upts]
-    sims = direct(su, folder, dts, bal.tstop, bal.coarse_start, "heldout_unseen")
-    runs = len(curve) + 1 + len(pts) + bal.runs + len(upts)
-    for (name, _), dt, sim in zip(upts, dts, sims):
-        a = calc.delay(model, s.edge, dt, c.load, c.clock_slew, c.data_slew, searcher=searcher)
-        out.append(Point(name, c.key(), a.delta, a.region, a.tcq, sim, a.runs))
-        runs += a.runs
-    return out, runs
-
-
 def figures(edge: str, pts: list[Point], unseen: bool = True) -> dict[str, str]:
     """The bench's printed lines for one edge; without unseen, the points at the characterised
-    conditions alone (the short bench)."""
+    conditions alone."""
     if not pts:
         raise CalcBenchError(f"{edge}: no held-out points")
     out = {f"calc_err_{edge}_of_bound_pct": f"{max(p.of_bound for p in pts) * 100:.6g}",
