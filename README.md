@@ -33,6 +33,10 @@ they need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and ngspice, Yos
 
 Signing off also needs the `signoff` tool (see "Sign-off").
 
+The project runs on Python 3.11 and later, and its tests are run under 3.11 and 3.13. `make test
+PYTHON=/usr/bin/python3 VENV=build/venv-debian` runs them under another interpreter in a venv of
+its own, as CI does with the machine's Debian python3.
+
 `make run` is `settle-time run [CONFIG] [--out DIR] [--jobs N]`; an interrupted run resumes from
 its run folders in `build/runs` (a run whose deck is unchanged and that finished is not run
 again). `SETTLE_TIME_JOBS` or `--jobs` sets how many ngspice runs go at once (default: the cores this
@@ -585,18 +589,34 @@ clock-to-Q tables at tt into build/cases), prints `signoff/pending`, runs `signo
 and fails when it fails or when an accuracy row stands on the pending list. Last it draws the
 kit comparison's histograms from the sign-off's tables into build/report.
 
-<!-- stage table: rewritten with issue 29 -->
-Stage budgets on two cores, and the times measured at commit 6442bf9 on 2026-12-22 (14:11 to
-14:50 UTC) by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME (SIGNOFF PASS):
+Stage budgets on two cores, and the times measured at commit a06eb9e on 2026-12-22 (20:10 to
+20:56 UTC) by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN,
+every open item a row of `signoff/pending`). A second clean clone ran at the same time on two
+other cores with /usr/bin first on the PATH (one test run, 106 s; whole 43 min 34 s, SIGNOFF OPEN).
 
 | stage | budget | measured |
 |---|---|---|
 | install (Debian packages only where missing; tools checked) | 2 min | 0 s |
-| tests (`make test`: venv, package, pytest with its ngspice, Yosys and OpenSTA runs) | 4 min | 84 s |
-| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances at 20 side states, method for both edges with the master's curve past the floor (two pulses an edge), pushout curves, nine check tables, two clear arcs, Liberty and calculator model, then the synchroniser through Yosys and OpenSTA and its MTBF; sg13g2_dfrbpq_2's clock-to-Q tables) | 18 min | 810 s |
-| signoff (arcs, logic, reference at tt, ss and ff, the method bench with the master's curve and its half-step check at tt and the committed curves run again at every corner, the calculator's held-out points and the whole timed paths at each corner, the short bench of sg13g2_dfrbpq_2 at tt, ss and ff, faults) | 35 min | 1403 s |
+| tests (`make test` under the PATH's Python 3.11 and again under the Debian Python 3.13: venv, package, pytest with its ngspice, Yosys and OpenSTA runs) | 5 min | 222 s |
+| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances at 20 side states, method for both edges with the master's curve past the floor (two pulses an edge), pushout curves, nine check tables, two clear arcs, Liberty and calculator model, then the synchroniser through Yosys and OpenSTA and its MTBF; sg13g2_dfrbpq_2's clock-to-Q tables) | 18 min | 962 s |
+| signoff (arcs, logic, reference at tt, ss and ff; the sign-off bench of each cell at each corner, with the half-step checks of sg13g2_dfrbp_1 at every corner and of sg13g2_dfrbpq_2 at tt; the whole timed paths at each corner; faults) | 32 min | 1545 s |
 | report (the kit comparison's histograms) | 1 min | 2 s |
-| whole | 60 min | 38 min |
+| whole | 60 min | 45 min 31 s |
+
+The fifth review's repair set a target of 30 minutes for this content, and the run above misses
+it. The benches no longer repeat the method, but the half-step check stays at every corner of
+sg13g2_dfrbp_1 (about 60 to 120 runs an edge), the calculator's fresh search at the unseen
+conditions (about 30 runs an edge) now runs for sg13g2_dfrbpq_2 at tt too, the floor sweep
+(12 runs an edge) runs for every cell and corner, and the tests run under two interpreters. In
+that run the benches took, side by side on the two cores:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| sg13g2_dfrbp_1 (`method`) | 800 s, 371 runs | 775 s, 281 runs | 434 s, 266 runs |
+| sg13g2_dfrbpq_2 (`short_dfrbpq_2`) | 636 s, 250 runs | 97 s, 66 runs | 50 s, 66 runs |
+
+A cell's bench at ss or ff without the half-step check and the unseen conditions (the target
+there was 40 s) took 50 s to 97 s on cores shared with the rest of the sign-off.
 
 The master's curve takes about 103 runs an edge at tt (two pulse searches of about 10 runs,
 16 calibration runs, the lattice down to 45 taus), while the law-guided search takes 28 to 32
