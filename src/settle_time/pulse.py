@@ -256,13 +256,18 @@ def reference(run: Runner, knobs: list, name: str) -> balance.Record:
     return rec
 
 
-def knob_point(run: Runner, knobs: list, k: int, delta: float, role: str, name: str) -> Point:
+def knob_run(run: Runner, knobs: list, k: int, delta: float, name: str):
     """A run of knob k (1, 2, ...) at an equivalent delta, the knobs after it absent."""
     used = knobs[:k]
     amps = [kb.balance for kb in used]
-    kb = used[-1]
-    amps[-1] = kb.balance + kb.sign * delta / kb.scale
-    rec, _ = run(tuple(x.pulse() for x in used), tuple(amps), name=name)
+    amps[-1] = used[-1].balance + used[-1].sign * delta / used[-1].scale
+    return run(tuple(x.pulse() for x in used), tuple(amps), name=name)
+
+
+def knob_point(run: Runner, knobs: list, k: int, delta: float, role: str, name: str) -> Point:
+    """knob_run's record as a point of the curve; a run that keeps the old value raises."""
+    rec, _ = knob_run(run, knobs, k, delta, name)
+    kb = knobs[k - 1]
     if rec.outcome != "new":
         raise PulseError(f"{run.folder}/{name}: knob {k} at delta {delta:.3g} s kept the old value")
     return Point(delta, rec.tres - kb.ref_tres, rec.tcq, role, k)
@@ -389,17 +394,14 @@ def resolution(run: Runner, rec: balance.Record, block: dict) -> float:
                                 t_clk, node, run.folder) - t_clk
 
 
-def settled(run: Runner, knobs: list, k: int, delta: float, name: str, ref_tres: float,
-            dt: float | None = None) -> tuple[float, str]:
-    """Settling time and outcome of a run of knob k (0 is the data edge, at dt) at an
-    equivalent delta, the knobs after it absent; either outcome gives a time."""
+def settled(run: Runner, knobs: list, k: int, delta: float, name: str,
+            ref_tres: float) -> tuple[float, str]:
+    """Settling time and outcome of a run of knob k (0 is the data edge) at an equivalent
+    delta, the knobs after it absent; either outcome gives a time."""
     if k == 0:
         rec, block = run((), (), dt=run.dt_b + delta, name=name)
     else:
-        used = knobs[:k]
-        amps = [kb.balance for kb in used]
-        amps[-1] = used[-1].balance + used[-1].sign * delta / used[-1].scale
-        rec, block = run(tuple(x.pulse() for x in used), tuple(amps), name=name)
+        rec, block = knob_run(run, knobs, k, delta, name)
     return resolution(run, rec, block) - ref_tres, rec.outcome
 
 
