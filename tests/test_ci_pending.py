@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-ACCURACY = ("heldout", "calc", "path", "div", "deep_", "committed_deep_")
+ACCURACY = ("heldout", "calc", "path", "div", "deep_", "committed_deep_", "between_")
 
 
 def pattern() -> re.Pattern:
@@ -39,3 +39,10 @@ def test_an_accuracy_row_on_pending_is_caught(name):
                                  "plan:review3:past_floor", "settle_time:spec:floor_rise"])
 def test_other_rows_pass(key):
     assert not pattern().search(f"{key}  a reason")
+
+
+def test_the_rows_between_grid_points_are_there():
+    names = spec_names()
+    for group in ("setup", "hold", "recovery", "removal", "width"):
+        for suffix in ("", "_dfrbpq_2"):
+            assert f"between_{group}{suffix}" in names

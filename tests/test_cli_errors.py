@@ -18,7 +18,7 @@ def one_line(capsys, argv, monkeypatch=None):
 
 def test_bare_command_names_the_commands(capsys):
     status, line = one_line(capsys, [])
-    assert status == 2 and "a command is needed: run, tables, mtbf, delay" in line
+    assert status == 2 and "a command is needed: run, tables, grids, mtbf, delay" in line
 
 
 @pytest.mark.parametrize("value,says", [("-1", "at least 1, not -1"), ("0", "at least 1, not 0"),

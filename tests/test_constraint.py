@@ -237,8 +237,11 @@ def test_table_record_round_trip(tmp_path):
 
 def test_resolution_and_first_step():
     assert ct.resolution_at(31e-12, 31e-12) == ct.RESOLUTION
-    assert ct.resolution_at(31e-12, 4.179e-9) == pytest.approx(4.179e-12)
-    assert ct.resolution_at(4.179e-9, 31e-12) == pytest.approx(4.179e-12)
+    assert ct.resolution_at(31e-12, 4.179e-9) == pytest.approx(0.4179e-12)
+    assert ct.resolution_at(4.179e-9, 31e-12) == pytest.approx(0.4179e-12)
+    # just past the fixed 0.1 ps: a longer ramp of 1.001 ns
+    assert ct.resolution_at(31e-12, 1.001e-9) == pytest.approx(0.1001e-12)
+    assert ct.resolution_at(31e-12, 0.999e-9) == ct.RESOLUTION
     assert ct.first_step({}, 0, 0, None, 0.0) == ct.FIRST_STEP
     v = {(0, 0): 10e-12}
     assert ct.first_step(v, 0, 1, 10.2e-12, 1e-9) == ct.WARM_STEP
@@ -302,3 +305,31 @@ def test_a_failed_event_ends_the_judging():
                      tstop=5e-9, end=2.4e-9, second=second)
     m, d = ct.margin(t, v, st, 1.2, 0.5, [200e-12, 200e-12])
     assert m == -0.5 and d == [None, None]
+
+
+def test_guess_along_a_row_that_runs_right_to_left():
+    """Odd rows run right to left, so the neighbour searched just before a point is on its right:
+    the guess takes it, moved by the row above's step, or a straight line along the row."""
+    f = {(i, j): 3 + 5 * i + 2 * j + i * j / 2 for i in range(4) for j in range(4)}
+    above = {(0, j): f[(0, j)] for j in range(4)}
+    row = {**above, (1, 3): f[(1, 3)]}
+    assert ct.guess_at(row, 1, 2) == pytest.approx(f[(1, 3)] + f[(0, 2)] - f[(0, 3)])
+    assert ct.guess_at({(1, 3): 7.0, (1, 2): 4.0}, 1, 1) == pytest.approx(1.0)
+    # with both neighbours known, the left one leads, in either order of their values
+    both = {**above, (1, 1): 10.0, (1, 3): 30.0}
+    assert ct.guess_at(both, 1, 2) == pytest.approx(10.0 + f[(0, 2)] - f[(0, 1)])
+    both = {**above, (1, 1): 30.0, (1, 3): 10.0}
+    assert ct.guess_at(both, 1, 2) == pytest.approx(30.0 + f[(0, 2)] - f[(0, 1)])
+
+
+def test_boundary_bisects_only_after_a_regula_falsi_step_that_did_not_halve():
+    """A bisection halves the bracket exactly, so the step after it is regula falsi: on a
+    margin that is straight near its zero and saturated beyond, two bisections never follow
+    one another."""
+    f = check_at(120.06e-12)
+    x, runs = ct.boundary(f, 117.0e-12, 2e-12, -1e-9, 1e-9, 0.3, resolution=0.2e-12)
+    assert 120.06e-12 < x <= 120.26e-12
+    xs = [r[0] for r in runs]
+    mids = [k for k in range(2, len(xs))
+            if any(abs(xs[k] - (a + b) / 2) < 1e-18 for a in xs[:k] for b in xs[:k] if a < b)]
+    assert all(k + 1 not in mids for k in mids), xs

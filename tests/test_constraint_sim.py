@@ -86,10 +86,9 @@ def written(check):
     raise AssertionError(f"no {check} in the committed Liberty")
 
 
-def plain(folder, header, net, check, x):
+def plain(folder, header, net, check, x, slew_con=SLEW, slew_rel=SLEW):
     """Q's waveform from a plain deck with the search's placement of the edges at offset x."""
-    ramp = SLEW / 0.6
-    st = ct.stimulus(ct.CHECKS[check], x, ramp, ramp, TT.vdd)
+    st = ct.stimulus(ct.CHECKS[check], x, slew_con / 0.6, slew_rel / 0.6, TT.vdd)
     text = plain_deck(CELL, header, net, clk=st.clock.pwl(), data=st.data.pwl(),
                       clear=st.clear.pwl(), tstop=st.tstop)
     b = spice.read_wrdata(spice.run(text, folder, reuse=False).file("q.txt"))[0]
@@ -129,3 +128,43 @@ def test_committed_check_by_a_second_simulation(tmp_path, check):
     pairs = list(zip(delays["ref"], delays["at"], delays["short"]))
     assert all(at <= 1.1 * ref for ref, at, _ in pairs), delays
     assert any(short > 1.1 * ref for ref, _, short in pairs), delays
+
+
+def test_setup_between_grid_points_by_a_second_simulation(tmp_path):
+    """Issue 36's point, D 250 ps and CLK 900 ps, setup with D rising: the search there, started
+    from the committed table, holds on a plain deck and fails 1 ps short, and the committed table
+    interpolates to it within 5% or 2 ps."""
+    from settle_time import liberty
+    header = str(kit.header_file(TT).resolve())
+    net = str(netlist.write(CELL.name).resolve())
+    d, c = 250e-12, 900e-12
+    tabs = liberty.read_constraints(Path(__file__).resolve().parents[1] / "liberty/tt" /
+                                    f"{CELL.name}.lib")
+    i1, i2, v = tabs["setup_rise"]
+    lib = ct.interpolate(i1, i2, v, d, c)
+    t = ct.search(CELL, TT, "setup_rise", [d], [c], header, net, tmp_path / "search",
+                  flow.thresholds(TT), prior=lambda a, b: lib)
+    setup = t.values[0][0]
+    assert t.points[0]["trials"][0][0] == pytest.approx(lib, abs=1e-15)
+    runs = {k: plain(tmp_path / k, header, net, "setup_rise", x, d, c)
+            for k, x in (("ref", ct.reference_offset(ct.CHECKS["setup_rise"], d / 0.6, c / 0.6)),
+                         ("at", setup), ("short", setup - 1e-12))}
+    delays = {}
+    for k, (st, tt, vv) in runs.items():
+        seen = tt >= st.window
+        crossed = spice.crossings(tt[seen], vv[seen], 0.5 * TT.vdd, "rise")
+        delays[k] = float(crossed[0]) - st.event if crossed.size else np.inf
+    assert delays["at"] <= 1.1 * delays["ref"] < delays["short"], delays
+    assert abs(lib - setup) <= ct.bound(setup), f"table {lib * 1e12:.3f} ps, search {setup * 1e12:.3f} ps"
+
+
+def test_a_search_takes_known_points_without_a_run(tmp_path):
+    header = str(kit.header_file(TT).resolve())
+    net = str(netlist.write(CELL.name).resolve())
+    known = {(SLEW, None): 123e-12}
+    t = ct.search(CELL, TT, "width_clock_high", [SLEW, 40e-12], None, header, net,
+                  tmp_path / "search", flow.thresholds(TT), known)
+    assert t.values[0][0] == 123e-12
+    assert [p["slews"] for p in t.points] == [[40e-12, None]]
+    assert t.runs == t.points[0]["runs"] and 0 < t.values[1][0] < 1e-9
+

@@ -18,8 +18,8 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from . import (calc, cells as cl, config, design, flow, kit, law, liberty, mtbf, netlist, pulse,
-               spice, units)
+from . import (calc, cells as cl, config, constraint, design, flow, kit, law, liberty, mtbf,
+               netlist, pulse, spice, units)
 from .flow import EDGES, ChainResult, InputError, header_file, thresholds
 
 
@@ -53,7 +53,10 @@ def print_summary(s: dict) -> None:
                 print(f"NOTE: the master's curve (data {e}) missed its limits ({'; '.join(missed)}); "
                       "it was left out of the calculator's model")
     for name, t in s["constraints"].items():
+        grid = f"{len(t['index_1'])}" + ("" if t["index_2"] is None else f" x {len(t['index_2'])}")
         print(f"constraint_runs_{name} = {t['runs']}")
+        print(f"constraint_grid_{name} = {grid}")
+        print(f"constraint_centre_{name}_of_bound_pct = {t['centre_share'] * 100:.3g}")
     for c in s["clear"]:
         print(f"clear_runs_{'low' if c['when'].startswith('!') else 'high'} = {c['runs']}")
     if not s["metastability_written"]:
@@ -206,6 +209,44 @@ def cmd_tables(args) -> int:
     print(f"tables = {out.as_posix()}")
     print(f"runs = {record['runs']}")
     return 0
+
+
+def cmd_grids(args) -> int:
+    """Every check table of the configured cells at the configured corners refined from the
+    template's grid, into the grids file that settle-time run reads."""
+    cfg = config.load(args.config)
+    pool = spice.executor(args.jobs)
+    futures = {}
+    for cell_name in cfg.cells:
+        cell = cl.cell(cell_name)
+        for corner_name in cfg.corners:
+            corner = kit.corner(corner_name)
+            header = str(flow.header_file(corner).resolve())
+            net = str(netlist.write(cell.name).resolve())
+            i1, i2 = flow.delay_grid(kit.liberty_header(corner.name),
+                                     liberty.CONSTRAINT_TEMPLATE)
+            folder = Path("build/runs") / cell.name / corner.name / "constraint_grid"
+            for name, f in constraint.refine_all(cell, corner, i1, i2, header, net, folder, pool,
+                                                 flow.thresholds(corner)).items():
+                futures[f"{cell.name}/{corner.name}/{name}"] = f
+    records, failed = {}, []
+    for k, f in futures.items():
+        try:
+            records[k] = constraint.grid_record(f.result())
+        except constraint.ConstraintError as e:
+            failed.append(f"{k}: {e}")
+    pool.shutdown()
+    # the grids that did come out are written, so that a table that missed can be studied
+    # without searching the others again; the command still fails
+    constraint.write_grids(records, Path(args.out))
+    for k, r in records.items():
+        size = f"{len(r['index_1'])}" + ("" if r["index_2"] is None else f" x {len(r['index_2'])}")
+        print(f"grid {k} = {size}, centre {r['centre_share'] * 100:.3g}% of its bound, "
+              f"{r['rounds']} rounds, {r['runs']} runs")
+    print(f"grids = {Path(args.out).as_posix()}")
+    for line in failed:
+        print(f"settle-time grids: {line}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 ONE_EDGE = ("tau", "tw", "knee")
@@ -397,6 +438,14 @@ def main(argv=None) -> int:
     t.add_argument("--out", required=True, help="the JSON file to write")
     t.add_argument("--jobs", type=jobs, default=None, help="ngspice runs at once")
     t.set_defaults(func=cmd_tables)
+    g = sub.add_parser("grids", help="refine each check table's grid from the template's, for "
+                       "settle-time run")
+    g.add_argument("config", nargs="?", help="TOML configuration, for its cells and corners "
+                   "(default: the embedded default)")
+    g.add_argument("--out", default=str(constraint.GRIDS), help="the grids file to add to "
+                   "(default: the package's, which settle-time run reads)")
+    g.add_argument("--jobs", type=jobs, default=None, help="ngspice runs at once")
+    g.set_defaults(func=cmd_grids)
     m = sub.add_parser("mtbf", help="MTBF of a synchroniser chain, truncated and exact",
                        description="MTBF of a chain of stages, each given by its law and settling "
                        "time; times as in SPICE (5ns, 39.83ps, 1.759n). The data transitions "

@@ -1,6 +1,7 @@
 """Setup, hold, recovery, removal and minimum pulse width tables, one ngspice session a table."""
 from __future__ import annotations
 
+import functools
 import hashlib
 import json
 from concurrent.futures import Executor
@@ -9,23 +10,24 @@ from pathlib import Path
 
 import numpy as np
 
-from . import balance, cells as cl, kit, netlist as nl, spice
+from . import balance, cells as cl, kit, netlist as nl, spice, table as tb
 from .cells import Cell
 
 PUSHOUT = 0.10          # the output's delay may grow by this share of its reference
 GLITCH = 0.10           # removal: share of the swing the cleared output may move
 RESOLUTION = 0.1e-12    # width of the final bracket about each table value, or
-RELATIVE = 1e-3         # this share of the longer ramp, whichever is larger
+RELATIVE = 1e-4         # this share of the longer ramp, whichever is larger (reports/constraint_grid.md)
 MAX_RUNS = 24           # runs a point, bracketing and refining together
 FIRST_STEP = 20e-12     # the first point's trial step; later points start from their neighbours
 WARM_STEP = 1e-12
+PRIOR_STEP = 2e-12      # from a prior: the table's limit about a small value
 STEP_SHARE = 0.1        # of the ramps' change from the neighbour, when nothing better is known
 FAST = 10e-12           # full ramp of every edge that is not measured
 MARGIN = 0.5e-9         # the reference offset leaves this much between the two edges' ramps
 SETTLE = 1.0e-9         # simulated time after the last measured edge, for the reference run
 SETTLE_DELAYS = 3       # and after it, this many reference delays
 RELTOL = 1e-4           # reports/constraint_tolerance.md
-TMAX = 5e-12
+TMAX = 5e-12            # at every point of a table alike (reports/constraint_grid.md)
 
 # preamble: clear released, a 1 loaded where the check needs it, the data's level set
 RELEASE = 0.2e-9
@@ -272,7 +274,7 @@ def boundary(f, guess: float, step: float, lo: float, hi: float, m_hi: float,
     """The least x in [lo, hi] where the check holds (f(x) > 0), within resolution, for a check
     that holds at hi (m_hi > 0) and holds more the larger x is. Brackets from the guess by
     doubling steps, then closes the bracket by regula falsi (Illinois), kept resolution / 2
-    inside it, with a bisection after every step that has not halved it. Returns (x, runs) with
+    inside it, with a bisection after every regula falsi step that has not halved it. Returns (x, runs) with
     runs the (x, f(x)) of every call."""
     if not m_hi > 0:
         raise ConstraintError(f"the check does not hold at the reference offset {hi:.6g} s")
@@ -320,12 +322,13 @@ def boundary(f, guess: float, step: float, lo: float, hi: float, m_hi: float,
 
     kept = 0
     widths = [b - a]
+    falsi = False          # whether the last step was regula falsi
     while b - a > resolution:
         pad = resolution / 2
-        if len(widths) >= 2 and widths[-1] > widths[-2] / 2:
-            x = (a + b) / 2
+        if falsi and widths[-1] > widths[-2] / 2:
+            x, falsi = (a + b) / 2, False
         else:
-            x = a - ma * (b - a) / (mb - ma)
+            x, falsi = a - ma * (b - a) / (mb - ma), True
         x = min(max(x, a + pad), b - pad)
         x, m = call(x)
         if m > 0:
@@ -361,14 +364,20 @@ def first_step(values: dict, i: int, j: int, guess: float | None, spread: float)
 
 
 def guess_at(values: dict, i: int, j: int) -> float | None:
-    """A point's first trial from the points searched before it (row i, column j): the left
-    neighbour moved by the row above's step, or the one above; None for the first point."""
-    left, up, corner = values.get((i, j - 1)), values.get((i - 1, j)), values.get((i - 1, j - 1))
-    if left is not None and up is not None and corner is not None:
-        return left + up - corner
-    if left is not None:
-        before = values.get((i, j - 2))
-        return 2 * left - before if before is not None else left
+    """A point's first trial from the points searched before it (row i, column j): the
+    neighbour along the row (left, or right where the row runs right to left) moved by the row
+    above's step, or a straight line along the row, or down the column; None for the first
+    point."""
+    up = values.get((i - 1, j))
+    for side in (-1, 1):
+        near = values.get((i, j + side))
+        if near is None:
+            continue
+        corner = values.get((i - 1, j + side))
+        if up is not None and corner is not None:
+            return near + up - corner
+        before = values.get((i, j + 2 * side))
+        return 2 * near - before if before is not None else near
     if up is not None:
         before = values.get((i - 2, j))
         return 2 * up - before if before is not None else up
@@ -386,6 +395,8 @@ class Table:
     values: list[list[float]]       # [index_1][index_2] (one column for min_pulse_width), s
     runs: int
     points: list[dict] = field(default_factory=list)
+    centre_share: float | None = None   # refined: the worst centre's miss, a share of its bound
+    rounds: int | None = None           # refined: the rounds of centres searched
 
     def to_json(self) -> dict:
         return dict(self.__dict__)
@@ -411,16 +422,24 @@ LOAD = 1e-15            # on every output: the template's least load
 
 def search(cell: Cell, corner: kit.Corner, check_name: str, index_1: list[float],
            index_2: list[float] | None, header: str, netlist: str, folder: Path,
-           thresholds: dict) -> Table:
-    """One table in one ngspice session. A folder whose record matches this search's deck,
-    grid and code is read back instead of searched again."""
+           thresholds: dict, known: dict | None = None, prior=None) -> Table:
+    """One table in one ngspice session. `known` holds values already searched, {(constrained
+    slew, related slew or None): s}, which the table takes without a run. Each point starts from its
+    neighbours, or, given `prior(s_con, s_rel)`, from that with a first step of PRIOR_STEP. A
+    folder whose record matches this search's deck, grid, known values, first trials and code is
+    read back instead of searched again."""
     check = CHECKS[check_name]
     pin = pin_of(cell, check)
     if check.related != (index_2 is not None):
         raise ConstraintError(f"{check_name}: index_2 must be {'given' if check.related else 'None'}")
+    known = known or {}
     span = thresholds["slew_hi"] - thresholds["slew_lo"]
     text = deck(cell, check, header, netlist)
     spec = json.dumps({"deck": text, "index_1": index_1, "index_2": index_2,
+                       "known": sorted([k[0], k[1], v] for k, v in known.items()),
+                       "prior": None if prior is None else
+                       [[a, b, prior(a, b)] for a in index_1 for b in (index_2 or [None])
+                        if (a, b) not in known],
                        "thresholds": thresholds, "vdd": corner.vdd,
                        "code": Path(__file__).read_text()}, sort_keys=True)
     digest = hashlib.sha256(spec.encode()).hexdigest()
@@ -463,6 +482,9 @@ def search(cell: Cell, corner: kit.Corner, check_name: str, index_1: list[float]
             js = range(len(columns)) if i % 2 == 0 else reversed(range(len(columns)))
             for j in js:
                 s_rel = columns[j]
+                if (s_con, s_rel) in known:
+                    values[(i, j)] = known[(s_con, s_rel)]
+                    continue
                 ramp_con = s_con / span
                 ramp_rel = (s_rel if s_rel is not None else s_con) / span
                 hi = reference_offset(check, ramp_con, ramp_rel)
@@ -471,16 +493,20 @@ def search(cell: Cell, corner: kit.Corner, check_name: str, index_1: list[float]
                 if None in delay_ref and check.name != "removal":
                     raise ConstraintError(f"{check_name}: no output transition at the reference "
                                           f"offset {hi:.6g} s (session {ses.deck})")
-                guess = guess_at(values, i, j)
-                near = [(a, b) for a, b in ((i, j - 1), (i, j + 1), (i - 1, j)) if (a, b) in values]
-                spread = 0.0
-                if near:
-                    a, b = near[0]
-                    spread = abs(index_1[a] - s_con) + (abs(columns[b] - s_rel) if s_rel else 0.0)
-                    spread /= span
-                step = first_step(values, i, j, guess, spread)
-                if guess is None:
-                    guess = ramp_con if not check.related else 0.0
+                if prior is not None:
+                    guess, step = prior(s_con, s_rel), PRIOR_STEP
+                else:
+                    guess = guess_at(values, i, j)
+                    near = [(a, b) for a, b in ((i, j - 1), (i, j + 1), (i - 1, j))
+                            if (a, b) in values]
+                    spread = 0.0
+                    if near:
+                        a, b = near[0]
+                        spread = abs(index_1[a] - s_con) + (abs(columns[b] - s_rel) if s_rel else 0.0)
+                        spread /= span
+                    step = first_step(values, i, j, guess, spread)
+                    if guess is None:
+                        guess = ramp_con if not check.related else 0.0
                 try:
                     x, runs = boundary(lambda x: run(x, ramp_con, ramp_rel, delay_ref)[0],
                                        guess, step, lo, hi, m_hi,
@@ -492,8 +518,8 @@ def search(cell: Cell, corner: kit.Corner, check_name: str, index_1: list[float]
                 values[(i, j)] = x
                 n = len(runs) + 1
                 total += n
-                points.append({"i": i, "j": j, "value": x, "delay_ref": delay_ref, "runs": n,
-                               "trials": runs})
+                points.append({"i": i, "j": j, "slews": [s_con, s_rel], "value": x,
+                               "delay_ref": delay_ref, "runs": n, "trials": runs})
         ses.close()
 
     table = Table(check_name, check.timing_type, check.table, pin, list(index_1),
@@ -504,12 +530,222 @@ def search(cell: Cell, corner: kit.Corner, check_name: str, index_1: list[float]
     return table
 
 
+# Between grid points a table must hold the arcs' limit against a direct search: 5% or 2 ps,
+# whichever is larger.
+BOUND_SHARE = 0.05
+BOUND_S = 2e-12
+TARGET = 0.6            # a cell centre must interpolate within this share of its bound
+MAX_ROUNDS = 6
+
+
+def bound(value: float) -> float:
+    """The limit between grid points about a directly searched value, s."""
+    return max(BOUND_SHARE * abs(value), BOUND_S)
+
+
+def interpolate(index_1: list[float], index_2: list[float] | None, values, s_con: float,
+                s_rel: float | None) -> float:
+    """A check table at a point as OpenSTA reads it: bilinear, or linear along index_1 where the
+    table has one index (min_pulse_width)."""
+    if index_2 is None:
+        return tb.linear(index_1, [row[0] for row in values], s_con)
+    return tb.bilinear(index_1, index_2, values, s_con, s_rel)
+
+
+def centre_shares(index_1: list[float], index_2: list[float] | None, nodes, centres) -> dict:
+    """Each cell's miss at its centre, |interpolated - searched| as a share of bound(searched):
+    {(i, j): share}, with `centres` the table searched on the midpoints of both indices."""
+    mids2 = tb.midpoints(index_2) if index_2 is not None else [None]
+    out = {}
+    for i, s_con in enumerate(tb.midpoints(index_1)):
+        for j, s_rel in enumerate(mids2):
+            sim = centres[i][j]
+            out[(i, j)] = abs(interpolate(index_1, index_2, nodes, s_con, s_rel) - sim) / bound(sim)
+    return out
+
+
+def prior_from(index_1: list[float], index_2: list[float] | None, nodes, centres) -> callable:
+    """A first trial anywhere in a searched table: its interpolation, bent by the mean of the
+    misses at the centres of the cells about the point, each weighted 1 at its centre, 1/2 at
+    the middle of its sides and 0 at its corners (2u(1 - u) + 2w(1 - w); 4u(1 - u) along one
+    index)."""
+    mids1 = tb.midpoints(index_1)
+    mids2 = tb.midpoints(index_2) if index_2 is not None else [None]
+    miss = {(i, j): centres[i][j] - interpolate(index_1, index_2, nodes, a, b)
+            for i, a in enumerate(mids1) for j, b in enumerate(mids2)}
+
+    def cells(index, x):
+        return [k for k in range(len(index) - 1) if index[k] <= x <= index[k + 1]]
+
+    def guess(s_con: float, s_rel: float | None) -> float:
+        bends = []
+        for i in cells(index_1, s_con):
+            u = (s_con - index_1[i]) / (index_1[i + 1] - index_1[i])
+            if index_2 is None:
+                bends.append(miss[(i, 0)] * 4 * u * (1 - u))
+                continue
+            for j in cells(index_2, s_rel):
+                w = (s_rel - index_2[j]) / (index_2[j + 1] - index_2[j])
+                bends.append(miss[(i, j)] * (2 * u * (1 - u) + 2 * w * (1 - w)))
+        return interpolate(index_1, index_2, nodes, s_con, s_rel) + sum(bends) / len(bends)
+    return guess
+
+
+def grown(index_1: list[float], index_2: list[float] | None, failing) -> tuple:
+    """Both indices with a point added in the failing cells (i, j): in a cell's row interval where
+    another cell of that row fails too, in its column interval where another cell of that column
+    does, and in both for a cell alone in its row and its column. One index: in the failing
+    intervals. The point is the interval's midpoint."""
+    rows: dict[int, int] = {}
+    cols: dict[int, int] = {}
+    for i, j in set(failing):
+        rows[i] = rows.get(i, 0) + 1
+        cols[j] = cols.get(j, 0) + 1
+
+    def added(index, intervals):
+        return sorted(index + [(index[k] + index[k + 1]) / 2 for k in intervals])
+    if index_2 is None:
+        return added(index_1, rows), None
+    return (added(index_1, {i for i, j in failing if rows[i] >= 2 or cols[j] == 1}),
+            added(index_2, {j for i, j in failing if cols[j] >= 2 or rows[i] == 1}))
+
+
+def refined(cell: Cell, corner: kit.Corner, check_name: str, index_1: list[float],
+            index_2: list[float] | None, header: str, netlist: str, folder: Path,
+            thresholds: dict) -> Table:
+    """A check's table on the template's grid, with midpoints added wherever a cell centre,
+    searched, misses the table's interpolation by more than TARGET of its bound. Each round
+    searches the new grid points and then the centres, one session each, and no point twice. A
+    centre that still misses after MAX_ROUNDS raises."""
+    idx1 = sorted(index_1)
+    idx2 = sorted(index_2) if index_2 is not None else None
+    known: dict[tuple, float] = {}
+    runs, points = 0, []
+
+    def take(t: Table, rows: list[float], cols: list[float] | None) -> None:
+        nonlocal runs
+        runs += t.runs
+        points.extend(t.points)
+        for i, s_con in enumerate(rows):
+            for j, s_rel in enumerate(cols if cols is not None else [None]):
+                known[(s_con, s_rel)] = t.values[i][j]
+
+    prior = None
+    for rnd in range(MAX_ROUNDS + 1):
+        nodes = search(cell, corner, check_name, idx1, idx2, header, netlist,
+                       folder / f"round{rnd}", thresholds, known, prior)
+        take(nodes, idx1, idx2)
+        mids1 = tb.midpoints(idx1)
+        mids2 = tb.midpoints(idx2) if idx2 is not None else None
+        centres = search(cell, corner, check_name, mids1, mids2, header, netlist,
+                         folder / f"round{rnd}_centres", thresholds, known,
+                         functools.partial(interpolate, idx1, idx2, nodes.values))
+        take(centres, mids1, mids2)
+        shares = centre_shares(idx1, idx2, nodes.values, centres.values)
+        worst = max(shares.values())
+        failing = [k for k, v in shares.items() if v > TARGET]
+        if not failing:
+            return Table(check_name, nodes.timing_type, nodes.table, nodes.pin, idx1, idx2,
+                         nodes.values, runs, points, centre_share=worst, rounds=rnd + 1)
+        if rnd == MAX_ROUNDS:
+            (i, j), share = max(shares.items(), key=lambda kv: kv[1])
+            raise ConstraintError(
+                f"{cell.name} {check_name} at {corner.name}: the centre at constrained slew "
+                f"{mids1[i]:.6g} s{'' if mids2 is None else f', related slew {mids2[j]:.6g} s'} "
+                f"still misses by {share:.0%} of its bound between grid points after "
+                f"{MAX_ROUNDS} rounds")
+        prior = prior_from(idx1, idx2, nodes.values, centres.values)
+        idx1, idx2 = grown(idx1, idx2, failing)
+    raise AssertionError("unreachable")
+
+
+# Each table's grid as `settle-time grids` refined it, for the cells and corners characterised
+# here; a table without one is refined where it is searched.
+GRIDS = Path(__file__).parent / "check_grids.json"
+GRIDS_NOTE = "generated by settle-time grids (settle_time.cli); do not edit"
+
+
+def read_grids(path: Path = GRIDS) -> dict:
+    """{"CELL/CORNER/CHECK": record} from the grids file; a missing or garbled file raises."""
+    try:
+        data = json.loads(Path(path).read_text())
+        grids = data["grids"]
+        for key, g in grids.items():
+            if not (isinstance(g["index_1"], list) and (g["index_2"] is None
+                                                         or isinstance(g["index_2"], list))):
+                raise TypeError(key)
+    except FileNotFoundError:
+        raise ConstraintError(f"the grids file {path} is missing") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as e:
+        raise ConstraintError(f"the grids file {path} is garbled ({e})") from None
+    return grids
+
+
+def stored_grid(cell: str, corner: str, check_name: str, index_1: list[float],
+                index_2: list[float] | None, path: Path = GRIDS) -> dict | None:
+    """A table's refined grid from the grids file, or None where the file has none. A grid that
+    lacks a point of the template it was grown from, or has an index it should not, raises."""
+    g = read_grids(path).get(f"{cell}/{corner}/{check_name}")
+    if g is None:
+        return None
+    for name, template, grid in (("index_1", index_1, g["index_1"]),
+                                 ("index_2", index_2, g["index_2"])):
+        if (template is None) != (grid is None):
+            raise ConstraintError(f"{path}: {cell}/{corner}/{check_name} {name} is "
+                                  f"{'missing' if grid is None else 'not expected'}")
+        if grid is not None and (not set(template) <= set(grid) or grid != sorted(set(grid))):
+            raise ConstraintError(f"{path}: {cell}/{corner}/{check_name} {name} does not hold the "
+                                  f"template's points in rising order")
+    return g
+
+
+def on_grid(cell: Cell, corner: kit.Corner, check_name: str, grid: dict, header: str,
+            netlist: str, folder: Path, thresholds: dict) -> Table:
+    """A table searched on its stored grid, carrying the refinement's record of its centres."""
+    t = search(cell, corner, check_name, grid["index_1"], grid["index_2"], header, netlist,
+               folder, thresholds)
+    t.centre_share, t.rounds = grid["centre_share"], grid["rounds"]
+    return t
+
+
 def submit(cell: Cell, corner: kit.Corner, index_1: list[float], index_2: list[float],
-           header: str, netlist: str, folder: Path, pool: Executor, thresholds: dict) -> dict:
-    """Every check of the cell on the constraint grid, one session a table, into the pool;
-    returns {check name: future of its Table}. index_1 is the constrained pin's transition,
-    index_2 the clock's (s)."""
-    return {name: pool.submit(search, cell, corner, name, index_1,
+           header: str, netlist: str, folder: Path, pool: Executor, thresholds: dict,
+           grids: Path = GRIDS) -> dict:
+    """Every check of the cell, one task a table, into the pool: on its stored grid where the
+    grids file holds one, else refined from the template's. Returns {check name: future of its
+    Table}. index_1 is the constrained pin's transition, index_2 the clock's (s)."""
+    out = {}
+    for name, check in CHECKS.items():
+        rel = index_2 if check.related else None
+        g = stored_grid(cell.name, corner.name, name, index_1, rel, grids)
+        if g is None:
+            out[name] = pool.submit(refined, cell, corner, name, index_1, rel, header, netlist,
+                                    folder / name, thresholds)
+        else:
+            out[name] = pool.submit(on_grid, cell, corner, name, g, header, netlist,
+                                    folder / name, thresholds)
+    return out
+
+
+def refine_all(cell: Cell, corner: kit.Corner, index_1: list[float], index_2: list[float],
+               header: str, netlist: str, folder: Path, pool: Executor,
+               thresholds: dict) -> dict:
+    """Every check of the cell refined from the template's grid, one task a table, into the
+    pool: {check name: future of its Table}."""
+    return {name: pool.submit(refined, cell, corner, name, index_1,
                               index_2 if check.related else None, header, netlist,
                               folder / name, thresholds)
             for name, check in CHECKS.items()}
+
+
+def grid_record(t: Table) -> dict:
+    return {"index_1": t.index_1, "index_2": t.index_2, "centre_share": t.centre_share,
+            "rounds": t.rounds, "runs": t.runs}
+
+
+def write_grids(records: dict, path: Path = GRIDS) -> None:
+    """The grids file with these {"CELL/CORNER/CHECK": grid_record} added or replaced."""
+    grids = read_grids(path) if Path(path).is_file() else {}
+    grids.update(records)
+    Path(path).write_text(json.dumps({"note": GRIDS_NOTE, "grids": dict(sorted(grids.items()))},
+                                     indent=1) + "\n")

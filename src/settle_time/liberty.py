@@ -258,8 +258,11 @@ def write_liberty(path, cell: Cell, corner: kit.Corner, tables: dict, index_1: l
         w(f"       moves by at most {constraint.GLITCH:.0%} of the swing. The clear pulse holds "
           f"with {cell.clock} low and with it high.")
         w(f"       Each value is searched to {constraint.RESOLUTION * 1e12:g} ps or "
-          f"{constraint.RELATIVE:.1%} of the longer ramp, with {constraint.LOAD * 1e15:g} fF "
-          "on every output. */")
+          f"{constraint.RELATIVE:.2%} of the longer ramp, with {constraint.LOAD * 1e15:g} fF "
+          "on every output.")
+        w("       Each table has grid points added until a search at every cell's centre lies")
+        w(f"       within {constraint.TARGET:.0%} of {constraint.BOUND_SHARE:.0%} or "
+          f"{constraint.BOUND_S * 1e12:g} ps (whichever is larger) of its interpolation. */")
     if meta is not None:
         w("    /* Metastability model: tau and the window tw per data edge at the stated clock")
         w("       and data slews and load on Q, and the knee, the greatest offset from the balance")
@@ -500,4 +503,64 @@ def read_metastability(path) -> dict:
         if not math.isfinite(value):
             raise LibertyError(f"{path}: {attr} = {cells_attrs[attr]!r} is not a number")
         out[key] = value
+    return out
+
+
+def _numbers(path, what: str, v) -> list[float]:
+    text = ",".join(str(x) for x in v) if isinstance(v, (list, tuple)) else str(v)
+    try:
+        out = [float(x) for x in text.replace('"', "").replace("\\", "").split(",") if x.strip()]
+    except ValueError:
+        raise LibertyError(f"{path}: {what}: cannot read the numbers {text!r}") from None
+    if not out or not all(math.isfinite(x) for x in out):
+        raise LibertyError(f"{path}: {what}: no finite numbers in {text!r}")
+    return out
+
+
+def read_constraints(path) -> dict:
+    """The check tables of the one cell in a Liberty file written here, as {check name in
+    constraint.CHECKS: (index_1, index_2 or None, values)} in seconds, values[i][j] at
+    (index_1[i], index_2[j]) and one column for min_pulse_width. Each table must carry its own
+    index and appear once; anything missing, doubled or out of shape raises naming it."""
+    path = Path(path)
+    lib = parse(path)
+    found = lib.get_groups("cell")
+    if len(found) != 1:
+        raise LibertyError(f"{path}: {len(found)} cells; expected one")
+    cell_group = found[0]
+    from . import cells as cl
+    cell = cl.cell(str(cell_group.args[0]).strip('"'))
+    attrs = {a.name: a.value for a in lib.attributes}
+    tu = kit.time_unit_s(attrs.get("time_unit", ""))
+    if tu is None:
+        raise LibertyError(f"{path}: unreadable time_unit {attrs.get('time_unit')!r}")
+    pins = {str(p.args[0]).strip('"'): p for p in cell_group.get_groups("pin")}
+    out = {}
+    for name, check in constraint.CHECKS.items():
+        pin = constraint.pin_of(cell, check)
+        related = cell.clock if check.related else pin
+        if pin not in pins:
+            raise LibertyError(f"{path}: {cell.name} has no pin {pin}")
+        groups = [g for t in pins[pin].get_groups("timing")
+                  if str(t["timing_type"]).strip('"') == check.timing_type
+                  and str(t["related_pin"]).strip('"') == related
+                  for g in t.get_groups(check.table)]
+        what = f"{cell.name} {pin} {check.timing_type} {check.table}"
+        if len(groups) != 1:
+            raise LibertyError(f"{path}: {what}: {len(groups)} tables; expected one")
+        g = groups[0]
+        if g["index_1"] is None or (g["index_2"] is None) == check.related:
+            raise LibertyError(f"{path}: {what}: the table does not carry its own "
+                               f"{'index_1 and index_2' if check.related else 'index_1 alone'}")
+        i1 = [x * tu for x in _numbers(path, what, g["index_1"])]
+        i2 = [x * tu for x in _numbers(path, what, g["index_2"])] if check.related else None
+        rows = [[x * tu for x in _numbers(path, what, r)] for r in g["values"]]
+        if check.related:
+            if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+                raise LibertyError(f"{path}: {what}: values are not {len(i1)} x {len(i2)}")
+        else:
+            if len(rows) != 1 or len(rows[0]) != len(i1):
+                raise LibertyError(f"{path}: {what}: values are not one row of {len(i1)}")
+            rows = [[x] for x in rows[0]]
+        out[name] = (i1, i2, rows)
     return out

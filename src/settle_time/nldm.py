@@ -212,26 +212,8 @@ def refined_tables(cell: Cell, corner: kit.Corner, index_1: list[float], index_2
             w = max(worst.items(), key=lambda kv: kv[1])
             raise NldmError(f"{cell.name} at {corner.name}: {w[0][0]} {w[0][1]} still misses by "
                             f"{w[1] * 100:.2f}% between grid points after {MAX_ROUNDS} rounds")
-        idx1, idx2 = _split(idx1, idx2, failing)
+        idx1, idx2 = table.split(idx1, idx2, failing)
     raise AssertionError("unreachable")
-
-
-def _split(idx1: list[float], idx2: list[float], failing) -> tuple[list[float], list[float]]:
-    """Both indices with midpoints added at the failing cells: a cell's row interval, its
-    column interval or both, whichever holds more of the failing cells."""
-    rows: dict[int, int] = {}
-    cols: dict[int, int] = {}
-    for i, j in set(failing):
-        rows[i] = rows.get(i, 0) + 1
-        cols[j] = cols.get(j, 0) + 1
-    split1, split2 = set(), set()
-    for i, j in set(failing):
-        if cols[j] >= rows[i]:
-            split2.add(j)
-        if rows[i] >= cols[j]:
-            split1.add(i)
-    return (sorted(idx1 + [(idx1[i] + idx1[i + 1]) / 2 for i in split1]),
-            sorted(idx2 + [(idx2[j] + idx2[j + 1]) / 2 for j in split2]))
 
 
 # Clear arcs (RESET_B falling to Q falling and Q_N rising)
@@ -483,5 +465,5 @@ def reset_tables(cell: Cell, corner: kit.Corner, index_1: list[float], index_2: 
             raise NldmError(f"{cell.name} at {corner.name}: clear arc {w[0][0]} {w[0][1]} still "
                             f"misses by {w[1] * 100:.2f}% between grid points after "
                             f"{MAX_ROUNDS} rounds")
-        idx1, idx2 = _split(idx1, idx2, failing)
+        idx1, idx2 = table.split(idx1, idx2, failing)
     raise AssertionError("unreachable")
