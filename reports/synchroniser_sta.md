@@ -23,11 +23,13 @@ The embedded default, two sg13g2_dfrbp_1:
 | MTBF, two stages, truncated (s) | 3.396011e+51 | 2.175049e+24 | 4.998585e+95 |
 | relative truncation error | 1.5e-26 | 1.4e-14 | 5.2e-46 |
 
-The least MTBF is at ss, 2.175049e+24 s (log10 of years 16.838). The mixed chain
-(sg13g2_dfrbp_1, then sg13g2_dfrbpq_2) at tt settles 4678.994 / 4706.314 ps in its first stage
-and 3712.788 / 3720.353 ps in its second, and gives 1.042795e+26 s for the first stage alone and
-3.530599e+52 s for the chain. Its second stage settles 31 ps (D rising) and 16 ps (falling)
-longer than the default's, because sg13g2_dfrbpq_2's Q reaches the receiver sooner.
+Of the three characterised corners, the least MTBF is at ss, 2.175049e+24 s (log10 of years
+16.838). The slow corner at -40 C is not characterised and has a longer tau (design review
+DR40), so it can give less. The mixed chain (sg13g2_dfrbp_1, then sg13g2_dfrbpq_2) at tt
+settles 4678.994 / 4706.314 ps in its first stage and 3712.788 / 3720.353 ps in its second, and
+gives 1.042795e+26 s for the first stage alone and 3.530599e+52 s for the chain. Its second
+stage settles 31 ps (D rising) and 16 ps (falling) longer than the default's, because
+sg13g2_dfrbpq_2's Q reaches the receiver sooner.
 
 At ss and ff the mixed chain comes from `settle-time run` on examples/mixed_chain.toml with its
 corners cut to ss and ff, with the code of commit b70c550 (2026-12-22, `--out build/mixed`).
