@@ -482,3 +482,9 @@ Cases that the runs themselves raised, after the reviews, in the same form.
        falling at tt), and about 40 points a decade just after the fall. The stage law is not
        built.
      - ``plan:review2:slave_tau``, reports/stage_law_probe.md (``probes/fall_crossing.py``)
+   * - B10
+     - The check tables kept the kit's 4 x 4 grid: between its points OpenSTA's reading missed a
+       direct search by up to 7 times the 5%-or-2 ps limit.
+     - high
+     - Points added until every cell's centre holds 60% of the limit.
+     - ``between_*``, reports/constraint_grid.md

@@ -450,3 +450,39 @@ def test_settle_time_grids_writes_what_came_out_and_fails_on_a_miss(tmp_path, mo
     grids = ct.read_grids(path)
     assert set(grids) == {f"sg13g2_dfrbp_1/tt/{n}" for n in ct.CHECKS if n != "hold_fall"}
     assert "grid sg13g2_dfrbp_1/tt/setup_rise = 4 x 4, centre 50% of its bound" in captured.out
+
+
+def test_a_stored_grid_s_values_must_fill_it(tmp_path):
+    path = tmp_path / "grids.json"
+    good = ct.grid_record(grid_table(GRID, GRID))
+    short = {**good, "values": good["values"][:3]}
+    narrow = {**good, "values": [r[:3] for r in good["values"]]}
+    ct.write_grids({"c/tt/setup_rise": short, "c/tt/hold_rise": narrow,
+                    "c/tt/setup_fall": {k: v for k, v in good.items() if k != "values"}}, path)
+    for check in ("setup_rise", "hold_rise", "setup_fall"):
+        with pytest.raises(ct.ConstraintError, match="values are not 4 x 4"):
+            ct.stored_grid("c", "tt", check, GRID, GRID, path)
+    path = tmp_path / "one.json"
+    ct.write_grids({"c/tt/setup_rise": good}, path)
+    assert ct.stored_grid("c", "tt", "setup_rise", GRID, GRID, path) == good
+    path.write_text(path.read_text().replace("0.0", "NaN", 1))
+    with pytest.raises(ct.ConstraintError, match="values are not"):
+        ct.stored_grid("c", "tt", "setup_rise", GRID, GRID, path)
+
+
+def test_on_grid_starts_each_point_at_its_stored_value(monkeypatch):
+    i1, i2 = GRID[:2], GRID[1:3]
+    record = ct.grid_record(grid_table(i1, i2))
+    record["values"] = [[1 * PS, 2 * PS], [3 * PS, 4 * PS]]
+    seen = {}
+
+    def search(cell, corner, check, index_1, index_2, header, netlist, folder, th, known=None,
+               prior=None):
+        for s_ in index_1:
+            for r in index_2:
+                seen[(s_, r)] = prior(s_, r)
+        return grid_table(index_1, index_2)
+    monkeypatch.setattr(ct, "search", search)
+    ct.on_grid(None, None, "setup_rise", record, "", "", Path("unused"), {})
+    assert seen == {(i1[0], i2[0]): 1 * PS, (i1[0], i2[1]): 2 * PS,
+                    (i1[1], i2[0]): 3 * PS, (i1[1], i2[1]): 4 * PS}

@@ -33,13 +33,14 @@ def test_stage_one_rise_by_hand(tmp_path):
                         = 0.03771647 ns
 
     setup_rising's rise_constraint has the constrained pin's (D's) slew first and the clock's
-    second. The clock's 0.0186 ns is the first column, and D's 0.03771647 ns lies between the
-    rows at 0.0186 and 0.51636 ns, at the share (0.03771647 - 0.0186) / 0.49776 = 0.038404994:
+    second, each on the table's own grid. The clock's 0.0186 ns is the first column, and D's
+    0.03771647 ns lies between the rows at 0.0186 and 0.26748 ns, at the share
+    (0.03771647 - 0.0186) / 0.24888 = 0.076809989:
 
-        setup = 0.120087 + 0.038404994 * (0.281927 - 0.120087) = 0.12630246 ns
+        setup = 0.120087 + 0.076809989 * (0.212045 - 0.120087) = 0.12715029 ns
 
-    So the settling time is 5 - 0.19228586 - 0.12630246 = 4.68141168 ns. Q falling would use
-    cell_fall (0.17251 ns) and fall_constraint, 4.704197 ns, 23 ps away.
+    So the settling time is 5 - 0.19228586 - 0.12715029 = 4.68056385 ns. Q falling would use
+    cell_fall (0.17251 ns) and fall_constraint, about 23 ps away.
     """
     rise = table(LIB, "Q", "CLK", "rising_edge", "cell_rise")
     transition = table(LIB, "Q", "CLK", "rising_edge", "rise_transition")
@@ -47,9 +48,9 @@ def test_stage_one_rise_by_hand(tmp_path):
     # the entries the hand calculation took from the committed file
     assert rise[0][1:3] == [0.19196916, 0.2066964]
     assert transition[0][1:3] == [0.037262363, 0.058379226]
-    assert [setup[0][0], setup[1][0]] == [0.120087, 0.281927]
+    assert [setup[0][0], setup[1][0]] == [0.120087, 0.212045]
 
-    by_hand = 5.0 - 0.19228586 - 0.12630246
+    by_hand = 5.0 - 0.19228586 - 0.12715029
     d = design.design(["sg13g2_dfrbp_1", "sg13g2_dfrbp_1"], "sg13g2_dfrbp_1")
     paths = sta.run(d, [LIB], sta.Conditions(5e-9, 18.6e-12, 18.6e-12, 5e-15, 1e-9), tmp_path)
     assert paths[(1, "rise")].slack * 1e9 == pytest.approx(by_hand, abs=1e-6)

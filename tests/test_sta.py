@@ -49,7 +49,7 @@ def test_parse_capture():
     assert len(paths) == 4
     assert {p.endpoint for p in paths.values() if p.stage == 1} == {"s2/D"}
     assert {p.endpoint for p in paths.values() if p.stage == 2} == {"rx/D"}
-    assert paths[(1, "rise")].slack == pytest.approx(4.681412e-9)
+    assert paths[(1, "rise")].slack == pytest.approx(4.680564e-9)
     assert paths[(2, "fall")].arrival == pytest.approx(0.172515e-9)
 
 
@@ -58,7 +58,7 @@ def test_parse_refuses_the_header():
         sta.parse(case("sta_sync_default.txt"), DEFAULT)
 
 
-STAGE2_FALL = "stage 2 fall endpoint rx/D arrival_ns 0.172515 slack_ns 3.704196\n"
+STAGE2_FALL = "stage 2 fall endpoint rx/D arrival_ns 0.172515 slack_ns 3.703380\n"
 
 
 @pytest.mark.parametrize("old,new,msg", [
@@ -67,8 +67,8 @@ STAGE2_FALL = "stage 2 fall endpoint rx/D arrival_ns 0.172515 slack_ns 3.704196\
      "stage 3 in a chain of 2"),
     (STAGE2_FALL, STAGE2_FALL + "stage 0 rise endpoint s1/D arrival_ns 0.1 slack_ns 4.7\n",
      "stage 0 in a chain of 2"),
-    ("slack_ns 4.681412", "slack_ns 4.68x1412", "garbled number"),
-    ("arrival_ns 0.172515 slack_ns 4.704197", "arrival_ns nan slack_ns 4.704197",
+    ("slack_ns 4.680564", "slack_ns 4.68x0564", "garbled number"),
+    ("arrival_ns 0.172515 slack_ns 4.703380", "arrival_ns nan slack_ns 4.703380",
      "garbled number"),
     (STAGE2_FALL, STAGE2_FALL + STAGE2_FALL, "stage 2 fall twice"),
     (STAGE2_FALL, STAGE2_FALL + "Warning: sync_mapped.v line 12, module nokit_dff not found.\n",

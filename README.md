@@ -243,15 +243,15 @@ Liberty at the corner. The configuration must state the downstream path and the 
 | `receiver` | the receiving flip-flop, a characterised cell whose setup our Liberty gives |
 | `receiver_setup_ns` | or the receiving setup itself, with no receiver in the design |
 
-The embedded default states a 1 ns downstream delay into an sg13g2_dfrbp_1. With the code of
-commit ba2eb9f, `settle-time run examples/all_corners.toml` gave these figures for it
-(reports/synchroniser_sta.md has the rest):
+The embedded default states a 1 ns downstream delay into an sg13g2_dfrbp_1. On the committed
+Liberty files, `settle-time run examples/all_corners.toml` gave these figures for it
+(2026-12-23; reports/synchroniser_sta.md has the rest):
 
 | corner | stage 1 / stage 2 settling time, D rise (ps) | MTBF, first stage alone (s) | MTBF, two stages, exact (s) |
 |---|---|---|---|
-| tt | 4681.412 / 3681.412 | 1.048695e+26 | 3.396011e+51 |
-| ss | 4478.381 / 3478.381 | 5.921635e+10 | 2.175049e+24 |
-| ff | 4791.650 / 3791.650 | 5.063193e+50 | 4.998585e+95 |
+| tt | 4680.564 / 3680.564 | 1.035209e+26 | 3.309181e+51 |
+| ss | 4478.176 / 3478.175 | 5.898103e+10 | 2.158113e+24 |
+| ff | 4790.961 / 3790.961 | 4.992357e+50 | 4.849722e+95 |
 
 Per corner, `settle-time run` prints:
 
@@ -405,11 +405,12 @@ FMA and AVX2 variants off, and requires the same bytes as by default.
 
 ## Checks and clear arcs
 
-Each cell's Liberty carries the checks of the kit's constraint template (a 4 x 4 grid of
-the constrained pin's and the clock's transitions, 18.6 ps to 2.51 ns) and the clear arcs of
-RESET_B on the delay template's grid. `settle_time.constraint` searches each check table in one
-ngspice session. The session is ngspice in pipe mode with the circuit and models loaded once,
-and each run sets the three inputs' waveforms with `alter` before its transient.
+Each cell's Liberty carries the checks on the kit's constraint template (a 4 x 4 grid of the
+constrained pin's and the clock's transitions, 18.6 ps to 2.51 ns) with points added where the
+table needs them between its grid points, and the clear arcs of RESET_B on the delay template's
+grid. `settle_time.constraint` searches each check table in one ngspice session. The session is
+ngspice in pipe mode with the circuit and models loaded once, and each run sets the three
+inputs' waveforms with `alter` before its transient.
 
 | check | Liberty | offset searched | holds when |
 |---|---|---|---|
@@ -424,11 +425,47 @@ Times are 50% crossings, both outputs carry 1 fF, and every other input edge is 
 ramp placed long before. A point starts from its neighbours' values (the left neighbour moved by
 the row above's step, or a straight line along the row), brackets its value by doubling steps,
 and closes the bracket by regula falsi with a bisection whenever a step has not halved it. The
-table value is the passing end of a final bracket of 0.1 ps, or 0.1% of the longer ramp where
-that is more. A point that cannot be bracketed within the offsets searched, or that takes more
-than 24 runs, raises. The sessions run at reltol 1e-4 with a 5 ps timestep limit
-(reports/constraint_tolerance.md). `settle-time run` prints the runs of each table
-(`constraint_runs_CHECK`).
+table value is the passing end of a final bracket of 0.1 ps, or 0.01% of the longer ramp where
+that is more (at most 0.42 ps). A point that cannot be bracketed within the offsets searched, or
+that takes more than 24 runs, raises. The sessions run at reltol 1e-4 with a 5 ps timestep limit
+at every point (reports/constraint_tolerance.md, reports/constraint_grid.md). `settle-time run`
+prints each table's runs, its grid and its worst centre (`constraint_runs_CHECK`,
+`constraint_grid_CHECK`, `constraint_centre_CHECK_of_bound_pct`).
+
+### Between grid points
+
+Between grid points a check table must hold OpenSTA's bilinear reading of it (linear along the
+one index of a pulse width) to 5% or 2 ps of a direct search, whichever is larger, as the delay
+tables do. `settle-time grids CONFIG` refines each table of the configured cells and corners
+from the template's grid: each round searches every cell's centre, and where one misses the
+table's interpolation by more than 60% of that limit, it halves the cell's row interval (where
+another cell of the row fails too), its column interval (where another cell of the column
+does), or both (a cell that fails alone), up to six rounds; a centre that still misses raises.
+The grids and their values go to `src/settle_time/check_grids.json` (generated; do not edit).
+`settle-time run` searches each table afresh on its stored grid, each point starting at its
+stored value with a first step of 2 ps (4.0 runs a point for sg13g2_dfrbp_1 at tt, its
+reference run included), and refines a table the same way where the file has none. The template's own points stay in every
+grid (reports/constraint_grid.md).
+
+`settle-time grids examples/mixed_chain.toml` (the code of commit cd5cace with the grids'
+values recorded, 2026-12-23, 53,901 runs) settled every table of both cells at every corner
+within six rounds. The setup and hold tables have 5 x 6 to 14 x 13 points (sg13g2_dfrbp_1 at
+tt: setup 5 x 6 and 12 x 11, hold 10 x 12 and 11 x 13), recovery and removal 5 x 6 to 10 x 9,
+the pulse widths 4 to 7, most added points lying in the template's first interval of D (18.6 to
+516.36 ps). The worst centre of any table is 60% of its limit (sg13g2_dfrbpq_2, hold with D
+falling, at ff); each table's grid and worst centre are in reports/constraint_grid.md.
+
+The sign-off bench `python -m settle_time.checkbench CELL` searches every check afresh at D (or
+RESET_B, or CLK for its widths) 250 and 2300 ps by CLK 900 and 2200 ps, points on no line of the
+template, the first of them inside its second interval of both axes and the second in the last
+interval of both, and holds the committed table there to the same limit (rows `between_*`, at
+every corner). `tests/test_constraint_sim.py::test_setup_between_grid_points_by_a_second_simulation`
+checks the setup (D rising) at 250 ps by 900 ps at tt on a plain deck: it holds at the value
+found and fails 1 ps short of it, and the committed table is within its limit there. In
+`signoff sim` runs of the two benches at each corner on the committed Liberty files (2026-12-23,
+06:35 to 06:45 UTC, 174 to 181 runs a cell and corner), the worst point of any group was 44% of
+its limit (sg13g2_dfrbpq_2, hold, ff); on the kit's 4 x 4 grids it had been up to 735%
+(reports/constraint_grid.md).
 
 The clear arcs come from one run per grid point in which RESET_B falls in each of the four side
 states of CLK and D. The slower state's output slew jumps where the slower clock level changes,
@@ -436,18 +473,18 @@ so the Liberty carries one arc for each clock level (`when : "CLK"` and `when : 
 from the slower D level with that run's own slew (reports/reset_arcs_probe.md).
 
 At the smallest transitions (18.6 ps on both pins), from `settle-time run` and
-`settle-time run examples/dfrbpq_2_tt.toml` with the code of commit e0807e7 (2026-12-21, 17:49
-to 17:53 UTC):
+`settle-time run examples/dfrbpq_2_tt.toml` on the stored grids, the runs that wrote the
+committed tt Liberty files (2026-12-23, 06:18 to 06:25 UTC):
 
 | figure (ps) | sg13g2_dfrbp_1 | sg13g2_dfrbpq_2 |
 |---|---|---|
 | setup, D rise / fall | 120.09 / 119.08 | 122.50 / 116.97 |
 | hold, D rise / fall | -42.34 / -20.98 | -47.29 / -20.85 |
-| recovery / removal | 128.20 / -100.45 | 130.56 / -98.17 |
-| CLK high / low pulse | 108.97 / 148.88 | 82.78 / 146.76 |
-| RESET_B low pulse | 112.79 | 109.96 |
-| runs, all nine check tables | 934 | 933 |
-| runs, clear arcs | 123 | 85 |
+| recovery / removal | 128.18 / -100.49 | 130.56 / -98.22 |
+| CLK high / low pulse | 108.95 / 148.88 | 82.77 / 146.76 |
+| RESET_B low pulse | 112.79 | 109.97 |
+| runs, all nine check tables | 2049 | 2190 |
+| runs, clear arcs (CLK high, CLK low) | 85, 123 | 85, 85 |
 
 Two tests hold the definitions to second simulations. `tests/test_constraint_sim.py` searches
 the setup at the smallest transitions and checks it with a plain deck of its own sources: Q's
@@ -622,9 +659,11 @@ The master's curve takes about 103 runs an edge at tt (two pulse searches of abo
 16 calibration runs, the lattice down to 45 taus), while the law-guided search takes 28 to 32
 runs an edge where the bisection took 46.
 
-The nine check tables of sg13g2_dfrbp_1 take about 930 runs and the clear arcs 123, beside 246
+The nine check tables of sg13g2_dfrbp_1 at tt take 2049 runs on their stored grids (506 points,
+4.0 runs a point), where the kit's grids took about 930, and the clear arcs 123, beside 246
 clock-to-Q points, 394 method runs (200 and 194 for the two edges, the curve's included) and 20
-pin capacitance runs.
+pin capacitance runs. Refining the grids (`settle-time grids`, not part of CI) took 7,360 runs
+for that cell at tt.
 
 The sign-off bench took these runs an edge (rise, fall) in `signoff sim` runs of the `method`
 and `short_dfrbpq_2` benches, one corner at a time, on the working tree that became commit

@@ -3,11 +3,12 @@
 `settle-time run` writes the configured synchroniser as structural Verilog, maps it with Yosys
 on our Liberty, and reads each stage's settling time from OpenSTA's setup check, the slack
 Tc - tcq0(k) - setup(k+1). The figures below come from `settle-time run
-examples/all_corners.toml --out /tmp/char/lib_all` and `settle-time run examples/mixed_chain.toml
---out build/mixed` with the code of commit ba2eb9f (2026-12-22), the runs that made the committed
-Liberty files of that commit's successor. Both chains have
-Tc = 5 ns, a 2.5 ns high time, Td = 7.519 ns, 18.6 ps clock and data slews, 5 fF on each
-stage's Q, and 1 ns from the last stage's Q to an sg13g2_dfrbp_1 receiver.
+examples/all_corners.toml --out build/lib_new` and `settle-time run examples/mixed_chain.toml
+--out build/mixed` on the check tables refined between their grid points (2026-12-23, 06:18 to
+06:42 UTC). The first wrote the committed ss and ff Liberty of sg13g2_dfrbp_1, and every Liberty
+file of both runs equals the committed one except for the run line of its comment.
+Both chains have Tc = 5 ns, a 2.5 ns high time, Td = 7.519 ns, 18.6 ps clock and data slews,
+5 fF on each stage's Q, and 1 ns from the last stage's Q to an sg13g2_dfrbp_1 receiver.
 
 ## Settling times and MTBF
 
@@ -15,33 +16,31 @@ The embedded default, two sg13g2_dfrbp_1:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| stage 1 settling time, D rise / fall (ps) | 4681.412 / 4704.197 | 4478.381 / 4520.013 | 4791.650 / 4810.243 |
-| stage 2 settling time, D rise / fall (ps) | 3681.412 / 3704.196 | 3478.381 / 3520.013 | 3791.650 / 3810.242 |
+| stage 1 settling time, D rise / fall (ps) | 4680.564 / 4703.380 | 4478.176 / 4519.253 | 4790.961 / 4809.987 |
+| stage 2 settling time, D rise / fall (ps) | 3680.564 / 3703.380 | 3478.175 / 3519.253 | 3790.961 / 3809.987 |
 | law measured to, D rise / fall (ps) | 1381.8 / 1375.9 | 2589.5 / 2573.7 | 778.7 / 774.7 |
-| MTBF, first stage alone (s) | 1.048695e+26 | 5.921635e+10 | 5.063193e+50 |
-| MTBF, two stages, exact (s) | 3.396011e+51 | 2.175049e+24 | 4.998585e+95 |
-| MTBF, two stages, truncated (s) | 3.396011e+51 | 2.175049e+24 | 4.998585e+95 |
-| relative truncation error | 1.5e-26 | 1.4e-14 | 5.2e-46 |
+| MTBF, first stage alone (s) | 1.035209e+26 | 5.898103e+10 | 4.992357e+50 |
+| MTBF, two stages, exact (s) | 3.309181e+51 | 2.158113e+24 | 4.849722e+95 |
+| MTBF, two stages, truncated (s) | 3.309181e+51 | 2.158113e+24 | 4.849722e+95 |
+| relative truncation error | 1.6e-26 | 1.4e-14 | 5.3e-46 |
 
-Of the three characterised corners, the least MTBF is at ss, 2.175049e+24 s (log10 of years
-16.838). The slow corner at -40 C is not characterised and has a longer tau (design review
-DR40), so it can give less. The mixed chain (sg13g2_dfrbp_1, then sg13g2_dfrbpq_2) at tt
-settles 4678.994 / 4706.314 ps in its first stage and 3712.788 / 3720.353 ps in its second, and
-gives 1.042795e+26 s for the first stage alone and 3.530599e+52 s for the chain. Its second
-stage settles 31 ps (D rising) and 16 ps (falling) longer than the default's, because
-sg13g2_dfrbpq_2's Q reaches the receiver sooner.
+Of the three characterised corners, the least MTBF is at ss, 2.158113e+24 s (log10 of years
+16.835). The slow corner at -40 C is not characterised and has a longer tau (design review
+DR40), so it can give less. The receiver's setup enters each stage's settling time: with the
+check tables on the kit's 4 x 4 grid (the run of commit ba2eb9f) the same chain gave
+2.175049e+24 s at ss, its setups interpolated across the template's first interval of D.
 
-At ss and ff the mixed chain comes from `settle-time run` on examples/mixed_chain.toml with its
-corners cut to ss and ff, with the code of commit b70c550 (2026-12-22, `--out build/mixed`).
-That run characterised both cells again at both corners, and its Liberty files and models equal
-the committed ones except for the run line of their comments.
+The mixed chain, sg13g2_dfrbp_1 then sg13g2_dfrbpq_2:
 
-| figure | ss | ff |
-|---|---|---|
-| stage 1 settling time, D rise / fall (ps) | 4475.116 / 4523.015 | 4790.568 / 4811.631 |
-| stage 2 settling time, D rise / fall (ps) | 3527.664 / 3548.879 | 3810.730 / 3820.907 |
-| MTBF, first stage alone (s) | 5.904059e+10 | 5.042168e+50 |
-| MTBF, two stages, exact (s) | 6.459495e+24 | 6.815999e+97 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| stage 1 settling time, D rise / fall (ps) | 4678.158 / 4705.494 | 4474.928 / 4522.218 | 4789.904 / 4811.345 |
+| stage 2 settling time, D rise / fall (ps) | 3712.398 / 3720.023 | 3527.588 / 3548.419 | 3810.723 / 3821.268 |
+| MTBF, first stage alone (s) | 1.029462e+26 | 5.880576e+10 | 4.971386e+50 |
+| MTBF, two stages, exact (s) | 3.465040e+52 | 6.419888e+24 | 6.731627e+97 |
+
+Its second stage settles 32 ps (D rising) and 17 ps (falling) longer than the default's at tt,
+because sg13g2_dfrbpq_2's Q reaches the receiver sooner.
 
 These MTBFs rest on two extrapolations, and both make them optimistic. Each stage uses the
 master latch's law for the whole settling time, while the clock falls 2.5 ns after it rises and
