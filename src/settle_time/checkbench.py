@@ -81,7 +81,9 @@ def figures(points: list[Point]) -> dict[str, float]:
 def lines(points: list[Point]) -> list[str]:
     out = []
     for p in points:
-        where = f"{p.s_con * 1e12:g} ps" + ("" if p.s_rel is None else f", CLK {p.s_rel * 1e12:g} ps")
+        where = f"{p.s_con * 1e12:g} ps"
+        if p.s_rel is not None:
+            where += f", CLK {p.s_rel * 1e12:g} ps"
         out.append(f"# {p.check} at {where}: table {p.lib * 1e12:.4f} ps, search "
                    f"{p.sim * 1e12:.4f} ps, limit {constraint.bound(p.sim) * 1e12:.4f} ps, "
                    f"{p.share * 100:.4g}% of it")

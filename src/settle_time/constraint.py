@@ -17,7 +17,8 @@ from .cells import Cell
 PUSHOUT = 0.10          # the output's delay may grow by this share of its reference
 GLITCH = 0.10           # removal: share of the swing the cleared output may move
 RESOLUTION = 0.1e-12    # width of the final bracket about each table value, or
-RELATIVE = 1e-4         # this share of the longer ramp, whichever is larger (reports/constraint_grid.md)
+RELATIVE = 1e-4         # this share of the longer ramp, whichever is larger
+                        # (reports/constraint_grid.md)
 MAX_RUNS = 24           # runs a point, bracketing and refining together
 FIRST_STEP = 20e-12     # the first point's trial step; later points start from their neighbours
 WARM_STEP = 1e-12
@@ -275,8 +276,8 @@ def boundary(f, guess: float, step: float, lo: float, hi: float, m_hi: float,
     """The least x in [lo, hi] where the check holds (f(x) > 0), within resolution, for a check
     that holds at hi (m_hi > 0) and holds more the larger x is. Brackets from the guess by
     doubling steps, then closes the bracket by regula falsi (Illinois), kept resolution / 2
-    inside it, with a bisection after every regula falsi step that has not halved it. Returns (x, runs) with
-    runs the (x, f(x)) of every call."""
+    inside it, with a bisection after every regula falsi step that has not halved it. Returns
+    (x, runs) with runs the (x, f(x)) of every call."""
     if not m_hi > 0:
         raise ConstraintError(f"the check does not hold at the reference offset {hi:.6g} s")
     runs: list[tuple[float, float]] = []
@@ -503,7 +504,8 @@ def search(cell: Cell, corner: kit.Corner, check_name: str, index_1: list[float]
                     spread = 0.0
                     if near:
                         a, b = near[0]
-                        spread = abs(index_1[a] - s_con) + (abs(columns[b] - s_rel) if s_rel else 0.0)
+                        spread = abs(index_1[a] - s_con) + (abs(columns[b] - s_rel)
+                                                            if s_rel else 0.0)
                         spread /= span
                     step = first_step(values, i, j, guess, spread)
                     if guess is None:
@@ -686,10 +688,10 @@ def stored_grid(cell: str, corner: str, check_name: str, index_1: list[float],
                 index_2: list[float] | None, path: Path = GRIDS) -> dict | None:
     """A table's refined grid from the grids file, or None where the file has none. A grid that
     lacks a point of the template it was grown from, or has an index it should not, raises."""
-    g = read_grids(path).get(f"{cell}/{corner}/{check_name}")
+    key = f"{cell}/{corner}/{check_name}"
+    g = read_grids(path).get(key)
     if g is None:
         return None
-    key = f"{cell}/{corner}/{check_name}"
     for name, template, grid in (("index_1", index_1, g["index_1"]),
                                  ("index_2", index_2, g["index_2"])):
         if (template is None) != (grid is None):
@@ -711,8 +713,9 @@ def stored_grid(cell: str, corner: str, check_name: str, index_1: list[float],
 def on_grid(cell: Cell, corner: kit.Corner, check_name: str, grid: dict, header: str,
             netlist: str, folder: Path, thresholds: dict) -> Table:
     """A table searched on its stored grid, each point started at the value the refinement
-    found there (with a first step of PRIOR_STEP, so a value that still holds takes three runs),
-    carrying the refinement's record of its centres."""
+    found there with a first step of PRIOR_STEP (a value that still holds is bracketed in about
+    three runs after the point's reference run), carrying the refinement's record of its
+    centres."""
     at = {(s, r): grid["values"][i][j] for i, s in enumerate(grid["index_1"])
           for j, r in enumerate(grid["index_2"] if grid["index_2"] is not None else [None])}
     t = search(cell, corner, check_name, grid["index_1"], grid["index_2"], header, netlist,
@@ -725,8 +728,9 @@ def submit(cell: Cell, corner: kit.Corner, index_1: list[float], index_2: list[f
            header: str, netlist: str, folder: Path, pool: Executor, thresholds: dict,
            grids: Path = GRIDS) -> dict:
     """Every check of the cell, one task a table, into the pool: on its stored grid, from its
-    stored values, where the grids file holds one, else refined from the template's. Returns {check name: future of its
-    Table}. index_1 is the constrained pin's transition, index_2 the clock's (s)."""
+    stored values, where the grids file holds one, else refined from the template's. Returns
+    {check name: future of its Table}. index_1 is the constrained pin's transition, index_2 the
+    clock's (s)."""
     out = {}
     for name, check in CHECKS.items():
         rel = index_2 if check.related else None

@@ -14,7 +14,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from . import constraint, kit, pincap
+from . import cells as cl, constraint, kit, pincap
 from .cells import Cell
 
 GENERATOR = "settle_time.liberty"
@@ -472,19 +472,24 @@ def parse(path):
         raise LibertyError(f"{path}: not readable as Liberty ({e})") from None
 
 
-def read_metastability(path) -> dict:
-    """The metastability attributes of the one cell in a Liberty file written here, as
-    {name in META: value in s or F}. A missing file, cell or attribute raises naming it."""
-    path = Path(path)
+def _one_cell(path: Path):
+    """A Liberty file written here: its tree, its one cell, its attributes and its time unit (s)."""
     lib = parse(path)
     found = lib.get_groups("cell")
     if len(found) != 1:
         raise LibertyError(f"{path}: {len(found)} cells; expected one")
-    cell = found[0]
     attrs = {a.name: a.value for a in lib.attributes}
     tu = kit.time_unit_s(attrs.get("time_unit", ""))
     if tu is None:
         raise LibertyError(f"{path}: unreadable time_unit {attrs.get('time_unit')!r}")
+    return lib, found[0], attrs, tu
+
+
+def read_metastability(path) -> dict:
+    """The metastability attributes of the one cell in a Liberty file written here, as
+    {name in META: value in s or F}. A missing file, cell or attribute raises naming it."""
+    path = Path(path)
+    lib, cell, attrs, tu = _one_cell(path)
     cap = attrs.get("capacitive_load_unit")
     cells_attrs = {a.name: a.value for a in cell.attributes}
     out = {}
@@ -523,17 +528,8 @@ def read_constraints(path) -> dict:
     (index_1[i], index_2[j]) and one column for min_pulse_width. Each table must carry its own
     index and appear once; anything missing, doubled or out of shape raises naming it."""
     path = Path(path)
-    lib = parse(path)
-    found = lib.get_groups("cell")
-    if len(found) != 1:
-        raise LibertyError(f"{path}: {len(found)} cells; expected one")
-    cell_group = found[0]
-    from . import cells as cl
+    _, cell_group, _, tu = _one_cell(path)
     cell = cl.cell(str(cell_group.args[0]).strip('"'))
-    attrs = {a.name: a.value for a in lib.attributes}
-    tu = kit.time_unit_s(attrs.get("time_unit", ""))
-    if tu is None:
-        raise LibertyError(f"{path}: unreadable time_unit {attrs.get('time_unit')!r}")
     pins = {str(p.args[0]).strip('"'): p for p in cell_group.get_groups("pin")}
     out = {}
     for name, check in constraint.CHECKS.items():
