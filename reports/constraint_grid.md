@@ -100,7 +100,10 @@ worst centre as a share of the limit after the last round.
 | CLK low pulse | 4, 47% | 6, 50% | 5, 49% | 4, 46% | 6, 50% | 5, 49% |
 | RESET_B low pulse | 6, 58% | 6, 37% | 7, 41% | 6, 58% | 6, 37% | 7, 41% |
 
-Every table settled within six rounds. Of the points added over all 54 tables, 173 of 222 along
+Every table settled within six rounds. Run again for sg13g2_dfrbp_1 at tt with the code of the
+commit that wrote the Liberty files on these grids (`settle-time grids --out
+build/grids_check.json`, 2026-12-23, 06:43 to 06:56 UTC, 7,360 runs), the command wrote the same
+nine records, grids, values and runs alike. Of the points added over all 54 tables, 173 of 222 along
 D (or RESET_B) lie in the template's first interval (18.6 to 516.36 ps), and 106 of 216 along
 CLK; the grids are largest at ff. Where the kit's template had 16
 points, the setup and hold tables now have 30 to 182.
