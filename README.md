@@ -434,6 +434,36 @@ at every point (reports/constraint_tolerance.md, reports/constraint_grid.md). `s
 prints each table's runs, its grid and its worst centre (`constraint_runs_CHECK`,
 `constraint_grid_CHECK`, `constraint_centre_CHECK_of_bound_pct`).
 
+The clear arcs come from one run per grid point in which RESET_B falls in each of the four side
+states of CLK and D. The slower state's output slew jumps where the slower clock level changes,
+so the Liberty carries one arc for each clock level (`when : "CLK"` and `when : "!CLK"`), each
+from the slower D level with that run's own slew (reports/reset_arcs_probe.md).
+
+At the smallest transitions (18.6 ps on both pins), from `settle-time run` and
+`settle-time run examples/dfrbpq_2_tt.toml` on the stored grids, the runs that wrote the
+committed tt Liberty files (2026-12-23, 06:18 to 06:25 UTC):
+
+| figure (ps) | sg13g2_dfrbp_1 | sg13g2_dfrbpq_2 |
+|---|---|---|
+| setup, D rise / fall | 120.09 / 119.08 | 122.50 / 116.97 |
+| hold, D rise / fall | -42.34 / -20.98 | -47.29 / -20.85 |
+| recovery / removal | 128.18 / -100.49 | 130.56 / -98.22 |
+| CLK high / low pulse | 108.95 / 148.88 | 82.77 / 146.76 |
+| RESET_B low pulse | 112.79 | 109.97 |
+| runs, all nine check tables | 2049 | 2190 |
+| runs, clear arcs (CLK high, CLK low) | 85, 123 | 85, 85 |
+
+Second simulations hold the definitions. `tests/test_constraint_sim.py` searches
+the setup at the smallest transitions and checks it with a plain deck of its own sources: Q's
+delay is within 10% of its setup-met delay at the setup found and past it 1 ps less. The same
+file checks the committed hold, recovery, removal and the three pulse widths the same way.
+
+Each input's rise and fall capacitance is charge over swing, the greatest over its side
+states: every level of the other inputs and the value the flip-flop holds, a clear of a held 1
+and a clock edge that takes in a new value among them. RESET_B of sg13g2_dfrbp_1 takes its
+greatest fall clearing a 1 with CLK and D high, 4.696 fF at tt, where the one quiet state taken
+before gave 3.764 fF (reports/pin_capacitance_states.md, code of commit db1611d).
+
 ### Between grid points
 
 Between grid points a check table must hold OpenSTA's bilinear reading of it (linear along the
@@ -446,8 +476,8 @@ does), or both (a cell that fails alone), up to six rounds; a centre that still 
 The grids and their values go to `src/settle_time/check_grids.json` (generated; do not edit).
 `settle-time run` searches each table afresh on its stored grid, each point starting at its
 stored value with a first step of 2 ps (4.0 runs a point for sg13g2_dfrbp_1 at tt, its
-reference run included), and refines a table the same way where the file has none. The template's own points stay in every
-grid (reports/constraint_grid.md).
+reference run included), and refines a table the same way where the file has none. The
+template's own points stay in every grid (reports/constraint_grid.md).
 
 `settle-time grids examples/mixed_chain.toml` (the code of commit cd5cace with the grids'
 values recorded, 2026-12-23, 53,901 runs) settled every table of both cells at every corner
@@ -469,36 +499,6 @@ found and fails 1 ps short of it, and the committed table is within its limit th
 its limit (sg13g2_dfrbpq_2, hold, ff); on the kit's 4 x 4 grids it had been up to 735%
 (reports/constraint_grid.md).
 
-The clear arcs come from one run per grid point in which RESET_B falls in each of the four side
-states of CLK and D. The slower state's output slew jumps where the slower clock level changes,
-so the Liberty carries one arc for each clock level (`when : "CLK"` and `when : "!CLK"`), each
-from the slower D level with that run's own slew (reports/reset_arcs_probe.md).
-
-At the smallest transitions (18.6 ps on both pins), from `settle-time run` and
-`settle-time run examples/dfrbpq_2_tt.toml` on the stored grids, the runs that wrote the
-committed tt Liberty files (2026-12-23, 06:18 to 06:25 UTC):
-
-| figure (ps) | sg13g2_dfrbp_1 | sg13g2_dfrbpq_2 |
-|---|---|---|
-| setup, D rise / fall | 120.09 / 119.08 | 122.50 / 116.97 |
-| hold, D rise / fall | -42.34 / -20.98 | -47.29 / -20.85 |
-| recovery / removal | 128.18 / -100.49 | 130.56 / -98.22 |
-| CLK high / low pulse | 108.95 / 148.88 | 82.77 / 146.76 |
-| RESET_B low pulse | 112.79 | 109.97 |
-| runs, all nine check tables | 2049 | 2190 |
-| runs, clear arcs (CLK high, CLK low) | 85, 123 | 85, 85 |
-
-Two tests hold the definitions to second simulations. `tests/test_constraint_sim.py` searches
-the setup at the smallest transitions and checks it with a plain deck of its own sources: Q's
-delay is within 10% of its setup-met delay at the setup found and past it 1 ps less. The same
-file checks the committed hold, recovery, removal and the three pulse widths the same way.
-
-Each input's rise and fall capacitance is charge over swing, the greatest over its side
-states: every level of the other inputs and the value the flip-flop holds, a clear of a held 1
-and a clock edge that takes in a new value among them. RESET_B of sg13g2_dfrbp_1 takes its
-greatest fall clearing a 1 with CLK and D high, 4.696 fF at tt, where the one quiet state taken
-before gave 3.764 fF (reports/pin_capacitance_states.md, code of commit db1611d).
-
 ### Against the kit
 
 The sign-off compares every delay, slew and check table with the kit's shipped table of the same
@@ -508,7 +508,10 @@ the tree of commit e0807e7 the checks were 5.04% from the kit's at the median, s
 (sg13g2_dfrbp_1) and 4.4% (sg13g2_dfrbpq_2), hold 9.8% and 10.9%, and the delays and slews
 2.94% at tt (reports/kit_median_tt.md). In the run on the tree of commit c179895 the checks
 were 5.56% at ss and 6.21% at ff, and the delays and slews 2.30% and 2.66%
-(reports/kit_median_ss_ff.md). The pulse widths are 69% under the kit's at the median at tt.
+(reports/kit_median_ss_ff.md). On the refined grids the comparison covers every point of our
+tables, where the kit's coarser table is interpolated: in the CI run at commit c9b0c29 the checks
+were 7.23% from the kit's at the median at tt, 6.59% at ss and 7.82% at ff (setup 7.5% and hold
+8.6% for sg13g2_dfrbp_1 at ff). The pulse widths are 69% under the kit's at the median at tt.
 The kit's widths at the larger transitions sit at 0.99 of the full ramp, the floor of a pulse
 that reaches the rail, while ours are the least width at which the cell still works, so a
 narrow pulse on a slow ramp is a triangle here. The sign-off's own runs find the cell working at
@@ -630,34 +633,38 @@ clock-to-Q tables at tt into build/cases), prints `signoff/pending`, runs `signo
 and fails when it fails or when an accuracy row stands on the pending list. Last it draws the
 kit comparison's histograms from the sign-off's tables into build/report.
 
-Stage budgets on two cores, and the times measured at commit a06eb9e on 2026-12-22 (20:10 to
-20:56 UTC) by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN,
+Stage budgets on two cores, and the times measured at commit c9b0c29 on 2026-12-23 (06:40 to
+07:25 UTC) by `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN,
 every open item a row of `signoff/pending`). A second clean clone ran at the same time on two
-other cores with /usr/bin first on the PATH (one test run, 106 s; whole 43 min 34 s, SIGNOFF OPEN).
+other cores with /usr/bin first on the PATH (one test run, 100 s; characterise 933 s; signoff
+1529 s; whole 42 min 43 s, SIGNOFF OPEN). Earlier runs are in reports/ci_history.md.
 
 | stage | budget | measured |
 |---|---|---|
 | install (Debian packages only where missing; tools checked) | 2 min | 0 s |
-| tests (`make test` under the PATH's Python 3.11 and again under the Debian Python 3.13: venv, package, pytest with its ngspice, Yosys and OpenSTA runs) | 5 min | 222 s |
-| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances at 20 side states, method for both edges with the master's curve past the floor (two pulses an edge), pushout curves, nine check tables, two clear arcs, Liberty and calculator model, then the synchroniser through Yosys and OpenSTA and its MTBF; sg13g2_dfrbpq_2's clock-to-Q tables) | 18 min | 962 s |
-| signoff (arcs, logic, reference at tt, ss and ff; the sign-off bench of each cell at each corner, with the half-step checks of sg13g2_dfrbp_1 at every corner and of sg13g2_dfrbpq_2 at tt; the whole timed paths at each corner; faults) | 32 min | 1545 s |
-| report (the kit comparison's histograms) | 1 min | 2 s |
-| whole | 60 min | 45 min 31 s |
+| tests (`make test` under the PATH's Python 3.11 and again under the Debian Python 3.13: venv, package, pytest with its ngspice, Yosys and OpenSTA runs) | 5 min | 203 s |
+| characterise (sg13g2_dfrbp_1 at tt: NLDM with added points, pin capacitances at 20 side states, method for both edges with the master's curve past the floor (two pulses an edge), pushout curves, nine check tables on their stored grids, two clear arcs, Liberty and calculator model, then the synchroniser through Yosys and OpenSTA and its MTBF; sg13g2_dfrbpq_2's clock-to-Q tables) | 18 min | 931 s |
+| signoff (arcs, logic, reference at tt, ss and ff; the sign-off bench and the checks bench of each cell at each corner, with the half-step checks of sg13g2_dfrbp_1 at every corner and of sg13g2_dfrbpq_2 at tt; the whole timed paths at each corner; faults) | 32 min | 1537 s |
+| report (the kit comparison's histograms) | 1 min | 1 s |
+| whole | 60 min | 44 min 32 s |
 
 The fifth review's repair set a target of 30 minutes for this content, and the run above misses
-it. The benches no longer repeat the method, but the half-step check stays at every corner of
+it. The benches do not repeat the method, but the half-step check stays at every corner of
 sg13g2_dfrbp_1 (about 60 to 120 runs an edge), the calculator's fresh search at the unseen
-conditions (about 30 runs an edge) now runs for sg13g2_dfrbpq_2 at tt too, the floor sweep
-(12 runs an edge) runs for every cell and corner, and the tests run under two interpreters. In
-that run the benches took, side by side on the two cores:
+conditions (about 30 runs an edge) runs for sg13g2_dfrbpq_2 at tt too, the floor sweep (12 runs
+an edge) runs for every cell and corner, the checks bench searches 30 points a cell and corner,
+and the tests run under two interpreters. In that run the benches took, side by side on the two
+cores:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| sg13g2_dfrbp_1 (`method`) | 800 s, 371 runs | 775 s, 281 runs | 434 s, 266 runs |
-| sg13g2_dfrbpq_2 (`short_dfrbpq_2`) | 636 s, 250 runs | 97 s, 66 runs | 50 s, 66 runs |
+| sg13g2_dfrbp_1 (`method`) | 573 s, 371 runs | 558 s, 281 runs | 374 s, 266 runs |
+| sg13g2_dfrbpq_2 (`short_dfrbpq_2`) | 482 s, 250 runs | 101 s, 66 runs | 42 s, 66 runs |
+| sg13g2_dfrbp_1 (`checks`) | 116 s, 178 runs | 122 s, 178 runs | 115 s, 179 runs |
+| sg13g2_dfrbpq_2 (`checks_dfrbpq_2`) | 107 s, 174 runs | 114 s, 181 runs | 111 s, 179 runs |
 
 A cell's bench at ss or ff without the half-step check and the unseen conditions (the target
-there was 40 s) took 50 s to 97 s on cores shared with the rest of the sign-off.
+there was 40 s) took 42 s to 101 s on cores shared with the rest of the sign-off.
 
 The master's curve takes about 103 runs an edge at tt (two pulse searches of about 10 runs,
 16 calibration runs, the lattice down to 45 taus), while the law-guided search takes 28 to 32

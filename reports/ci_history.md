@@ -29,6 +29,13 @@ to characterise and 1028 s to sign off.
 The run at commit 4851a9f, before the curve, took 86 s for the tests, 646 s to characterise and
 1017 s to sign off (29 minutes).
 
+The CI run at commit a06eb9e (2026-12-22, 20:10 to 20:56 UTC, `taskset -c 0,1`, empty HOME),
+before the check tables were refined between their grid points: tests 222 s under two
+interpreters, characterise 962 s, signoff 1545 s, whole 45 min 31 s; with /usr/bin first on
+the PATH, at the same time on two other cores, tests 106 s and whole 43 min 34 s. Its benches,
+side by side on the two cores: `method` 800 s (371 runs) at tt, 775 s (281) at ss, 434 s (266)
+at ff; `short_dfrbpq_2` 636 s (250) at tt, 97 s (66) at ss, 50 s (66) at ff.
+
 ## Characterisation outside CI
 
 The next paragraph calls the ss and ff files of sg13g2_dfrbp_1 from the run at d6807de the
