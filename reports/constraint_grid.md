@@ -11,8 +11,8 @@ and the grids that `settle-time grids` chose.
 ## The miss
 
 `python -m settle_time.checkbench sg13g2_dfrbpq_2` under `signoff sim` at tt, on the committed
-Liberty of commit f26182f (the template's grid), with the code of this change's working tree
-(2026-12-23, 04:30 UTC), 253 runs in 32 s. Each point was searched afresh by the Liberty
+Liberty of commit f26182f (the template's grid), with the bench of commit cd5cace as it stood
+in the working tree (2026-12-23), 253 runs in 32 s. Each point was searched afresh by the Liberty
 comment's criterion and compared with the committed table read as OpenSTA reads it; the worst
 share of the limit in each group: setup 458%, hold 735%, recovery 289%, removal 438%, pulse
 widths 273%. A few of its points:
@@ -26,8 +26,8 @@ widths 273%. A few of its points:
 | setup, D rising | 2300 | 900 | 392.53 | 390.53 | 19.53 | 10% |
 | clear pulse | 250 | - | 261.52 | 302.84 | 15.14 | 273% |
 
-Every point in the last interval of both axes (2300 ps) held within 38% of its limit; every
-point in the template's first interval of D missed. The same for sg13g2_dfrbp_1:
+Every point at D 2300 ps (the template's last interval of D) held within 38% of its limit;
+every point at D 250 ps (its first interval) missed, but for the CLK low pulse (2%). The same for sg13g2_dfrbp_1:
 `tests/test_constraint_sim.py::test_setup_between_grid_points_by_a_second_simulation` on that
 Liberty found the setup (D rising) at 250 ps and 900 ps at 102.29 ps against the table's 92.65
 ps, 188% of its 5.11 ps limit.
@@ -38,8 +38,7 @@ A table value is the passing end of its final bracket. That bracket was 0.1 ps o
 longer ramp: at a 2507.4 ps transition (a 4.18 ns ramp between 0% and 100%) 4.2 ps, more than
 the 2 ps limit that a value near zero has. With it the refinement of the setup table (D rising)
 of sg13g2_dfrbp_1 at tt did not settle: its worst centre stayed at 1.25, 1.12 and 1.52 times
-the limit after the first three rounds, at centres with CLK above 1263 ps where the setup is
-a few tens of picoseconds. The bracket is now 0.1 ps or 0.01% of the longer ramp, at most
+the limit after each of the first three rounds of added points. The bracket is now 0.1 ps or 0.01% of the longer ramp, at most
 0.42 ps, and the same refinement settled in three rounds (worst centre 58% of its limit).
 
 ## The timestep limit
@@ -61,32 +60,36 @@ under the sessions' 5 ps limit and under 20 ps.
 | hold, D rising | 2507.4 | 1263 | -294.340 | -296.408 | 0.82 | 0.33 |
 | hold, D rising | 2507.4 | 2507.4 | -262.741 | -264.132 | 0.86 | 0.34 |
 
-A 20 ps limit runs two to three times faster and moves a value by up to 2.1 ps. A limit that
-followed the shorter ramp (a twentieth of it, 5 to 20 ps) then made neighbouring points differ
-by their solver error: the setup table (D rising) at tt no longer settled, its centre at D 34 ps
-and CLK 1885 ps missing by 127% of its limit after four rounds, where rows of 5 ps and of 20 ps
-met. The limit stays 5 ps at every point.
+A 20 ps limit runs two to three times faster and moves a value by up to 2.1 ps. With a limit
+that followed the shorter ramp (a twentieth of it, 5 to 20 ps), the refinement of the setup
+table (D rising) at tt did not settle: its centre at D 34 ps and CLK 1885 ps still missed by
+127% of its limit after four rounds, where with 5 ps everywhere and the same rules it had
+settled in three. Neighbouring rows then carry different solver errors (5 ps at D 18.6 ps,
+20 ps from D 267 ps on), which is the likely cause; it was not studied further. The limit stays
+5 ps at every point.
 
 ## Where points are added
 
 Each round searches every cell's centre and adds points where one misses its interpolation by
 more than 60% of its limit. A failing cell's row interval is halved where another cell of that
 row fails too, its column interval where another cell of that column does, and both where the
-cell fails alone. The delay tables' rule, which halves only the axis with more failing cells,
-kept halving D's first interval of the setup table (D falling) at tt while the cells of CLK's
-last interval failed in every row. Points at an interval's geometric mean instead of its
-midpoint were tried on the same tables: the worst centre of the setup table (D falling) rose
-from 2.8 to 4.5 and 5.1 times its limit in the next two rounds, because the curve bends across
-the whole first interval of D, not only near 18.6 ps. Points go at midpoints.
+cell fails alone. The delay tables' rule halves, for each failing cell, only the axis whose
+interval holds more failing cells: in the run with the ramp-following limit above it halved only
+D's intervals after its second and third rounds, while cells of CLK's last interval (1263 to
+2507.4 ps) failed in two and then four rows, because the rows of those cells held more failing
+cells than that column. Points at an interval's geometric mean instead of its midpoint were
+tried at tt: the worst centre of the setup table (D falling) went from 2.8 to 4.5 and then 5.1
+times its limit in the next two rounds, and that of the hold table (D rising) from 6.5 to 4.7
+after one, the misses now in D's interval from 98 to 516 ps. Points go at midpoints.
 
 ## The grids
 
 `settle-time grids examples/mixed_chain.toml --out build/check_grids.json` with the code of
 commit cd5cace and the change that records each grid's values (2026-12-23, 05:17 to 06:18 UTC,
 restarted once at 05:43 from its finished rounds with eight runs at once; 53,901 runs in all),
-copied to src/settle_time/check_grids.json: every
-table of both cells at every corner, its grid (D or RESET_B by CLK; a width's one index) and its
-worst centre as a share of the limit after the last round.
+copied to src/settle_time/check_grids.json: every table of both cells at every corner, its grid
+(D or RESET_B by CLK; a width's one index) and its worst centre as a share of the limit after
+the last round.
 
 | check | dfrbp_1 tt | dfrbp_1 ss | dfrbp_1 ff | dfrbpq_2 tt | dfrbpq_2 ss | dfrbpq_2 ff |
 |---|---|---|---|---|---|---|
