@@ -227,7 +227,8 @@ def test_a_missing_liberty_fails(tmp_path):
 # -- the bench's figures ----------------------------------------------------------------------
 
 def test_a_point_s_share_by_hand():
-    # issue 36's setup, D rising: table 92.6 ps, search 103.2 ps: 10.6 ps off a 5.16 ps limit
+    # a setup, D rising, as first found on the template's grid: table 92.6 ps, search 103.2 ps,
+    # 10.6 ps off a 5.16 ps limit
     p = cb.Point("setup_rise", 250 * PS, 900 * PS, 92.6 * PS, 103.2 * PS)
     assert p.share == pytest.approx(10.6 / 5.16)
     # a hold near zero takes the 2 ps limit
@@ -262,7 +263,7 @@ def test_the_bench_s_points_are_on_no_grid_line_of_the_template():
         assert all(abs(s - g) > 100 * PS for g in GRID)
     for r in cb.CLOCK:
         assert all(abs(r - g) > 100 * PS for g in GRID)
-    # the last interval of both axes, and issue 36's point
+    # the last interval of both axes, and the point inside the template's first interval of D
     assert max(cb.CONSTRAINED) > GRID[-2] and max(cb.CLOCK) > GRID[-2]
     assert (250 * PS, 900 * PS) == (cb.CONSTRAINED[0], cb.CLOCK[0])
 

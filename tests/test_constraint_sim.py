@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from settle_time import cells, constraint as ct, flow, kit, netlist, spice
+from settle_time import cells, constraint as ct, flow, kit, liberty, netlist, spice
 
 CELL = cells.cell("sg13g2_dfrbp_1")
 TT = kit.corner("tt")
@@ -131,10 +131,9 @@ def test_committed_check_by_a_second_simulation(tmp_path, check):
 
 
 def test_setup_between_grid_points_by_a_second_simulation(tmp_path):
-    """Issue 36's point, D 250 ps and CLK 900 ps, setup with D rising: the search there, started
-    from the committed table, holds on a plain deck and fails 1 ps short, and the committed table
-    interpolates to it within 5% or 2 ps."""
-    from settle_time import liberty
+    """Setup with D rising at D 250 ps and CLK 900 ps, off the template's grid: the search there,
+    started from the committed table, holds on a plain deck and fails 1 ps short, and the
+    committed table interpolates to it within 5% or 2 ps."""
     header = str(kit.header_file(TT).resolve())
     net = str(netlist.write(CELL.name).resolve())
     d, c = 250e-12, 900e-12

@@ -17,8 +17,8 @@ from pathlib import Path
 from . import cells as cl, constraint, flow, kit, liberty, table
 from .bench import COMMITTED, REBUILT, corners, env, signoff_corner, signoff_files
 
-# constrained pin's transition by the clock's (s): the point of issue 36 inside the template's
-# second interval of D and CLK, and the last interval of each axis; widths take the first axis
+# constrained pin's transition by the clock's (s), on no line of the kit's template: in its
+# first interval of D and second of CLK, and in the last interval of each; widths take the first
 CONSTRAINED = (250e-12, 2300e-12)
 CLOCK = (900e-12, 2200e-12)
 GROUPS = {"setup": ("setup_rise", "setup_fall"), "hold": ("hold_rise", "hold_fall"),

@@ -481,16 +481,16 @@ template's own points stay in every grid (reports/constraint_grid.md).
 
 `settle-time grids examples/mixed_chain.toml` (the code of commit cd5cace with the grids'
 values recorded, 2026-12-23, 53,901 runs) settled every table of both cells at every corner
-within six rounds. The setup and hold tables have 5 x 6 to 14 x 13 points (sg13g2_dfrbp_1 at
-tt: setup 5 x 6 and 12 x 11, hold 10 x 12 and 11 x 13), recovery and removal 5 x 6 to 10 x 9,
-the pulse widths 4 to 7, most added points lying in the template's first interval of D (18.6 to
+within six rounds. The setup and hold tables have 30 to 182 points (sg13g2_dfrbp_1 at tt:
+setup 5 x 6 and 12 x 11, hold 10 x 12 and 11 x 13), recovery and removal 30 to 90, the pulse
+widths 4 to 7, most points added along D lying in the template's first interval (18.6 to
 516.36 ps). The worst centre of any table is 60% of its limit (sg13g2_dfrbpq_2, hold with D
 falling, at ff); each table's grid and worst centre are in reports/constraint_grid.md.
 
 The sign-off bench `python -m settle_time.checkbench CELL` searches every check afresh at D (or
 RESET_B, or CLK for its widths) 250 and 2300 ps by CLK 900 and 2200 ps, points on no line of the
-template, the first of them inside its second interval of both axes and the second in the last
-interval of both, and holds the committed table there to the same limit (rows `between_*`, at
+template, the first (D 250 ps, CLK 900 ps) in its first interval of D and its second of CLK and
+the second (2300 ps, 2200 ps) in the last interval of both, and holds the committed table there to the same limit (rows `between_*`, at
 every corner). `tests/test_constraint_sim.py::test_setup_between_grid_points_by_a_second_simulation`
 checks the setup (D rising) at 250 ps by 900 ps at tt on a plain deck: it holds at the value
 found and fails 1 ps short of it, and the committed table is within its limit there. In
